@@ -1,0 +1,48 @@
+Cascode-gate loop and output impedance of da_cell
+
+* supply and the bench's bias current
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 0.5m
+
+* gate on 25 ohm, biased from the mirror
+Xmirror ibias vg2 gbias 0 mirror_bias
+Lgfeed gbias g 1u
+Rg g gac 25
+Cg gac 0 100p
+
+* drain on 25 ohm through a sense source, fed by a choke
+Ldfeed vdd dsense 1u
+Vdm dsense d 0
+Rd dsense dac 25
+Cd dac 0 100p
+Iout 0 d dc 0 ac 0
+
+* vg2 reaches its bypass through 0.3 nH of wiring, with a sense source
+Xcascode vdd vg2 0 cascode_bias
+Iloop 0 v2pin dc 0 ac 0
+Vpath v2pin v2wire 0
+Lwire v2wire vg2 0.3n
+
+Xcell g d v2pin 0 da_cell
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* loop impedance at the cell's vg2 pin, cell side plus path side
+alter Iloop acmag = 1
+ac lin 1000 0.1e9 100e9
+let ipath = i(Vpath)
+let zloop = v(v2pin) / (1 - ipath) + v(v2pin) / ipath
+wrdata zloop.dat zloop
+
+* output impedance of the cell alone, load current taken out
+alter Iloop acmag = 0
+alter Iout acmag = 1
+ac lin 1000 0.1e9 100e9
+let zout = v(d) / (1 + i(Vdm))
+wrdata zout.dat zout
+.endc
+.end

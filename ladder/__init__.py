@@ -1,0 +1,1 @@
+"""Post-step measurements of pearl-ladder"""

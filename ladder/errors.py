@@ -1,0 +1,5 @@
+"""Measurement errors"""
+
+
+class MeasurementError(Exception):
+    pass

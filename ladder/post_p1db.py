@@ -1,0 +1,38 @@
+"""Compression post step"""
+
+import os
+
+import numpy as np
+
+from ladder.report import print_figures, progress, run, signoff_dir
+from ladder.touchstone import read_table
+from ladder.transient import compression_point
+
+SCRIPT = "post_p1db"
+DATA_FILE = "p1db.dat"
+HEADROOM = ["m1_margin_v", "m2_margin_v", "m2_vds_peak_v"]
+
+
+def main():
+    folder = signoff_dir()
+
+    # read the power sweep
+    columns = read_table(os.path.join(folder, DATA_FILE), ["pin_dbm", "pout_dbm"] + HEADROOM)
+    pin, pout = columns["pin_dbm"], columns["pout_dbm"]
+    progress(SCRIPT, f"read {DATA_FILE}, {len(pin)} input powers, {pin[0]:g} to {pin[-1]:g} dBm")
+
+    # take headroom at the sweep point nearest 0 dBm output
+    nearest = nearest_index(pout, 0.0)
+    progress(SCRIPT, f"headroom taken at {pout[nearest]:.2f} dBm output")
+    figures = {"op1db_dbm": compression_point(pin, pout), "headroom_pout_dbm": float(pout[nearest])}
+    for name in HEADROOM:
+        figures[name.removesuffix("_v") + "_0dbm_v"] = float(columns[name][nearest])
+    print_figures(figures)
+
+
+def nearest_index(values, target):
+    return int(np.argmin(np.abs(np.asarray(values) - target)))
+
+
+if __name__ == "__main__":
+    run(SCRIPT, main)

@@ -1,0 +1,64 @@
+"""Post-step plumbing"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from ladder.errors import MeasurementError
+
+
+def signoff_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    if not os.path.isdir(folder):
+        raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def environment_number(name):
+    text = os.environ.get(name, "").strip()
+    if not text:
+        raise MeasurementError(f"{name} is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{name} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is {text!r}, not a finite number")
+    return value
+
+
+def complex_vector(path, vectors, name):
+    if not np.iscomplexobj(vectors[name]):
+        raise MeasurementError(f"{path}: {name} has one column, expected real and imaginary")
+    return vectors[name]
+
+
+def real_vector(path, vectors, name):
+    if np.iscomplexobj(vectors[name]):
+        raise MeasurementError(f"{path}: {name} has two columns, expected one real column")
+    return vectors[name]
+
+
+def progress(script, text):
+    print(f"{script}: {text}", flush=True)
+
+
+def print_figures(figures):
+    # check every figure before printing any
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"figure {name} is {value}, not a finite number")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}", flush=True)
+
+
+def run(script, main):
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{script}: {error}", file=sys.stderr, flush=True)
+        sys.exit(2)

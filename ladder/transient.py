@@ -1,0 +1,72 @@
+"""Transient figures"""
+
+import numpy as np
+
+from ladder.errors import MeasurementError
+
+SMALL_SIGNAL_POINTS = 3
+LEAST_SWEEP_POINTS = 5
+COMPRESSION_DB = 1.0
+
+
+def _check_record(time, values, label):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.shape != time.shape:
+        raise MeasurementError(f"{label} of {time.shape} points against values of {values.shape}")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{label} holds a value that is not finite")
+    if len(time) >= 2 and np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{label} is not strictly increasing")
+    return time, values
+
+
+def _time_mean(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, values)
+    samples_time = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([edges[0]], values[inside], [edges[1]]))
+    return float(np.trapezoid(samples, samples_time) / (stop - start))
+
+
+def settled_average(time, values, window_s=100e-9, tolerance=0.005):
+    time, values = _check_record(time, values, "time")
+    if not window_s > 0 or not tolerance >= 0:
+        raise MeasurementError(f"window {window_s:g} s or tolerance {tolerance:g} is not positive")
+    if len(time) < 2 or time[-1] - time[0] < 2 * window_s * (1 - 1e-9):
+        span = time[-1] - time[0] if len(time) else 0.0
+        raise MeasurementError(f"record of {span:g} s is shorter than two windows of {window_s:g} s")
+
+    # compare the last window with the one before
+    stop = time[-1]
+    last = _time_mean(time, values, stop - window_s, stop)
+    before = _time_mean(time, values, stop - 2 * window_s, stop - window_s)
+    settled = abs(last - before) <= tolerance * abs(last)
+    return last, settled
+
+
+def compression_point(pin_dbm, pout_dbm):
+    pin, pout = _check_record(pin_dbm, pout_dbm, "input power")
+    if len(pin) < LEAST_SWEEP_POINTS:
+        raise MeasurementError(f"{len(pin)} input powers, at least {LEAST_SWEEP_POINTS} needed")
+
+    # take small-signal gain from the lowest powers
+    gain = pout - pin
+    small_signal = float(np.mean(gain[:SMALL_SIGNAL_POINTS]))
+    target = small_signal - COMPRESSION_DB
+
+    # find the first point 1 dB down
+    down = np.nonzero(gain <= target)[0]
+    if not down.size:
+        raise MeasurementError(
+            f"gain never falls 1 dB: small-signal {small_signal:.4f} dB, least {np.min(gain):.4f} dB "
+            f"up to {pin[-1]:.4f} dBm in"
+        )
+    index = int(down[0])
+    if index < SMALL_SIGNAL_POINTS:
+        raise MeasurementError(f"gain is already 1 dB down at {pin[index]:.4f} dBm, among the small-signal points")
+
+    # interpolate gain against input power
+    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    pin_compressed = pin[index - 1] + fraction * (pin[index] - pin[index - 1])
+    return float(pin_compressed + target)

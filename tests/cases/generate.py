@@ -1,0 +1,154 @@
+"""Synthetic test cases"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.constants import Boltzmann, zero_Celsius
+
+HERE = Path(__file__).resolve().parent
+
+# Share the tanh amplifier with the tests one folder up.
+sys.path.insert(0, str(HERE.parent))
+from amplifier_models import TANH_SWEEP_DBM, tanh_headroom_v, tanh_pout_dbm  # noqa: E402
+
+# Noise: NF = 10 log10(1 + f / 6 GHz) from a 50 ohm source at 27 C
+NOISE_TEMP_C = 27.0
+SOURCE_OHM = 50.0
+REFERENCE_KELVIN = 290.0
+NOISE_CORNER_HZ = 6e9
+
+# Supply current: 20 mA reached through one time constant
+SUPPLY_A = 20e-3
+SETTLED_TAU_S = 5e-9
+SETTLED_STEPS_S = (0.1e-9, 0.7e-9, 0.3e-9)
+SETTLED_STOP_S = 400e-9
+UNSETTLED_TAU_S = 100e-9
+UNSETTLED_STEP_S = 0.5e-9
+UNSETTLED_STOP_S = 300e-9
+
+# Gate loop: series RLC resonating at 20 GHz with R = -5 ohm
+LOOP_OHM = -5.0
+LOOP_HENRY = 1e-9
+LOOP_RESONANCE_HZ = 20e9
+
+# Output port: 50 ohm in parallel with 50 fF
+ZOUT_OHM = 50.0
+ZOUT_FARAD = 50e-15
+
+# Broken files: two good rows, then each damaged one way
+GOOD_WRDATA = [[1e9, 0.5, 0.1], [2e9, 0.4, 0.2]]
+BROKEN_WRDATA = {
+    "wrdata_decreasing.dat": [[2e9, 0.5, 0.1], [1e9, 0.4, 0.2]],
+    "wrdata_nan.dat": [GOOD_WRDATA[0], [2e9, math.nan, 0.2]],
+    "wrdata_truncated.dat": [GOOD_WRDATA[0], [2e9, 0.4]],
+    "wrdata_word.dat": [GOOD_WRDATA[0], [2e9, 0.4, "two"]],
+}
+PORT_LINES = ["! port 1 = rfin", "! port 2 = rfout"]
+OPTION_LINE = "# HZ S RI R 50"
+GOOD_S2P = ["1.0e9 0.1 0.0 0.9 -0.1 0.01 0.0 0.2 0.0", "2.0e9 0.1 0.0 0.8 -0.2 0.01 0.0 0.2 0.0"]
+BROKEN_S2P = {
+    "touchstone_empty.s2p": [],
+    "touchstone_no_ports.s2p": [OPTION_LINE] + GOOD_S2P,
+    "touchstone_one_port.s2p": PORT_LINES + [OPTION_LINE, "1.0e9 0.1 0.0", "2.0e9 0.1 0.0"],
+    "touchstone_three_ports.s2p": PORT_LINES + ["! port 3 = bias", OPTION_LINE] + GOOD_S2P,
+    "touchstone_truncated.s2p": PORT_LINES + [OPTION_LINE, GOOD_S2P[0], GOOD_S2P[1].rsplit(" ", 1)[0]],
+    "touchstone_word.s2p": PORT_LINES + [OPTION_LINE, GOOD_S2P[0], GOOD_S2P[1].replace("-0.2", "minus")],
+}
+
+
+# Writing
+
+def write_text(folder, name, lines):
+    text = "".join(line + "\n" for line in lines)
+    (folder / name).write_text(text, encoding="ascii")
+    print(f"generate: wrote {name}, {len(lines)} lines", flush=True)
+
+
+def wrdata_line(values):
+    return "".join(f"{value: .9e} " if isinstance(value, float) else f" {value} " for value in values)
+
+
+def write_wrdata(folder, name, scale_name, scale, vectors):
+    # lay out columns as ngspice wrdata does, complex as real then imaginary
+    names, columns = [scale_name], [scale]
+    for vector_name, vector in vectors.items():
+        if np.iscomplexobj(vector):
+            names += [vector_name, vector_name]
+            columns += [vector.real, vector.imag]
+        else:
+            names.append(vector_name)
+            columns.append(vector)
+    header = "".join(f" {column_name:<16}" for column_name in names)
+    rows = [wrdata_line([float(value) for value in row]) for row in zip(*columns)]
+    write_text(folder, name, [header] + rows)
+
+
+# Cases
+
+def noise(folder):
+    freq = np.arange(2, 41) * 0.5e9
+    kelvin = NOISE_TEMP_C + zero_Celsius + REFERENCE_KELVIN * freq / NOISE_CORNER_HZ
+    spectrum = np.sqrt(4 * Boltzmann * kelvin * SOURCE_OHM)
+    write_wrdata(folder, "noise_27c.dat", "frequency", freq, {"inoise_spectrum": spectrum})
+
+
+def p1db(folder):
+    pin = TANH_SWEEP_DBM
+    pout = tanh_pout_dbm(pin)
+    headroom = tanh_headroom_v(pin)
+    lines = ["pin_dbm pout_dbm " + " ".join(headroom)]
+    for index in range(len(pin)):
+        margins = " ".join(f"{column[index]:.6f}" for column in headroom.values())
+        lines.append(f"{pin[index]:.4f} {pout[index]:.9f} {margins}")
+    write_text(folder, "p1db_tanh.dat", lines)
+
+
+def power(folder):
+    # step unevenly, 0.1, 0.7 and 0.3 ns in turn, without passing the stop
+    time = [0.0]
+    while time[-1] + SETTLED_STEPS_S[(len(time) - 1) % 3] <= SETTLED_STOP_S:
+        time.append(time[-1] + SETTLED_STEPS_S[(len(time) - 1) % 3])
+    time = np.array(time)
+    current = SUPPLY_A * (1 - np.exp(-time / SETTLED_TAU_S))
+    write_wrdata(folder, "power_settled.dat", "time", time, {"supply_current": current})
+
+    # step evenly, too slow to settle
+    time = np.arange(round(UNSETTLED_STOP_S / UNSETTLED_STEP_S) + 1) * UNSETTLED_STEP_S
+    current = SUPPLY_A * (1 - np.exp(-time / UNSETTLED_TAU_S))
+    write_wrdata(folder, "power_unsettled.dat", "time", time, {"supply_current": current})
+
+
+def impedances(folder):
+    # series RLC gate loop
+    freq = np.arange(10, 601) * 0.1e9
+    omega = 2 * np.pi * freq
+    capacitance = 1 / ((2 * np.pi * LOOP_RESONANCE_HZ) ** 2 * LOOP_HENRY)
+    zloop = LOOP_OHM + 1j * omega * LOOP_HENRY + 1 / (1j * omega * capacitance)
+    write_wrdata(folder, "zloop_negative_r.dat", "frequency", freq, {"zloop": zloop})
+
+    # parallel RC output
+    freq = np.arange(1, 1201) * 0.1e9
+    zout = ZOUT_OHM / (1 + 1j * 2 * np.pi * freq * ZOUT_OHM * ZOUT_FARAD)
+    write_wrdata(folder, "zout_rc.dat", "frequency", freq, {"zout": zout})
+
+
+def broken(folder):
+    write_text(folder, "empty.dat", [])
+    header = "".join(f" {name:<16}" for name in ["frequency", "S_2_1", "S_2_1"])
+    for name, rows in BROKEN_WRDATA.items():
+        write_text(folder, name, [header] + [wrdata_line(row) for row in rows])
+    for name, lines in BROKEN_S2P.items():
+        write_text(folder, name, lines)
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+    folder.mkdir(parents=True, exist_ok=True)
+    for case in (noise, p1db, power, impedances, broken):
+        case(folder)
+
+
+if __name__ == "__main__":
+    main()

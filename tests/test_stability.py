@@ -1,0 +1,85 @@
+"""Loop and port impedance tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from ladder.errors import MeasurementError
+from ladder.stability import least_loop_resistance, least_real, series_resonances
+
+GHZ = 1e9
+
+
+def series_rlc(freq, resistance, inductance=1e-9, capacitance=60e-15):
+    omega = 2 * np.pi * freq
+    return resistance + 1j * omega * inductance + 1 / (1j * omega * capacitance)
+
+
+def two_resonances(resistance):
+    # reactance rises through zero at 8 and 16 GHz and falls through it at 4 and 12 GHz
+    freq = np.linspace(1, 20, 191) * GHZ
+    return freq, resistance(freq / GHZ) + 100j * np.sin(2 * np.pi * freq / (8 * GHZ))
+
+
+# Series resonances
+
+@pytest.mark.parametrize("resistance", [-5.0, 20.0])
+def test_series_rlc_resonates_at_its_resistance(resistance):
+    freq = np.linspace(1, 60, 591) * GHZ
+    crossings = series_resonances(freq, series_rlc(freq, resistance))
+    expected = 1 / (2 * math.pi * math.sqrt(1e-9 * 60e-15))
+    assert len(crossings) == 1
+    assert crossings[0][0] == pytest.approx(expected, rel=0.01)
+    assert crossings[0][1] == pytest.approx(resistance, abs=1e-9)
+
+
+def test_parallel_resonance_is_not_a_series_resonance():
+    freq = np.linspace(1, 60, 591) * GHZ
+    omega = 2 * np.pi * freq
+    z = 1 / (1 / 1e3 + 1j * omega * 60e-15 + 1 / (1j * omega * 1e-9))
+    assert series_resonances(freq, z) == []
+
+
+# Least loop resistance
+
+@pytest.mark.parametrize("resistance, least", [
+    (lambda f: f, 8.0),
+    (lambda f: 20 - f, 4.0),
+    (lambda f: 1 + 0.5 * np.abs(f - 13), 2.5),
+])
+def test_least_loop_resistance_picks_least_crossing(resistance, least):
+    freq, z = two_resonances(resistance)
+    value, at_crossing = least_loop_resistance(freq, z)
+    assert at_crossing
+    assert value == pytest.approx(least, abs=1e-6)
+
+
+def test_least_loop_resistance_without_crossing_takes_whole_sweep():
+    freq = np.linspace(1, 20, 191) * GHZ
+    z = (30 - freq / GHZ) + 1j * freq / GHZ
+    assert least_loop_resistance(freq, z) == (pytest.approx(10.0, abs=1e-9), False)
+
+
+def test_non_finite_impedance_fails():
+    freq = np.linspace(1, 20, 191) * GHZ
+    z = series_rlc(freq, 5.0)
+    z[7] = complex(math.nan, 0)
+    with pytest.raises(MeasurementError, match="not finite"):
+        series_resonances(freq, z)
+
+
+# Least real part
+
+@pytest.mark.parametrize("real, least", [
+    (lambda f: f, 0.1),
+    (lambda f: 100 - f, 0.0),
+    (lambda f: 10 + np.abs(f - 50), 10.0),
+])
+def test_least_real_picks_least_in_window(real, least):
+    # window 0.1 to 100 GHz, with -100 ohm just outside it
+    freq = np.concatenate(([0.05], np.linspace(0.1, 100, 1000), [110.0])) * GHZ
+    resistance = real(freq / GHZ)
+    resistance[0] = resistance[-1] = -100.0
+    z = resistance + 1j * freq / GHZ
+    assert least_real(freq, z, 0.1 * GHZ, 100 * GHZ) == pytest.approx(least, abs=1e-9)

@@ -1,0 +1,82 @@
+"""Transient figure tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from amplifier_models import tanh_op1db_dbm, tanh_pout_dbm
+from ladder.errors import MeasurementError
+from ladder.transient import compression_point, settled_average
+
+NS = 1e-9
+
+
+# Settled average
+
+def test_constant_is_settled_at_its_value():
+    time = np.linspace(0, 300 * NS, 301)
+    mean, settled = settled_average(time, np.full(301, 21.5e-3))
+    assert mean == pytest.approx(21.5e-3, rel=1e-12)
+    assert settled
+
+
+def test_100_ns_exponential_over_300_ns_is_not_settled():
+    time = np.linspace(0, 300 * NS, 30001)
+    mean, settled = settled_average(time, 1 - np.exp(-time / (100 * NS)))
+    assert mean == pytest.approx(1 - (math.exp(-2) - math.exp(-3)), abs=1e-7)
+    assert not settled
+
+
+def test_uneven_steps_are_weighted_by_time():
+    # a ramp sampled sparsely, then densely in its last 10 ns
+    time = np.concatenate((np.linspace(0, 290, 30), np.linspace(290.1, 300, 100))) * NS
+    ramp = time / NS
+    mean, _ = settled_average(time, ramp)
+    last = ramp[time >= 200 * NS]
+    assert mean == pytest.approx(250.0, abs=1e-9)
+    assert abs(np.mean(last) - 250.0) > 10
+
+
+def test_tolerance_is_relative_to_the_last_window():
+    time = np.linspace(0, 200 * NS, 2001)
+    steps = np.where(time < 100 * NS, 1.0, 1.004)
+    assert settled_average(time, steps)[1]
+    assert not settled_average(time, np.where(time < 100 * NS, 1.0, 1.006))[1]
+
+
+def test_record_shorter_than_two_windows_fails():
+    time = np.linspace(0, 150 * NS, 151)
+    with pytest.raises(MeasurementError, match="shorter than two windows"):
+        settled_average(time, np.ones(151))
+
+
+# Compression point
+
+def test_tanh_compression_point_matches_bisection():
+    pin = np.arange(-40.0, 5.01, 0.25)
+    assert compression_point(pin, tanh_pout_dbm(pin)) == pytest.approx(tanh_op1db_dbm(pin), abs=2e-3)
+
+
+def test_compression_point_interpolates_between_bracketing_points():
+    pin = np.array([-30.0, -20.0, -10.0, 0.0, 10.0])
+    pout = pin + np.array([12.0, 12.0, 12.0, 11.5, 10.0])
+    assert compression_point(pin, pout) == pytest.approx(10 / 3 + 11.0, abs=1e-12)
+
+
+def test_sweep_that_never_compresses_fails():
+    pin = np.arange(-40.0, 0.5, 1.0)
+    with pytest.raises(MeasurementError, match="never falls 1 dB"):
+        compression_point(pin, pin + 10 - 0.02 * (pin + 40))
+
+
+def test_unsorted_input_power_fails():
+    pin = np.array([-30.0, -20.0, -25.0, 0.0, 10.0])
+    with pytest.raises(MeasurementError, match="not strictly increasing"):
+        compression_point(pin, pin + 10)
+
+
+def test_fewer_than_5_powers_fail():
+    pin = np.array([-30.0, -20.0, -10.0, 0.0])
+    with pytest.raises(MeasurementError, match="at least 5"):
+        compression_point(pin, pin + np.array([10.0, 10.0, 10.0, 5.0]))

@@ -1,0 +1,19 @@
+# Test cases
+
+Every file here except `sp_tt_first_cut.dat` is written by `generate.py`. Do not edit them by hand: change
+`generate.py` (or the tanh amplifier in `../amplifier_models.py`), then run `python3 tests/cases/generate.py`.
+`tests/test_cases.py` fails when a file and its generator disagree. The wrdata files cannot say so themselves,
+since the reader takes their first line as the header.
+
+| File | Holds | Made by |
+| --- | --- | --- |
+| `sp_tt_first_cut.dat` | S-parameters of the first-cut amplifier, 0.1 to 40 GHz, typical corner | ngspice, `benches/sp.sp` |
+| `noise_27c.dat` | input noise of NF = 10 log10(1 + f / 6 GHz) from 50 ohm at 27 C, 1 to 20 GHz | `generate.py` |
+| `p1db_tanh.dat` | tanh amplifier, 10 dB gain, 6 dBm saturation, -40 to 5 dBm in; headroom columns linear in input power | `generate.py` |
+| `power_settled.dat` | supply current rising to 20 mA with 5 ns time constant, 0.1, 0.7 and 0.3 ns steps to 399.4 ns | `generate.py` |
+| `power_unsettled.dat` | supply current rising to 20 mA with 100 ns time constant, 0.5 ns steps to 300 ns | `generate.py` |
+| `zloop_negative_r.dat` | series RLC of -5 ohm and 1 nH resonating at 20 GHz, 1 to 60 GHz | `generate.py` |
+| `zout_rc.dat` | 50 ohm in parallel with 50 fF, 0.1 to 120 GHz | `generate.py` |
+| `empty.dat` | nothing | `generate.py` |
+| `wrdata_*.dat` | two wrdata rows, the second decreasing, truncated, not a number or not numeric | `generate.py` |
+| `touchstone_*.s2p` | Touchstone files that are empty, truncated, hold a word, name no or three ports, or hold one-port rows | `generate.py` |
