@@ -2,12 +2,12 @@
 
 .subckt gate_line in t1 t2 t3 t4 end vss
 
-* 50 ohm sections on 100 fF cells, Lg = Z0^2 Cg
-.param lg=0.25n
+* 50 ohm sections on 114 fF cells, Lg = Z0^2 Cg
+.param lg=0.28n
 
 * m-derived input half-section, m = 0.6
 XLa in a inductor_q10 l={0.533 * lg}
-XCa a vss cap_cmim w=4.24u l=4.24u
+XCa a vss cap_cmim w=4.76u l=4.76u
 
 * m-derived series arm merged with the first half-section
 XL0 in t1 inductor_q10 l={0.8 * lg}
@@ -18,5 +18,5 @@ XL4 t4 end inductor_q10 l={0.8 * lg}
 
 * m-derived end half-section
 XLb end b inductor_q10 l={0.533 * lg}
-XCb b vss cap_cmim w=4.24u l=4.24u
+XCb b vss cap_cmim w=4.76u l=4.76u
 .ends gate_line
