@@ -11,8 +11,8 @@ from ladder.sparams import value_at, worst_max
 REFERENCE_KELVIN = 290.0
 NOISE_BAND_HZ = (2e9, 10e9)
 
-# Allow the input noise to sit this far below the source's own noise: ngspice's
-# Boltzmann constant, 1.38064852e-23, is 3.5e-7 below the SI value used here.
+# Allow the input noise to sit this far below the source's own noise, because
+# the simulator's Boltzmann constant may differ from the SI value in its last digits.
 SOURCE_TOLERANCE = 1e-6
 
 

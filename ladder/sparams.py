@@ -11,15 +11,19 @@ STABILITY_BAND_HZ = (0.1e9, 40e9)
 
 # Sweep checks
 
+def check_frequency(freq):
+    if len(freq) < 2:
+        raise MeasurementError(f"{len(freq)} points, at least 2 needed")
+    if not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
+        raise MeasurementError("sweep is not finite and strictly increasing")
+
+
 def _check_sweep(freq, values):
     freq = np.asarray(freq, dtype=float)
     values = np.asarray(values)
     if freq.ndim != 1 or values.shape != freq.shape:
         raise MeasurementError(f"sweep of {freq.shape} points against values of {values.shape}")
-    if len(freq) < 2:
-        raise MeasurementError(f"{len(freq)} points, at least 2 needed")
-    if not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
-        raise MeasurementError("sweep is not finite and strictly increasing")
+    check_frequency(freq)
     if np.any(np.isnan(values)):
         raise MeasurementError(f"values hold NaN at {freq[np.isnan(values)][0]:g}")
     return freq, values

@@ -3,7 +3,7 @@
 import numpy as np
 
 from ladder.errors import MeasurementError
-from ladder.sparams import worst_min
+from ladder.sparams import check_frequency, worst_min
 
 
 def _check_impedance(freq, z):
@@ -11,10 +11,7 @@ def _check_impedance(freq, z):
     z = np.asarray(z, dtype=complex)
     if freq.ndim != 1 or z.shape != freq.shape:
         raise MeasurementError(f"sweep of {freq.shape} points against impedance of {z.shape}")
-    if len(freq) < 2:
-        raise MeasurementError(f"{len(freq)} points, at least 2 needed")
-    if not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
-        raise MeasurementError("sweep is not finite and strictly increasing")
+    check_frequency(freq)
     if not np.all(np.isfinite(z)):
         raise MeasurementError("impedance holds a value that is not finite")
     return freq, z

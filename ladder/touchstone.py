@@ -57,17 +57,21 @@ def _read_columns(path):
             raise MeasurementError(
                 f"{path}: line {number} has {len(words)} values, the header has {len(header)} columns"
             )
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number} is not numeric: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
-        rows.append(row)
+        rows.append(_numbers(path, number, line))
 
     if len(rows) < 2:
         raise MeasurementError(f"{path}: {len(rows)} data rows, at least 2 needed")
     return header, np.array(rows)
+
+
+def _numbers(path, number, line):
+    try:
+        row = [float(word) for word in line.split()]
+    except ValueError:
+        raise MeasurementError(f"{path}: line {number} is not numeric: {line.strip()!r}") from None
+    if not all(math.isfinite(value) for value in row):
+        raise MeasurementError(f"{path}: line {number} holds a value that is not finite: {line.strip()!r}")
+    return row
 
 
 def _check_names(path, available, names):
@@ -265,13 +269,7 @@ def read_s2p(path, ports=("rfin", "rfout")):
             raise MeasurementError(
                 f"{path}: line {number} has {len(words)} values, expected {TWO_PORT_VALUES} for two ports"
             )
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number} is not numeric: {text!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasurementError(f"{path}: line {number} holds a value that is not finite")
-        rows.append(row)
+        rows.append(_numbers(path, number, text))
 
     if option is None:
         raise MeasurementError(f"{path}: no option line such as '# HZ S RI R 50'")
