@@ -13,7 +13,7 @@ XM2 d gate2 x vss sg13_lv_nmos w=150u l=0.13u ng=75
 XRgx vg2 gate2 vss rsil w=2u l=15u
 
 * local 2 pF holds M2's gate at AC ground, so Rgx adds no tilt; without it
-* the wiring resonance needs Rgx near 56 ohm and Rgx with Cgs2 costs 0.5 dB at 12 GHz
+* the wiring resonance needs Rgx near 56 ohm and Rgx with Cgs2 costs 0.35 dB at 12 GHz
 XCl gate2 vss cap_cmim w=36u l=36u
 
 * estimated wire loads
