@@ -5,7 +5,7 @@ CORNERS := tt slow_hot fast_cold slow_cold
 PYTHON ?= python3
 SIM_DIR := build/signoff/pearl_ladder.sim
 
-.PHONY: all check test tables sim signoff clean
+.PHONY: all check test tables netlists sim signoff clean
 
 # Nothing is compiled; the check reads every deck and configuration
 all: check
@@ -25,6 +25,10 @@ tables:
 	  cp $(SIM_DIR).gmid/spec/gmid/$$corner/gmid.dat build/gmid/$$corner.dat || exit 1; \
 	done
 	$(PYTHON) scripts/gmid_table.py build/gmid doc
+
+# bench-local variants of the circuits, committed under benches/netlists
+netlists:
+	$(PYTHON) scripts/bench_netlists.py
 
 # amplifier at typical, with its S-parameter plot
 sim:

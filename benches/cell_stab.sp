@@ -1,4 +1,8 @@
 Cascode-gate loop and output impedance of da_cell
+.include benches/netlists/da_cell_wired.sp
+
+* wiring from the local bypass to M2's gate, swept below
+.param lgate=0
 
 * supply and the bench's bias current
 Vdd vdd 0 {vdd}
@@ -23,7 +27,7 @@ Iloop 0 v2pin dc 0 ac 0
 Vpath v2pin v2wire 0
 Lwire v2wire vg2 0.3n
 
-Xcell g d v2pin 0 da_cell
+Xcell g d v2pin 0 da_cell_wired lgate={lgate}
 
 .control
 set num_threads=1
@@ -31,18 +35,25 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* loop impedance at the cell's vg2 pin, cell side plus path side
-alter Iloop acmag = 1
-ac lin 1000 0.1e9 100e9
-let ipath = i(Vpath)
-let zloop = v(v2pin) / (1 - ipath) + v(v2pin) / ipath
-wrdata zloop.dat zloop
+* sweep the wiring at M2's gate; the post step expects these three values
+foreach ph 0 50 100
+  alterparam lgate = {$ph}p
+  reset
 
-* output impedance of the cell alone, load current taken out
-alter Iloop acmag = 0
-alter Iout acmag = 1
-ac lin 1000 0.1e9 100e9
-let zout = v(d) / (1 + i(Vdm))
-wrdata zout.dat zout
+  * loop impedance at the cell's vg2 pin, cell side plus path side
+  alter Iloop acmag = 1
+  alter Iout acmag = 0
+  ac lin 1000 0.1e9 100e9
+  let ipath = i(Vpath)
+  let zloop = v(v2pin) / (1 - ipath) + v(v2pin) / ipath
+  wrdata zloop_{$ph}ph.dat zloop
+
+  * output impedance of the cell alone, load current taken out
+  alter Iloop acmag = 0
+  alter Iout acmag = 1
+  ac lin 1000 0.1e9 100e9
+  let zout = v(d) / (1 + i(Vdm))
+  wrdata zout_{$ph}ph.dat zout
+end
 .endc
 .end

@@ -105,11 +105,29 @@ def value_at(freq, values, f):
 
 # Amplifier figures
 
-def sp_figures(network):
+def _check_network(network):
     if network.nports != 2:
         raise MeasurementError(f"network has {network.nports} ports, expected 2")
-    freq = network.f
-    s = network.s
+    return network.f, network.s
+
+
+def stability_figures(network):
+    freq, s = _check_network(network)
+    return {
+        "k_min": worst_min(freq, rollett_k(s), *STABILITY_BAND_HZ),
+        "delta_max": worst_max(freq, np.abs(delta(s)), *STABILITY_BAND_HZ),
+    }
+
+
+def worse_stability(first, second):
+    return {
+        "k_min": min(first["k_min"], second["k_min"]),
+        "delta_max": max(first["delta_max"], second["delta_max"]),
+    }
+
+
+def sp_figures(network):
+    freq, s = _check_network(network)
     s11, s21, s12, s22 = s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1]
     s21_db = db(s21)
     return {
@@ -118,8 +136,7 @@ def sp_figures(network):
         "s11_max_db": worst_max(freq, db(s11), *BAND_HZ),
         "s12_max_db": worst_max(freq, db(s12), *BAND_HZ),
         "s22_max_db": worst_max(freq, db(s22), *BAND_HZ),
-        "k_min": worst_min(freq, rollett_k(s), *STABILITY_BAND_HZ),
-        "delta_max": worst_max(freq, np.abs(delta(s)), *STABILITY_BAND_HZ),
+        **stability_figures(network),
         "s21_1g_db": value_at(freq, s21_db, 1e9),
         "s21_2g_db": value_at(freq, s21_db, 2e9),
         "s21_6g_db": value_at(freq, s21_db, 6e9),

@@ -3,7 +3,7 @@
 import numpy as np
 
 from ladder.errors import MeasurementError
-from ladder.sparams import check_frequency, worst_min
+from ladder.sparams import check_frequency, window, worst_min
 
 
 def _check_impedance(freq, z):
@@ -39,6 +39,20 @@ def least_loop_resistance(freq, z):
     return float(np.min(np.real(z))), False
 
 
-def least_real(freq, z, f_lo, f_hi):
+def least_real_at(freq, values, f_lo, f_hi):
+    # least real part in the window, and where it lies
+    least = worst_min(freq, values.real, f_lo, f_hi)
+    inside = window(freq, freq, f_lo, f_hi)
+    return least, float(inside[np.argmin(window(freq, values.real, f_lo, f_hi))])
+
+
+def least_conductance(freq, z, f_lo, f_hi):
     freq, z = _check_impedance(freq, z)
-    return worst_min(freq, z.real, f_lo, f_hi)
+    if np.any(z == 0):
+        raise MeasurementError("impedance is zero, so it has no admittance")
+    return least_real_at(freq, 1 / z, f_lo, f_hi)
+
+
+def least_resistance(freq, z, f_lo, f_hi):
+    freq, z = _check_impedance(freq, z)
+    return least_real_at(freq, z, f_lo, f_hi)

@@ -8,6 +8,9 @@ SMALL_SIGNAL_POINTS = 3
 LEAST_SWEEP_POINTS = 5
 COMPRESSION_DB = 1.0
 
+# Ringing under a picovolt is rounding in the trend removal
+ROUNDING_V = 1e-12
+
 
 def _check_record(time, values, label):
     time = np.asarray(time, dtype=float)
@@ -70,3 +73,52 @@ def compression_point(pin_dbm, pout_dbm):
     fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
     pin_compressed = pin[index - 1] + fraction * (pin[index] - pin[index - 1])
     return float(pin_compressed + target)
+
+
+# Ring-down
+
+def _uniform(time, values, start, stop):
+    # resample at the record's median step, which ngspice keeps near its maximum step
+    step = float(np.median(np.diff(time)))
+    count = int(np.floor((stop - start) / step)) + 1
+    grid = start + step * np.arange(count)
+    return grid, np.interp(grid, time, values), step
+
+
+def ring_envelope(time, values, start, stop, smoothing_s):
+    time, values = _check_record(time, values, "time")
+    if not (smoothing_s > 0 and start < stop):
+        raise MeasurementError(f"window {start:g} to {stop:g} s or smoothing {smoothing_s:g} s is empty")
+    half = smoothing_s / 2
+    if len(time) < 2 or time[0] > start - half or time[-1] < stop + half:
+        span = (time[0], time[-1]) if len(time) else (0.0, 0.0)
+        raise MeasurementError(
+            f"record from {span[0]:g} to {span[1]:g} s does not cover {start - half:g} to {stop + half:g} s"
+        )
+
+    # take out what varies slower than the smoothing span
+    grid, samples, step = _uniform(time, values, start - half, stop + half)
+    width = 2 * int(round(half / step)) + 1
+    if width < 3 or width > len(samples):
+        raise MeasurementError(f"smoothing of {width} samples at a {step:g} s step does not fit the window")
+    kernel = np.ones(width) / width
+    trend = np.convolve(samples, kernel, mode="valid")
+    offset = width // 2
+    ringing = samples[offset:len(samples) - offset] - trend
+    centre = grid[offset:len(grid) - offset]
+
+    inside = (centre >= start) & (centre <= stop)
+    return float(np.max(np.abs(ringing[inside])))
+
+
+def ring_ratio(time, values, early, late, smoothing_s, floor_v=0.0):
+    if not early[1] <= late[0]:
+        raise MeasurementError(f"early window {early} does not end before the late window {late}")
+    first = ring_envelope(time, values, *early, smoothing_s)
+    last = ring_envelope(time, values, *late, smoothing_s)
+
+    # compare with the floor where the early window is quieter
+    reference = max(first, floor_v)
+    if not reference > ROUNDING_V:
+        raise MeasurementError(f"no ringing between {early[0]:g} and {early[1]:g} s to compare with")
+    return last / reference, first, last

@@ -6,12 +6,16 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from amplifier_models import TANH_SWEEP_DBM, tanh_headroom_v, tanh_op1db_dbm, tanh_pin_dbm, tanh_pout_dbm
+from ladder.errors import MeasurementError
+from ladder.post_cell_stab import GATE_WIRING_PH
+from ladder.post_kick import LATE_S, PULSE_S, SMOOTHING_S, amplifier_ringing
 from ladder.post_p1db import nearest_index
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,41 +24,74 @@ FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+\.\d{4})$")
 ANY_FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eEinfa]+\s*$")
 ENVIRONMENT = {"SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2"}
 
-ZOUT_AT_100_GHZ = 50 / (1 + (2 * math.pi * 100e9 * 50 * 50e-15) ** 2)
+# Output with a conductance dip to -1 mS at 60 GHz across 100 fF; its resistance dips near there
+DIP_SUSCEPTANCE_S = 2 * math.pi * 60e9 * 100e-15
+DIP_RESISTANCE_OHM = -1e-3 / (1e-6 + DIP_SUSCEPTANCE_S ** 2)
+
+# Cell sweep: the worst gate loop at 50 pH, the worst output at 50 pH
+CELL_STAB_FILES = {
+    "zloop_0ph.dat": "zloop_positive_r.dat", "zloop_50ph.dat": "zloop_negative_r.dat",
+    "zloop_100ph.dat": "zloop_positive_r.dat", "zout_0ph.dat": "zout_rc.dat",
+    "zout_50ph.dat": "zout_dip_negative.dat", "zout_100ph.dat": "zout_dip_positive.dat",
+}
 
 # Round the input for 0 dBm output to the 0.25 dB sweep
 HEADROOM_PIN_DBM = round(float(tanh_pin_dbm(0.0)) * 4) / 4
 HEADROOM_V = tanh_headroom_v(HEADROOM_PIN_DBM)
 
 POSTS = {
-    "post_sp": ({"sp_tt_first_cut.dat": "sp.dat"}, {"s21_6g_db": (6.8208, 1e-3), "s21_12g_db": (5.8106, 1e-3)}),
-    "post_noise": ({"noise_27c.dat": "noise.dat"}, {
+    "post_sp": ({"sp.dat": "sp_tt_first_cut.dat", "sp_skin.dat": "sp_skin_constant.dat"}, {
+        "s21_6g_db": (6.8208, 1e-3), "s21_12g_db": (5.8106, 1e-3),
+        "k_min": (1.25625, 1e-4), "delta_max": (0.8955, 1e-4),
+        "k_min_q10": (7.0181, 1e-4), "delta_max_skin": (0.05, 1e-4),
+    }),
+    "post_sp_wired": ({"sp_wired.dat": "sp_tt_first_cut.dat", "sp_wired_skin.dat": "sp_skin_constant.dat"}, {
+        "k_min": (1.25625, 1e-4), "delta_max": (0.8955, 1e-4),
+        "k_min_q10": (7.0181, 1e-4), "delta_max_skin": (0.05, 1e-4),
+    }),
+    "post_noise": ({"noise.dat": "noise_27c.dat"}, {
         "nf_max_db": (10 * math.log10(1 + 10 / 6), 1e-4),
         "nf_2g_db": (10 * math.log10(1 + 2 / 6), 1e-4),
         "nf_6g_db": (10 * math.log10(2), 1e-4),
         "nf_10g_db": (10 * math.log10(1 + 10 / 6), 1e-4),
     }),
-    "post_power": ({"power_settled.dat": "power.dat"}, {"p_mw": (24.0, 1e-4)}),
-    "post_p1db": ({"p1db_tanh.dat": "p1db.dat"}, {
+    "post_power": ({"power.dat": "power_settled.dat"}, {"p_mw": (24.0, 1e-4)}),
+    "post_p1db": ({"p1db.dat": "p1db_tanh.dat"}, {
         "op1db_dbm": (tanh_op1db_dbm(TANH_SWEEP_DBM), 5e-3),
         "headroom_pout_dbm": (float(tanh_pout_dbm(HEADROOM_PIN_DBM)), 1e-4),
         "m1_margin_0dbm_v": (float(HEADROOM_V["m1_margin_v"]), 1e-4),
         "m2_margin_0dbm_v": (float(HEADROOM_V["m2_margin_v"]), 1e-4),
         "m2_vds_peak_0dbm_v": (float(HEADROOM_V["m2_vds_peak_v"]), 1e-4),
     }),
-    "post_cell_stab": ({"zloop_negative_r.dat": "zloop.dat", "zout_rc.dat": "zout.dat"}, {
+    "post_cell_stab": (CELL_STAB_FILES, {
         "gate_loop_r_ohm": (-5.0, 1e-4),
         "gate_loop_f_ghz": (20.0, 0.2),
-        "zout_re_min_ohm": (ZOUT_AT_100_GHZ, 1e-4),
+        "yout_re_min_ms": (-1.0, 1e-4),
+        "yout_re_min_ghz": (60.0, 1e-4),
+        "yout_re_min_ms_0ph": (20.0, 1e-4),
+        "yout_re_min_ms_100ph": (1.0, 1e-4),
+        "zout_re_min_ohm": (DIP_RESISTANCE_OHM, 3e-3),
+        "zout_re_min_ghz": (60.0, 1.0),
+    }),
+    "post_kick": ({"kick.dat": "kick_damped.dat"}, {
+        "ring_ratio": (math.exp(-7 / 2.5), 2e-3),
+        "ring_ratio_q10": (math.exp(-7 / 2), 1e-3),
+        "ring_ratio_skin": (math.exp(-7 / 2.5), 2e-3),
+        "tank_ratio": (1.0, 1e-3),
     }),
 }
 FIGURE_NAMES = {
     "post_sp": ["s21_min_db", "s21_max_db", "s11_max_db", "s12_max_db", "s22_max_db",
-                "k_min", "delta_max", "s21_1g_db", "s21_2g_db", "s21_6g_db", "s21_12g_db"],
+                "k_min", "delta_max", "s21_1g_db", "s21_2g_db", "s21_6g_db", "s21_12g_db",
+                "k_min_q10", "delta_max_q10", "k_min_skin", "delta_max_skin"],
+    "post_sp_wired": ["k_min", "delta_max", "k_min_q10", "delta_max_q10", "k_min_skin", "delta_max_skin"],
     "post_noise": ["nf_max_db", "nf_2g_db", "nf_6g_db", "nf_10g_db"],
     "post_power": ["p_mw"],
     "post_p1db": ["op1db_dbm", "headroom_pout_dbm", "m1_margin_0dbm_v", "m2_margin_0dbm_v", "m2_vds_peak_0dbm_v"],
-    "post_cell_stab": ["gate_loop_r_ohm", "gate_loop_f_ghz", "zout_re_min_ohm"],
+    "post_cell_stab": ["gate_loop_r_ohm", "gate_loop_f_ghz", "yout_re_min_ms", "yout_re_min_ghz",
+                       "yout_re_min_ms_0ph", "yout_re_min_ms_50ph", "yout_re_min_ms_100ph",
+                       "zout_re_min_ohm", "zout_re_min_ghz"],
+    "post_kick": ["ring_ratio", "ring_ratio_q10", "ring_ratio_skin", "ring_late_mv", "tank_ratio"],
 }
 
 
@@ -68,7 +105,7 @@ def run_post(script, folder, environment=ENVIRONMENT):
 
 
 def copy_case(files, folder):
-    for case, name in files.items():
+    for name, case in files.items():
         shutil.copy(CASES / case, folder / name)
 
 
@@ -110,16 +147,30 @@ def test_post_without_signoff_dir_fails(script):
     assert "SIGNOFF_DIR is not set" in result.stderr
 
 
-def test_post_sp_writes_touchstone_with_ports(tmp_path):
-    copy_case({"sp_tt_first_cut.dat": "sp.dat"}, tmp_path)
+@pytest.mark.parametrize("touchstone", ["pearl_ladder.s2p", "pearl_ladder_skin.s2p"])
+def test_post_sp_writes_touchstone_with_ports(tmp_path, touchstone):
+    copy_case(POSTS["post_sp"][0], tmp_path)
     assert run_post("post_sp", tmp_path).returncode == 0
-    lines = (tmp_path / "pearl_ladder.s2p").read_text().splitlines()
+    lines = (tmp_path / touchstone).read_text().splitlines()
     assert lines[:3] == ["! port 1 = rfin", "! port 2 = rfout", "# HZ S RI R 50"]
     assert len(lines) == 403
 
 
+@pytest.mark.parametrize("script, present", [
+    ("post_sp", {"sp.dat": "sp_tt_first_cut.dat"}),
+    ("post_sp_wired", {"sp_wired.dat": "sp_tt_first_cut.dat"}),
+    ("post_cell_stab", {name: case for name, case in CELL_STAB_FILES.items() if name != "zout_100ph.dat"}),
+])
+def test_post_with_one_file_missing_fails_with_no_figure(tmp_path, script, present):
+    copy_case(present, tmp_path)
+    result = run_post(script, tmp_path)
+    assert result.returncode == 2
+    assert "no such file" in result.stderr
+    assert not figures_of(result.stdout)
+
+
 def test_post_power_unsettled_prints_no_power(tmp_path):
-    copy_case({"power_unsettled.dat": "power.dat"}, tmp_path)
+    copy_case({"power.dat": "power_unsettled.dat"}, tmp_path)
     result = run_post("post_power", tmp_path)
     assert result.returncode == 2
     assert "not settled" in result.stderr
@@ -127,7 +178,7 @@ def test_post_power_unsettled_prints_no_power(tmp_path):
 
 
 def test_post_noise_without_temperature_fails(tmp_path):
-    copy_case({"noise_27c.dat": "noise.dat"}, tmp_path)
+    copy_case({"noise.dat": "noise_27c.dat"}, tmp_path)
     result = run_post("post_noise", tmp_path, environment={})
     assert result.returncode == 2
     assert "SIGNOFF_TEMP is not set" in result.stderr
@@ -135,11 +186,92 @@ def test_post_noise_without_temperature_fails(tmp_path):
 
 
 def test_post_sp_on_garbled_data_fails(tmp_path):
-    copy_case({"wrdata_word.dat": "sp.dat"}, tmp_path)
+    copy_case({"sp.dat": "wrdata_word.dat"}, tmp_path)
     result = run_post("post_sp", tmp_path)
     assert result.returncode == 2
     assert "not numeric" in result.stderr
     assert not figures_of(result.stdout)
+
+
+# Cell sweep worst cases
+
+@pytest.mark.parametrize("order", ["first", "last"])
+def test_post_cell_stab_picks_the_worst_wiring_in_either_place(tmp_path, order):
+    worst, other = ("0ph", "100ph") if order == "first" else ("100ph", "0ph")
+    copy_case({
+        f"zloop_{worst}.dat": "zloop_negative_r.dat", "zloop_50ph.dat": "zloop_positive_r.dat",
+        f"zloop_{other}.dat": "zloop_positive_r.dat", f"zout_{worst}.dat": "zout_dip_negative.dat",
+        "zout_50ph.dat": "zout_dip_positive.dat", f"zout_{other}.dat": "zout_rc.dat",
+    }, tmp_path)
+    result = run_post("post_cell_stab", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert float(figures["gate_loop_r_ohm"]) == pytest.approx(-5.0, abs=1e-4)
+    assert float(figures["yout_re_min_ms"]) == pytest.approx(-1.0, abs=1e-4)
+    assert float(figures[f"yout_re_min_ms_{worst}"]) == pytest.approx(-1.0, abs=1e-4)
+    assert float(figures[f"yout_re_min_ms_{other}"]) == pytest.approx(20.0, abs=1e-4)
+
+
+# Kick
+
+def kick_row_limit():
+    config = tomllib.loads((ROOT / "signoff" / "pearl_ladder.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["figure"] == "kick.ring_ratio")
+    return row["max"]
+
+
+def test_damped_kick_meets_the_row_and_undamped_fails_it(tmp_path):
+    limit = kick_row_limit()
+    copy_case({"kick.dat": "kick_damped.dat"}, tmp_path)
+    damped = figures_of(run_post("post_kick", tmp_path).stdout)
+    copy_case({"kick.dat": "kick_undamped.dat"}, tmp_path)
+    result = run_post("post_kick", tmp_path)
+    assert result.returncode == 0, result.stderr
+    undamped = figures_of(result.stdout)
+
+    assert float(damped["ring_ratio"]) < limit
+    assert float(undamped["ring_ratio"]) == pytest.approx(1.0, abs=0.01)
+    assert float(undamped["ring_ratio"]) > limit
+    assert float(undamped["ring_ratio_skin"]) == pytest.approx(math.exp(-7 / 2), abs=1e-3)
+
+
+def test_kick_that_damps_the_lossless_tank_fails(tmp_path):
+    copy_case({"kick.dat": "kick_tank_damped.dat"}, tmp_path)
+    result = run_post("post_kick", tmp_path)
+    assert result.returncode == 2
+    assert "integration damps" in result.stderr
+    assert not figures_of(result.stdout)
+
+
+def test_garbled_kick_fails(tmp_path):
+    copy_case({"kick.dat": "wrdata_word.dat"}, tmp_path)
+    result = run_post("post_kick", tmp_path)
+    assert result.returncode == 2
+    assert not figures_of(result.stdout)
+
+
+def test_kick_that_never_reaches_the_output_fails():
+    time = np.linspace(0, 11.5e-9, 23001)
+    after = np.clip(time - 1e-9, 0, None)
+    quiet = 0.3 + 1e-4 * np.exp(-after / 2e-9) * np.sin(2 * np.pi * 10e9 * after)
+    with pytest.raises(MeasurementError, match="did not reach the output"):
+        amplifier_ringing(time, quiet, "out_q10")
+
+
+# Decks against their post steps
+
+def test_cell_stab_deck_sweeps_the_wiring_its_post_step_reads():
+    deck = (ROOT / "benches" / "cell_stab.sp").read_text()
+    sweep = re.search(r"^\s*foreach ph ([\d ]+)$", deck, re.MULTILINE)
+    assert sweep and tuple(int(value) for value in sweep.group(1).split()) == GATE_WIRING_PH
+
+
+def test_kick_deck_pulses_and_runs_as_its_post_step_expects():
+    deck = (ROOT / "benches" / "kick.sp").read_text()
+    pulse = re.search(r"^Vkick .* pulse\(0 \S+ (\S+)n ", deck, re.MULTILINE)
+    stop = re.search(r"^\s*tran \S+ (\S+)n ", deck, re.MULTILINE)
+    assert pulse and float(pulse.group(1)) * 1e-9 == pytest.approx(PULSE_S[0])
+    assert stop and float(stop.group(1)) * 1e-9 >= LATE_S[1] + SMOOTHING_S / 2
 
 
 @pytest.mark.parametrize("values, target, index", [

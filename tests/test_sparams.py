@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from ladder.errors import MeasurementError
-from ladder.sparams import db, delta, rollett_k, sp_figures, value_at, window, worst_max, worst_min
+from ladder.sparams import (db, delta, rollett_k, sp_figures, stability_figures, value_at, window, worse_stability,
+                            worst_max, worst_min)
 from ladder.touchstone import read_s2p, read_wrdata, write_s2p
 
 CASES = Path(__file__).parent / "cases"
@@ -130,6 +131,40 @@ def test_value_at_interpolates_and_fails_outside():
     assert value_at(freq, np.array([4.0, 8.0]), 2 * GHZ) == 8.0
     with pytest.raises(MeasurementError, match="outside"):
         value_at(freq, np.array([4.0, 8.0]), 2.1 * GHZ)
+
+
+# Stability figures
+
+def constant_network(tmp_path, s11, s21, s12, s22, name):
+    freq = np.linspace(0.1, 40, 400) * GHZ
+    s = np.empty((400, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    write_s2p(tmp_path / f"{name}.s2p", freq, s)
+    return read_s2p(tmp_path / f"{name}.s2p")
+
+
+def test_stability_figures_of_a_constant_two_port(tmp_path):
+    # K = (1 - 0.25 - 0.25 + 0.05^2) / (2 * 0.2), delta = 0.25 - 0.2
+    figures = stability_figures(constant_network(tmp_path, 0.5, 2.0, 0.1, 0.5, "constant"))
+    assert figures == {"k_min": pytest.approx(1.25625, rel=1e-9), "delta_max": pytest.approx(0.05, rel=1e-9)}
+
+
+def test_stability_figures_ignore_values_past_40_ghz(tmp_path):
+    freq = np.linspace(0.1, 50, 500) * GHZ
+    s = np.zeros((500, 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = np.where(freq > 40.05 * GHZ, 0.99, 0.5)
+    s[:, 1, 0], s[:, 0, 1] = 2.0, 0.1
+    write_s2p(tmp_path / "edge.s2p", freq, s)
+    figures = stability_figures(read_s2p(tmp_path / "edge.s2p"))
+    assert figures["k_min"] == pytest.approx(1.25625, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [
+    ({"k_min": 3.0, "delta_max": 0.9}, {"k_min": 1.5, "delta_max": 0.2}),
+    ({"k_min": 1.5, "delta_max": 0.2}, {"k_min": 3.0, "delta_max": 0.9}),
+])
+def test_worse_stability_takes_least_k_and_greatest_delta_in_either_order(first, second):
+    assert worse_stability(first, second) == {"k_min": 1.5, "delta_max": 0.9}
 
 
 # First cut at the typical corner

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from ladder.errors import MeasurementError
-from ladder.stability import least_loop_resistance, least_real, series_resonances
+from ladder.stability import least_conductance, least_loop_resistance, least_resistance, series_resonances
 
 GHZ = 1e9
 
@@ -71,15 +71,51 @@ def test_non_finite_impedance_fails():
 
 # Least real part
 
-@pytest.mark.parametrize("real, least", [
-    (lambda f: f, 0.1),
-    (lambda f: 100 - f, 0.0),
-    (lambda f: 10 + np.abs(f - 50), 10.0),
+@pytest.mark.parametrize("real, least, where", [
+    (lambda f: f, 0.1, 0.1),
+    (lambda f: 100 - f, 0.0, 100.0),
+    (lambda f: 10 + np.abs(f - 50), 10.0, 50.0),
 ])
-def test_least_real_picks_least_in_window(real, least):
+def test_least_resistance_picks_least_in_window(real, least, where):
     # window 0.1 to 100 GHz, with -100 ohm just outside it
     freq = np.concatenate(([0.05], np.linspace(0.1, 100, 1000), [110.0])) * GHZ
     resistance = real(freq / GHZ)
     resistance[0] = resistance[-1] = -100.0
     z = resistance + 1j * freq / GHZ
-    assert least_real(freq, z, 0.1 * GHZ, 100 * GHZ) == pytest.approx(least, abs=1e-9)
+    value, frequency = least_resistance(freq, z, 0.1 * GHZ, 100 * GHZ)
+    assert value == pytest.approx(least, abs=1e-9)
+    assert frequency == pytest.approx(where * GHZ, abs=0.06 * GHZ)
+
+
+def dipping_output(centre_ghz, depth):
+    # 2 mS less a Gaussian dip, in parallel with 100 fF
+    freq = np.linspace(0.1, 100, 1000) * GHZ
+    conductance = 2e-3 - depth * np.exp(-(((freq / GHZ - centre_ghz) / 5) ** 2))
+    return freq, 1 / (conductance + 1j * 2 * np.pi * freq * 100e-15)
+
+
+@pytest.mark.parametrize("centre, depth, least", [(20.0, 3e-3, -1e-3), (80.0, 1e-3, 1e-3)])
+def test_least_conductance_finds_the_dip(centre, depth, least):
+    freq, z = dipping_output(centre, depth)
+    value, frequency = least_conductance(freq, z, 0.1 * GHZ, 100 * GHZ)
+    assert value == pytest.approx(least, abs=1e-7)
+    assert frequency == pytest.approx(centre * GHZ, abs=0.06 * GHZ)
+
+
+def test_capacitive_output_reads_its_conductance_where_resistance_fades():
+    # 50 ohm in parallel with 50 fF: resistance falls toward 100 GHz, conductance stays 20 mS
+    freq = np.linspace(0.1, 100, 1000) * GHZ
+    z = 50 / (1 + 1j * 2 * np.pi * freq * 50 * 50e-15)
+    resistance, at = least_resistance(freq, z, 0.1 * GHZ, 100 * GHZ)
+    conductance, _ = least_conductance(freq, z, 0.1 * GHZ, 100 * GHZ)
+    assert at == 100 * GHZ
+    assert resistance == pytest.approx(50 / (1 + (2 * math.pi * 100 * GHZ * 50 * 50e-15) ** 2), rel=1e-9)
+    assert conductance == pytest.approx(20e-3, rel=1e-9)
+
+
+def test_zero_impedance_has_no_conductance():
+    freq = np.linspace(0.1, 100, 1000) * GHZ
+    z = np.full(1000, 5.0 + 0j)
+    z[10] = 0
+    with pytest.raises(MeasurementError, match="zero"):
+        least_conductance(freq, z, 0.1 * GHZ, 100 * GHZ)

@@ -7,7 +7,7 @@ import pytest
 
 from amplifier_models import tanh_op1db_dbm, tanh_pout_dbm
 from ladder.errors import MeasurementError
-from ladder.transient import compression_point, settled_average
+from ladder.transient import compression_point, ring_envelope, ring_ratio, settled_average
 
 NS = 1e-9
 
@@ -80,3 +80,87 @@ def test_fewer_than_5_powers_fail():
     pin = np.array([-30.0, -20.0, -10.0, 0.0])
     with pytest.raises(MeasurementError, match="at least 5"):
         compression_point(pin, pin + np.array([10.0, 10.0, 10.0, 5.0]))
+
+
+# Ring-down
+
+RING_HZ = 30e9
+EARLY = (2 * NS, 4 * NS)
+LATE = (9 * NS, 11 * NS)
+SMOOTHING = 0.5 * NS
+
+
+def uneven_time(stop=11.5 * NS):
+    # alternate 0.3 and 0.7 ps steps, as an adaptive step would
+    steps = np.resize([0.3e-12, 0.7e-12], int(stop / 0.5e-12))
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def ringing(time, tau, amplitude=0.05, start=1 * NS):
+    # decaying (tau > 0), undamped (None) or growing (tau < 0) sine over a drifting level
+    after = np.clip(time - start, 0, None)
+    envelope = amplitude * (np.exp(-after / tau) if tau else 1.0)
+    ring = np.where(time >= start, envelope * np.sin(2 * np.pi * RING_HZ * after), 0.0)
+    return 0.4 + 0.03 * np.exp(-time / (90 * NS)) + 0.01 * time / (11 * NS) + ring
+
+
+@pytest.mark.parametrize("tau, expected", [
+    (2 * NS, math.exp(-3.5)),
+    (4 * NS, math.exp(-7 / 4)),
+    (-20 * NS, math.exp(7 / 20)),
+])
+def test_ring_ratio_follows_the_envelope(tau, expected):
+    time = uneven_time()
+    ratio, early, late = ring_ratio(time, ringing(time, tau), EARLY, LATE, SMOOTHING)
+    assert ratio == pytest.approx(expected, rel=0.02)
+
+    # a decaying ring peaks at the start of each window, a growing one at its end
+    peak = EARLY[0] if tau > 0 else EARLY[1]
+    assert early == pytest.approx(0.05 * math.exp(-(peak - 1 * NS) / tau), rel=0.02)
+
+
+def test_undamped_ringing_keeps_a_ratio_of_1():
+    time = uneven_time()
+    ratio, early, late = ring_ratio(time, ringing(time, None), EARLY, LATE, SMOOTHING)
+    assert ratio == pytest.approx(1.0, abs=0.01)
+    assert early == pytest.approx(0.05, rel=0.01)
+
+
+def test_slow_drift_alone_does_not_ring():
+    time = uneven_time()
+    level = 0.4 + 0.03 * np.exp(-time / (90 * NS)) + 0.01 * time / (11 * NS)
+    assert ring_envelope(time, level, *EARLY, SMOOTHING) < 1e-6
+
+
+def test_floor_stands_in_for_a_quiet_early_window():
+    time = uneven_time()
+    values = ringing(time, 0.3 * NS, amplitude=1e-3)
+    ratio, early, _ = ring_ratio(time, values, EARLY, LATE, SMOOTHING, floor_v=1e-4)
+    assert early < 1e-4
+    assert ratio < 1e-3
+
+
+def test_flat_record_has_nothing_to_compare():
+    time = uneven_time()
+    with pytest.raises(MeasurementError, match="no ringing"):
+        ring_ratio(time, np.full(len(time), 0.4), EARLY, LATE, SMOOTHING)
+
+
+def test_late_window_before_the_early_one_fails():
+    time = uneven_time()
+    with pytest.raises(MeasurementError, match="does not end before"):
+        ring_ratio(time, ringing(time, 2 * NS), LATE, EARLY, SMOOTHING)
+
+
+def test_record_short_of_the_late_window_fails():
+    time = uneven_time(stop=11.1 * NS)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        ring_ratio(time, ringing(time, 2 * NS), EARLY, LATE, SMOOTHING)
+
+
+def test_ringing_with_nan_fails():
+    time = uneven_time()
+    values = ringing(time, 2 * NS)
+    values[5000] = math.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        ring_envelope(time, values, *EARLY, SMOOTHING)

@@ -33,9 +33,41 @@ LOOP_OHM = -5.0
 LOOP_HENRY = 1e-9
 LOOP_RESONANCE_HZ = 20e9
 
+# Gate loop: series RLC resonating at 30 GHz with R = +8 ohm
+POSITIVE_LOOP_OHM = 8.0
+POSITIVE_LOOP_RESONANCE_HZ = 30e9
+
 # Output port: 50 ohm in parallel with 50 fF
 ZOUT_OHM = 50.0
 ZOUT_FARAD = 50e-15
+
+# Output port: 100 fF with a conductance of 2 mS that dips by a Gaussian 5 GHz wide
+DIP_FARAD = 100e-15
+DIP_BASE_S = 2e-3
+DIP_WIDTH_HZ = 5e9
+DIPS = {"zout_dip_positive.dat": (40e9, 1e-3), "zout_dip_negative.dat": (60e9, 3e-3)}
+
+# Kick: ringing at 10 GHz from 1 ns on, over a level with a slow drift, uneven steps to 11.5 ns
+KICK_STEPS_S = (4e-12, 6e-12)
+KICK_STOP_S = 11.5e-9
+KICK_AT_S = 1e-9
+KICK_RING_HZ = 10e9
+KICK_LEVEL_V = 0.3
+KICK_DRIFT_V = 0.02
+KICK_DRIFT_TAU_S = 100e-9
+TANK_V = 0.25
+
+# Each output rings from its amplitude with its time constant, none for undamped
+KICKS = {
+    "kick_damped.dat": {"out_q10": (0.05, 2e-9), "out_skin": (0.05, 2.5e-9), "tank": (TANK_V, None)},
+    "kick_undamped.dat": {"out_q10": (0.1, None), "out_skin": (0.05, 2e-9), "tank": (TANK_V, None)},
+    "kick_tank_damped.dat": {"out_q10": (0.05, 2e-9), "out_skin": (0.05, 4e-9), "tank": (TANK_V, 5e-9)},
+}
+
+# Two-port of constant S on ports 3 and 4, as the sp bench sweeps it
+SKIN_S = {"S_3_3": 0.5, "S_4_3": 2.0, "S_3_4": 0.1, "S_4_4": 0.5}
+SP_POINTS = 400
+SP_SWEEP_HZ = (0.1e9, 40e9)
 
 # Broken files: two good rows, then each damaged one way
 GOOD_WRDATA = [[1e9, 0.5, 0.1], [2e9, 0.4, 0.2]]
@@ -128,10 +160,45 @@ def impedances(folder):
     zloop = LOOP_OHM + 1j * omega * LOOP_HENRY + 1 / (1j * omega * capacitance)
     write_wrdata(folder, "zloop_negative_r.dat", "frequency", freq, {"zloop": zloop})
 
+    capacitance = 1 / ((2 * np.pi * POSITIVE_LOOP_RESONANCE_HZ) ** 2 * LOOP_HENRY)
+    zloop = POSITIVE_LOOP_OHM + 1j * omega * LOOP_HENRY + 1 / (1j * omega * capacitance)
+    write_wrdata(folder, "zloop_positive_r.dat", "frequency", freq, {"zloop": zloop})
+
     # parallel RC output
     freq = np.arange(1, 1201) * 0.1e9
     zout = ZOUT_OHM / (1 + 1j * 2 * np.pi * freq * ZOUT_OHM * ZOUT_FARAD)
     write_wrdata(folder, "zout_rc.dat", "frequency", freq, {"zout": zout})
+
+    # outputs whose conductance dips inside the band
+    freq = np.arange(1, 1001) * 0.1e9
+    for name, (centre, depth) in DIPS.items():
+        conductance = DIP_BASE_S - depth * np.exp(-(((freq - centre) / DIP_WIDTH_HZ) ** 2))
+        zout = 1 / (conductance + 1j * 2 * np.pi * freq * DIP_FARAD)
+        write_wrdata(folder, name, "frequency", freq, {"zout": zout})
+
+
+def constant_two_port(folder):
+    freq = np.linspace(*SP_SWEEP_HZ, SP_POINTS)
+    vectors = {name: np.full(SP_POINTS, value, dtype=complex) for name, value in SKIN_S.items()}
+    write_wrdata(folder, "sp_skin_constant.dat", "frequency", freq, vectors)
+
+
+def kicks(folder):
+    # step unevenly, 4 and 6 ps in turn
+    count = int(KICK_STOP_S / sum(KICK_STEPS_S)) * 2 + 1
+    steps = np.resize(np.array(KICK_STEPS_S), count - 1)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    after = np.clip(time - KICK_AT_S, 0, None)
+    started = time >= KICK_AT_S
+    level = KICK_LEVEL_V + KICK_DRIFT_V * np.exp(-time / KICK_DRIFT_TAU_S)
+
+    for name, outputs in KICKS.items():
+        vectors = {}
+        for output, (amplitude, tau) in outputs.items():
+            envelope = amplitude * (np.exp(-after / tau) if tau else np.ones_like(after))
+            ringing = np.where(started, envelope * np.sin(2 * np.pi * KICK_RING_HZ * after), 0.0)
+            vectors[output] = ringing if output == "tank" else level + ringing
+        write_wrdata(folder, name, "time", time, vectors)
 
 
 def broken(folder):
@@ -146,7 +213,7 @@ def broken(folder):
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     folder.mkdir(parents=True, exist_ok=True)
-    for case in (noise, p1db, power, impedances, broken):
+    for case in (noise, p1db, power, impedances, constant_two_port, kicks, broken):
         case(folder)
 
 

@@ -1,0 +1,37 @@
+Stability of pearl-ladder with gate wiring
+.include circuits/gate_line.sp
+.include circuits/drain_line.sp
+.include benches/netlists/gate_line_skin.sp
+.include benches/netlists/drain_line_skin.sp
+.include benches/netlists/da_cell_wired.sp
+.include benches/netlists/da_core_wired.sp
+.include benches/netlists/pearl_ladder_wired.sp
+.include benches/netlists/pearl_ladder_wired_skin.sp
+
+* supply and the bench's bias current, one source for each amplifier
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 0.5m
+Ibias_skin vdd ibias_skin 0.5m
+
+* 50 ohm ports, 1 and 2 on the product's inductors, 3 and 4 on skin-effect inductors
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+V3 p3 0 dc 0 ac 0 portnum 3 z0 50
+V4 p4 0 dc 0 ac 0 portnum 4 z0 50
+
+* 0.3 nH in each vg2 path and 100 pH at each M2's gate, the worst of cell_stab's sweep;
+* apart from the sp bench because ngspice's sp slows sharply with more ports
+Xdut p1 p2 ibias vdd 0 pearl_ladder_wired lvg2=0.3n lgate=100p
+Xskin p3 p4 ibias_skin vdd 0 pearl_ladder_wired_skin lvg2=0.3n lgate=100p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+sp lin 400 0.1e9 40e9
+wrdata sp_wired.dat S_1_1 S_2_1 S_1_2 S_2_2
+wrdata sp_wired_skin.dat S_3_3 S_4_3 S_3_4 S_4_4
+.endc
+.end
