@@ -22,11 +22,11 @@ let vth = @n.xm1.nsg13_lv_nmos[vth]
 let ft = gm / (2 * pi * cgg)
 wrdata gmid.dat v(g) id gm gds cgg vdsat vth ft
 
-* report at the gain cell's density, 5 mA in 66 um
+* report at the gain cell's density, 5 mA in 80 um
 let gm_over_id = gm / id
 let ft_ghz = ft / 1e9
-meas dc vgs_at_density find v(g) when id=0.758e-3
-meas dc gm_over_id_at_density find gm_over_id when id=0.758e-3
-meas dc ft_ghz_at_density find ft_ghz when id=0.758e-3
+meas dc vgs_at_density find v(g) when id=0.625e-3
+meas dc gm_over_id_at_density find gm_over_id when id=0.625e-3
+meas dc ft_ghz_at_density find ft_ghz when id=0.625e-3
 .endc
 .end

@@ -2,11 +2,17 @@
 
 .subckt da_cell g d vg2 vss
 
-* 30 mS at 5 mA (gm/ID 6) covers the port blocks' loss, 1 um fingers keep gate resistance low
-XM1 x g vss vss sg13_lv_nmos w=66u l=0.13u ng=66
+* 80 um at 5 mA (gm/ID near 6.5), 1 um fingers keep gate resistance low
+XM1 x g s vss sg13_lv_nmos w=80u l=0.13u ng=80
+
+* about 6.6 ohm of rppd takes the low-frequency gain down with the terminations'
+* resistor corner and narrows the gm spread; 2.4 pF across it restores the
+* gain toward 12 GHz, where the terminations and degeneration matter less
+XRs s vss vss rppd w=50u l=1u
+XCs s vss cap_cmim w=40u l=40u
 
 * wide M2 lowers VGS2, which sets M1's headroom at slow corners
-XM2 d gate2 x vss sg13_lv_nmos w=150u l=0.13u ng=75
+XM2 d gate2m x vss sg13_lv_nmos w=160u l=0.13u ng=80
 
 * about 56 ohm damps 0.3 nH of vg2 wiring against the local bypass, leaving
 * the cascode-gate loop above +40 ohm at every corner
@@ -15,6 +21,10 @@ XRgx vg2 gate2 vss rsil w=2u l=15u
 * local 2 pF holds M2's gate at AC ground, so Rgx adds no tilt; without it
 * the wiring resonance needs Rgx near 56 ohm and Rgx with Cgs2 costs 0.35 dB at 12 GHz
 XCl gate2 vss cap_cmim w=36u l=36u
+
+* a few ohms right at M2's gate bus damp the loop of Cgs2 with the wiring
+* from the local bypass, which Rgx no longer reaches
+XRgd gate2 gate2m vss rsil w=4u l=1u
 
 * estimated wire loads
 XCg g vss cparasitic c=6f
