@@ -2,13 +2,13 @@
 
 .subckt gate_line in t1 t2 t3 t4 end vss
 
-* 0.32 nH on the degenerated cells' input lifts the line impedance toward
+* 0.35 nH on the degenerated cells' input lifts the line impedance toward
 * 12 GHz and offsets part of the gate-line loss
-.param lg=0.32n
+.param lg=0.35n
 
 * m-derived input half-section, m = 0.6
 XLa in a inductor_q10 l={0.533 * lg}
-XCa a vss cap_cmim w=5.06u l=5.06u
+XCa a vss cap_cmim w=5.29u l=5.29u
 
 * m-derived series arm merged with the first half-section
 XL0 in t1 inductor_q10 l={0.8 * lg}
@@ -19,5 +19,5 @@ XL4 t4 end inductor_q10 l={0.8 * lg}
 
 * m-derived end half-section
 XLb end b inductor_q10 l={0.533 * lg}
-XCb b vss cap_cmim w=5.06u l=5.06u
+XCb b vss cap_cmim w=5.29u l=5.29u
 .ends gate_line

@@ -5,7 +5,7 @@
 * replica of M1, its degeneration and M2 at 1/10 width in the cells' unit
 * fingers, so 0.5 mA sets 5 mA a cell
 XM1 x ibias s vss sg13_lv_nmos w=8u l=0.13u ng=8
-XRs s vss vss rppd w=5u l=1u
+XRs s vss vss rppd w=6u l=1u
 XM2 ibias vg2 x vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * gate node bypass

@@ -14,3 +14,16 @@ The two-diode clamp in the first cut conducted at tt and slow_hot and held vg2 a
 ## Still open
 
 The tilt at tt is 0.9 dB against a budget of 0.4 dB, and VDS1 - VDSAT1 is near 0.06 V at the slow corners against a budget of 0.1 V. Both stand in signoff/pending. The gm/ID tables show that a lower current density narrows the gm spread and lowers VDSAT1, so the next step is a wider M1 with source degeneration, which also answers the resistor-against-transistor crossing.
+
+## After the source degeneration
+
+The RC degeneration of the gain cell (see gain-spread.md) compensates the tilt. At tt, S21 is 7.92 dB at 1 GHz and 7.95 dB at 12 GHz, so the tilt budget of 0.4 dB is met (sp bench at tt, schematic). The degeneration drops about 33 mV at 5 mA, so M1's headroom fell further. The attempts below were sp runs on the schematic with the degenerated cell.
+
+| Attempt | Change | VDS1 - VDSAT1 slow_hot / slow_cold (V) | S21 at 12 GHz, slow_hot (dB) |
+|---|---|---|---|
+| 5 | degenerated cell, 6.6 ohm (M1 80 um, M2 160 um) | 0.047 / 0.039 | 6.00 |
+| 6 | M2 240 um, gate and drain sections 0.28 and 0.38 nH | 0.090 / 0.078 | 4.91 |
+| 7 | M2 320 um, gate and drain sections 0.28 and 0.40 nH | 0.117 / 0.102 | 3.98 |
+| 8 | M1 110 um over 9 ohm, 2.7 pF | 0.058 / 0.048 | 6.73, with 10.1 dB at 6 GHz at fast_cold_rc_high |
+
+A wider M2 runs at a lower current density, where its fT is near 25 GHz, so the pole at the cascode node falls into the band and the 12 GHz gain drops by more than the headroom gives back. At 1.2 V the same slow_hot cell gains 0.6 dB over its 1.08 V figure at both ends of the band, which is what the missing headroom costs. The design as built (5.6 ohm of degeneration) reads 0.054 V at slow_hot and 0.045 V at slow_cold. The budget of 0.1 V is still missed after these attempts, so `m1_headroom` stays pending with that figure.
