@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases by hand and reported the faults below with the failing case each showed. A second reading of the plan added cases C1 to C3. The plan was fixed as shown, and no limit was eased. Where a row still stands open, the pending key in ``signoff/pending`` is named.
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked concrete cases by hand and reported the faults below with the failing case each showed. A second reading of the plan added cases C1 to C3, and the stability benches added C4 to C6. The plan was fixed as shown, and no limit was eased. Where a row still stands open, the pending key in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - A 10 ohm Rgx does not damp the cascode-gate loop. With 30 mS, 60 fF, 100 fF and 0.2 nH of gate wiring the loop shows -37 ohm near 58 GHz. K stops at 40 GHz and cannot see an unstable pole.
      - serious
      - Rgx sized on the cell_stab bench with 0.3 nH in the vg2 path, and a 2 pF bypass placed at M2's gate inside the cell, after Rgx. Without that capacitor 10 ohm left the cell's output resistance near -18 ohm at 28 GHz. With it the loop keeps +45 ohm or more with Rgx at 56 ohm, and +10 ohm with 10 ohm.
-     - cell_stab bench, rows ``cell_gate_loop`` and ``cell_zout`` at every corner. Planted fault ``gate_bypass_side.patch`` moves the bypass ahead of Rgx and fails ``s21_min``. The transient kick of the whole amplifier is not built (``kick``).
+     - cell_stab bench, rows ``cell_gate_loop`` and ``cell_yout`` at every corner. Planted fault ``gate_bypass_side.patch`` moves the bypass ahead of Rgx and fails ``s21_min``. The kick bench (C6) runs the whole amplifier with the same wiring.
    * - R3
      - The cascode-gate bias cannot keep M1 saturated at slow_cold. VGS2 is near 0.8 V, so vg2 must reach 1.03 to 1.10 V from a 1.08 V supply.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had only the requirement
      - The output-impedance figure of cell_stab can pass a cell whose cascode-gate loop oscillates, and the whole-amplifier kick has no gate-path inductance.
      - serious
      - cell_stab now also judges the loop at the vg2 pin, cell side plus wiring and bypass, by its series resistance where the reactance crosses zero. Before the local bypass was added, the 10 ohm case kept +7 ohm in the loop but took the output resistance negative, so both figures are rows.
-     - Rows ``cell_gate_loop`` and ``cell_zout``. The kick with 0.3 nH in each vg2 path is not built (``kick``).
+     - Rows ``cell_gate_loop`` and ``cell_yout``, and the kick bench with 0.3 nH in each vg2 path (row ``kick``).
    * - C2
      - Resistors and transistors vary apart. Fast transistors with wcs terminations give about 9.6 dB at 1 GHz, slow transistors with bcs terminations 5.5 dB before tilt, so the spread exceeds the 4 dB window.
      - serious
@@ -60,5 +60,20 @@ The plan was reviewed before design work by readers who had only the requirement
    * - C3
      - The inductor model's fixed shunt loss makes Q fall as 1/f, which adds damping at 40 GHz that a real spiral does not have and can hide an unstable port.
      - serious
-     - Not fixed yet. K, delta and the kick must also run with a skin-effect inductor model, Q of 10 at 10 GHz from a series resistance rising as the square root of frequency.
-     - Not built (``inductor-lowloss``).
+     - ``inductor_skin`` gives Q of 10 at 10 GHz from a series resistance that rises as the square root of frequency (five R-L sections, within 1.2% from 0.1 to 100 GHz), so its Q is 20 at 40 GHz where the product's model has 2.5. The sp, sp_wired and kick benches run a copy of the amplifier with it beside the product and judge the worse. On the degenerated cell at fast_cold, K falls from 8.13 with ``inductor_q10`` to 5.80 with ``inductor_skin`` (sp bench, schematic). With the gate wiring of C5 only the skin-effect copy oscillates.
+     - Rows ``k_min`` and ``delta_max`` (sp), ``k_min_wired`` and ``delta_max_wired`` (sp_wired) and ``kick``. ``tests/test_inductor_skin.py`` checks Q and the square-root law from an ngspice AC run of the model.
+   * - C4
+     - The ``cell_zout`` row read the least real part of the cell's output impedance, which for a capacitive output falls as the inverse square of frequency toward the top of the sweep. It read 0.93 ohm at 100 GHz at slow_cold whatever the damping, so its margin could not be read.
+     - minor
+     - The row is now ``cell_yout``, the least real part of the output admittance. It has the same sign and does not fade with frequency. Without gate wiring it reads the cascode's output conductance, 0.09 to 0.16 mS at 0.1 GHz, and a dip below that shows where it lies. The least output resistance is still printed beside it.
+     - cell_stab bench, row ``cell_yout`` at every corner. The post step is tested on a conductance dip of known depth and place.
+   * - C5
+     - The local bypass sits between Rgx and M2's gate, so the wiring from it to M2's gate bus is undamped. On the first-cut cell at fast_cold, 50 pH there took the output resistance to -3.8 ohm at 61 GHz, and 100 pH in every cell took K to 0.24 at 40 GHz and made the amplifier oscillate at 42 GHz.
+     - serious
+     - An rsil at M2's gate after the bypass (``XRgd``). The 4 ohm now in da_cell holds 50 pH but not 100 pH. About 17 ohm is the least that holds ``cell_yout``, the wired K and delta and the kick at all five corners with the skin-effect inductor, and 20 ohm keeps the wired K at 1.30 for 0.29 dB of S21 at 12 GHz at slow_hot. The sweep is in ``doc/notes/m2-gate-loop.md``.
+     - cell_stab sweeps 0, 50 and 100 pH at M2's gate (``cell_yout``), sp_wired and kick use 100 pH. Pending until ``XRgd`` is resized.
+   * - C6
+     - K from an AC run assumes the circuit has no unstable pole. With 100 pH at each M2's gate, the first-cut amplifier with the product's inductors still rang with 112 mV at 42 GHz from 8 to 10 ns after a 20 ps input pulse at fast_cold, while the sp bench read K of 11.1.
+     - serious
+     - The kick bench drives both inductor models with 0.3 nH in each vg2 path and 100 pH at each M2's gate from a 0.2 V, 20 ps pulse through 50 ohm. It compares the ringing from 9 to 11 ns with that from 2 to 4 ns after the pulse, with drift slower than 2 GHz taken out, and the row holds the ratio at 0.1 or less. A lossless 50 GHz tank in the same deck must keep 90% of its ringing, or the run fails, so that the integration cannot damp what it judges.
+     - kick bench at every corner, row ``kick``. The post step is tested on damped sinusoids of known decay, an undamped one that fails the row, a damped tank and a garbled file.

@@ -57,7 +57,7 @@ def main():
     for wiring in GATE_WIRING_PH:
         figures[f"yout_re_min_ms_{wiring}ph"] = outputs[wiring][0] * 1e3
 
-    # report the output resistance too, whose least value sits at 100 GHz where the output is capacitive
+    # report the least output resistance too, which without a dip sits at 100 GHz where the output is capacitive
     figures["zout_re_min_ohm"] = outputs[resistance_worst][2]
     figures["zout_re_min_ghz"] = outputs[resistance_worst][3] / 1e9
     print_figures(figures)

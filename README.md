@@ -43,7 +43,9 @@ The project's own rows, from the same run:
 | Row | Limit | Value | Worst corner |
 |---|---|---|---|
 | Cascode-gate loop resistance at resonance | above 0 ohm | 45.0 ohm | fast_cold |
-| Least real part of a cell's output impedance, 0.1 to 100 GHz | above 0 ohm | 0.93 ohm | slow_cold |
+| Least real part of a cell's output admittance, 0.1 to 100 GHz, 0 to 100 pH at M2's gate | above 0 mS | not in this run | |
+| Rollett K and abs(delta), 0.1 to 40 GHz, with gate wiring | above 1, below 1 | not in this run | |
+| Kick ring-down, late against early ringing | at most 0.1 | not in this run | |
 | Cell current, first and last cell | 4.75 to 5.25 mA | 4.95 to 5.04 mA | slow_cold, fast_cold |
 | M1 VDS - VDSAT | at least 0.1 V | 0.056 V (unmet) | slow_cold |
 | rppd termination noise against an ideal resistor | 0.9 to 1.1 | 1.00 | every corner |
@@ -103,7 +105,7 @@ Each block is one SPICE subcircuit in `circuits/`, and the reason for each size 
 | inductor_q10 | p n (parameter l) | L with 0.07 ohm/nH of series resistance and a shunt resistor that sets Q to 10 at 10 GHz |
 | pearl_ladder | rfin rfout ibias vdd vss | the core, both lines and the 10 pF port blocks |
 
-The inductor model has no self-resonance, and its Q falls above 10 GHz as the shunt resistor dominates.
+The inductor model has no self-resonance, and its Q falls above 10 GHz as the shunt resistor dominates. That loss damps the amplifier at 40 GHz more than a real spiral would, so the stability benches also run a copy of the amplifier with `inductor_skin` (in `circuits/`), whose series resistance rises as the square root of frequency and gives the same Q of 10 at 10 GHz. Its sections add inductance below about 2 GHz (about 20% at 1 GHz), the reactance that goes with such a resistance, so it is used only for K, delta and the kick.
 
 ## Testbenches
 
@@ -111,12 +113,16 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 
 | Bench | What it prints |
 |---|---|
-| sp | S-parameters 0.1 to 40 GHz, worst S21, S11, S12 and S22 over 1 to 12 GHz, K and delta, S21 at 1, 2, 6 and 12 GHz, VDS - VDSAT of every M1 |
+| sp | S-parameters 0.1 to 40 GHz, worst S21, S11, S12 and S22 over 1 to 12 GHz, S21 at 1, 2, 6 and 12 GHz, VDS - VDSAT of every M1, and K and delta on the worse of the two inductor models (each also on its own) |
 | noise | noise figure from 2 to 10 GHz referred to a 290 K source, and the noise of an rppd termination against an ideal resistor |
 | power | supply power from a 1 us transient, printed only when settled to 0.5% over the last 100 ns, and each cell's current |
 | p1db | output 1 dB compression at 6 GHz from a power sweep, with the headroom of M1 and M2 and M2's peak VDS at 0 dBm output |
-| cell_stab | one cell with 0.3 nH in its vg2 path: the cascode-gate loop resistance at resonance and the least real part of its output impedance to 100 GHz |
+| cell_stab | one cell with 0.3 nH in its vg2 path and 0, 50 and 100 pH between its local bypass and M2's gate: the cascode-gate loop resistance at resonance and the least real part of its output admittance to 100 GHz, each at the worst wiring |
+| sp_wired | K and delta of the amplifier with 0.3 nH in each vg2 path and 100 pH at each M2's gate, on the worse inductor model |
+| kick | a 20 ps pulse into the amplifier with the same wiring, on both inductor models: the ringing from 9 to 11 ns against that from 2 to 4 ns after the pulse |
 | gmid | the gm/ID and fT sweep of sg13_lv_nmos behind `make tables` |
+
+The wiring inductance and the skin-effect inductor stay out of the product's circuits. The benches reach them through copies in `benches/netlists/`, which `make netlists` writes from `circuits/` with `scripts/bench_netlists.py`. Run it after you change a circuit, because a test fails while a copy is stale.
 
 The design review and its fixes are in `doc/design_review.rst`, and each design failure met so far is in `doc/notes/`.
 
