@@ -1,11 +1,19 @@
 # pearl-ladder build and sign-off
 
 CONFIG := signoff/pearl_ladder.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_hot fast_cold slow_cold
-PYTHON ?= python3
 SIM_DIR := build/signoff/pearl_ladder.sim
 
-.PHONY: all check test tables sim signoff clean
+# Python environment
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+SYSTEM_PYTHON ?= python3
+
+# Put the venv first in every recipe, because signoff's post steps run python3 -m ladder
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all check venv test tables sim signoff crossings clean
 
 # Nothing is compiled; the check reads every deck and configuration
 all: check
@@ -14,11 +22,23 @@ check:
 	signoff validate $(CONFIG)
 	signoff validate signoff/pearl_ladder.limits.toml
 
-test:
+# Rebuild the venv when it is missing, broken or installed from another requirements.txt
+venv:
+	@if cmp -s requirements.txt $(VENV)/requirements.txt && $(PYTHON) -c "" 2>/dev/null; then \
+	  echo "make: $(VENV) is up to date with requirements.txt"; \
+	else \
+	  echo "make: creating $(VENV) from requirements.txt"; \
+	  rm -rf $(VENV) && \
+	  $(SYSTEM_PYTHON) -m venv $(VENV) && \
+	  $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt && \
+	  cp requirements.txt $(VENV)/requirements.txt; \
+	fi
+
+test: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # gm/ID and fT tables at every corner
-tables:
+tables: venv
 	mkdir -p build/gmid
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) gmid --corner $$corner || exit 1; \
@@ -27,12 +47,22 @@ tables:
 	$(PYTHON) scripts/gmid_table.py build/gmid doc
 
 # amplifier at typical, with its S-parameter plot
-sim:
+sim: venv
 	signoff sim $(CONFIG) sp --corner tt --samples 0
 	$(PYTHON) scripts/plot_sp.py $(SIM_DIR).sp/spec/sp/tt/pearl_ladder.s2p doc/sparams_tt.png
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, all of them even after a failure
+signoff: venv
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+# corner crossings outside CI, recorded in doc/crossings.md
+crossings: venv
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

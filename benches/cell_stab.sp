@@ -18,10 +18,11 @@ Cd dac 0 100p
 Iout 0 d dc 0 ac 0
 
 * vg2 reaches its bypass through 0.3 nH of wiring, with a sense source
+.param lwire=0.3n
 Xcascode vdd vg2 0 cascode_bias
 Iloop 0 v2pin dc 0 ac 0
 Vpath v2pin v2wire 0
-Lwire v2wire vg2 0.3n
+Lwire v2wire vg2 {lwire}
 
 Xcell g d v2pin 0 da_cell
 

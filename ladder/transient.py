@@ -70,3 +70,17 @@ def compression_point(pin_dbm, pout_dbm):
     fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
     pin_compressed = pin[index - 1] + fraction * (pin[index] - pin[index - 1])
     return float(pin_compressed + target)
+
+
+def largest_drift(first, second):
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape or first.ndim != 2 or not first.size:
+        raise MeasurementError(f"first-half means of {first.shape} against second-half means of {second.shape}")
+    if not np.all(np.isfinite(first)) or not np.all(np.isfinite(second)):
+        raise MeasurementError("a half-window mean is not finite")
+
+    # keep the sign of the largest change, point by point and cell by cell
+    drift = second - first
+    point, cell = np.unravel_index(int(np.argmax(np.abs(drift))), drift.shape)
+    return float(drift[point, cell]), int(point), int(cell)

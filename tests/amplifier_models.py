@@ -40,3 +40,19 @@ def tanh_headroom_v(pin_dbm):
         "m2_margin_v": 0.05 - 0.005 * pin,
         "m2_vds_peak_v": 1.4 + 0.01 * pin,
     }
+
+
+# Drain means: cell k sits at 1.15 - 0.01 k V and drifts most at -10 dBm in, cell 2 by -2 mV
+DRAIN_DRIFT_PEAK_V = [0.5e-3, -2.0e-3, 1.0e-3, 1.5e-3]
+DRAIN_DRIFT_PIN_DBM = -10.0
+
+
+def tanh_drain_means_v(pin_dbm):
+    pin = np.asarray(pin_dbm, dtype=float)
+    shape = np.exp(-(((pin - DRAIN_DRIFT_PIN_DBM) / 10.0) ** 2))
+    columns = {}
+    for cell, peak in enumerate(DRAIN_DRIFT_PEAK_V, start=1):
+        first = np.full_like(pin, 1.15 - 0.01 * cell)
+        columns[f"drain{cell}_first_v"] = first
+        columns[f"drain{cell}_second_v"] = first + peak * shape
+    return columns

@@ -37,6 +37,7 @@ POSTS = {
     "post_power": ({"power_settled.dat": "power.dat"}, {"p_mw": (24.0, 1e-4)}),
     "post_p1db": ({"p1db_tanh.dat": "p1db.dat"}, {
         "op1db_dbm": (tanh_op1db_dbm(TANH_SWEEP_DBM), 5e-3),
+        "drain_drift_mv": (-2.0, 1e-4),
         "headroom_pout_dbm": (float(tanh_pout_dbm(HEADROOM_PIN_DBM)), 1e-4),
         "m1_margin_0dbm_v": (float(HEADROOM_V["m1_margin_v"]), 1e-4),
         "m2_margin_0dbm_v": (float(HEADROOM_V["m2_margin_v"]), 1e-4),
@@ -53,7 +54,7 @@ FIGURE_NAMES = {
                 "k_min", "delta_max", "s21_1g_db", "s21_2g_db", "s21_6g_db", "s21_12g_db"],
     "post_noise": ["nf_max_db", "nf_2g_db", "nf_6g_db", "nf_10g_db"],
     "post_power": ["p_mw"],
-    "post_p1db": ["op1db_dbm", "headroom_pout_dbm", "m1_margin_0dbm_v", "m2_margin_0dbm_v", "m2_vds_peak_0dbm_v"],
+    "post_p1db": ["op1db_dbm", "drain_drift_mv", "headroom_pout_dbm", "m1_margin_0dbm_v", "m2_margin_0dbm_v", "m2_vds_peak_0dbm_v"],
     "post_cell_stab": ["gate_loop_r_ohm", "gate_loop_f_ghz", "zout_re_min_ohm"],
 }
 
@@ -124,6 +125,23 @@ def test_post_power_unsettled_prints_no_power(tmp_path):
     assert result.returncode == 2
     assert "not settled" in result.stderr
     assert "p_mw" not in result.stdout
+
+
+def test_post_p1db_reports_the_cell_and_power_of_the_largest_drift(tmp_path):
+    copy_case({"p1db_tanh.dat": "p1db.dat"}, tmp_path)
+    result = run_post("post_p1db", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "post_p1db: largest drain drift -2.0000 mV, cell 2 at -10 dBm in" in result.stdout.splitlines()
+
+
+def test_post_p1db_without_drain_means_fails(tmp_path):
+    lines = (CASES / "p1db_tanh.dat").read_text().splitlines()
+    kept = [" ".join(line.split()[:-2]) for line in lines]
+    (tmp_path / "p1db.dat").write_text("\n".join(kept) + "\n")
+    result = run_post("post_p1db", tmp_path)
+    assert result.returncode == 2
+    assert "no column drain4_first_v, drain4_second_v;" in result.stderr
+    assert not figures_of(result.stdout)
 
 
 def test_post_noise_without_temperature_fails(tmp_path):

@@ -7,7 +7,7 @@ import pytest
 
 from amplifier_models import tanh_op1db_dbm, tanh_pout_dbm
 from ladder.errors import MeasurementError
-from ladder.transient import compression_point, settled_average
+from ladder.transient import compression_point, largest_drift, settled_average
 
 NS = 1e-9
 
@@ -80,3 +80,39 @@ def test_fewer_than_5_powers_fail():
     pin = np.array([-30.0, -20.0, -10.0, 0.0])
     with pytest.raises(MeasurementError, match="at least 5"):
         compression_point(pin, pin + np.array([10.0, 10.0, 10.0, 5.0]))
+
+
+# Drain drift
+
+@pytest.mark.parametrize("rise, fall, expected", [
+    (3e-3, -1e-3, (3e-3, 2, 0)),
+    (1e-3, -3e-3, (-3e-3, 0, 1)),
+])
+def test_largest_drift_keeps_the_sign_of_the_larger_change(rise, fall, expected):
+    # a rise in cell 1 at the last point and a fall in cell 2 at the first, in both orders of size
+    first = np.full((3, 2), 1.1)
+    second = first.copy()
+    second[2, 0] += rise
+    second[0, 1] += fall
+    drift, point, cell = largest_drift(first, second)
+    assert drift == pytest.approx(expected[0], abs=1e-12)
+    assert (point, cell) == expected[1:]
+
+
+def test_largest_drift_is_second_half_less_first():
+    first = np.array([[1.0, 1.2]])
+    second = np.array([[1.0, 1.15]])
+    assert largest_drift(first, second) == (pytest.approx(-0.05, abs=1e-12), 0, 1)
+    assert largest_drift(second, first) == (pytest.approx(0.05, abs=1e-12), 0, 1)
+
+
+def test_largest_drift_of_unequal_shapes_fails():
+    with pytest.raises(MeasurementError, match="first-half means"):
+        largest_drift(np.ones((3, 4)), np.ones((3, 3)))
+
+
+def test_largest_drift_with_nan_fails():
+    second = np.ones((2, 4))
+    second[1, 3] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        largest_drift(np.ones((2, 4)), second)

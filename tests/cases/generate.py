@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 
 # Share the tanh amplifier with the tests one folder up.
 sys.path.insert(0, str(HERE.parent))
-from amplifier_models import TANH_SWEEP_DBM, tanh_headroom_v, tanh_pout_dbm  # noqa: E402
+from amplifier_models import TANH_SWEEP_DBM, tanh_drain_means_v, tanh_headroom_v, tanh_pout_dbm  # noqa: E402
 
 # Noise: NF = 10 log10(1 + f / 6 GHz) from a 50 ohm source at 27 C
 NOISE_TEMP_C = 27.0
@@ -98,10 +98,12 @@ def p1db(folder):
     pin = TANH_SWEEP_DBM
     pout = tanh_pout_dbm(pin)
     headroom = tanh_headroom_v(pin)
-    lines = ["pin_dbm pout_dbm " + " ".join(headroom)]
+    drains = tanh_drain_means_v(pin)
+    lines = ["pin_dbm pout_dbm " + " ".join(headroom) + " " + " ".join(drains)]
     for index in range(len(pin)):
         margins = " ".join(f"{column[index]:.6f}" for column in headroom.values())
-        lines.append(f"{pin[index]:.4f} {pout[index]:.9f} {margins}")
+        means = " ".join(f"{column[index]:.9f}" for column in drains.values())
+        lines.append(f"{pin[index]:.4f} {pout[index]:.9f} {margins} {means}")
     write_text(folder, "p1db_tanh.dat", lines)
 
 

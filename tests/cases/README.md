@@ -9,7 +9,7 @@ since the reader takes their first line as the header.
 | --- | --- | --- |
 | `sp_tt_first_cut.dat` | S-parameters of the first-cut amplifier, 0.1 to 40 GHz, typical corner | ngspice, `benches/sp.sp` |
 | `noise_27c.dat` | input noise of NF = 10 log10(1 + f / 6 GHz) from 50 ohm at 27 C, 1 to 20 GHz | `generate.py` |
-| `p1db_tanh.dat` | tanh amplifier, 10 dB gain, 6 dBm saturation, -40 to 5 dBm in; headroom columns linear in input power | `generate.py` |
+| `p1db_tanh.dat` | tanh amplifier, 10 dB gain, 6 dBm saturation, -40 to 5 dBm in; headroom columns linear in input power; drain means of four cells whose largest drift is -2 mV in cell 2 at -10 dBm in | `generate.py` |
 | `power_settled.dat` | supply current rising to 20 mA with 5 ns time constant, 0.1, 0.7 and 0.3 ns steps to 399.4 ns | `generate.py` |
 | `power_unsettled.dat` | supply current rising to 20 mA with 100 ns time constant, 0.5 ns steps to 300 ns | `generate.py` |
 | `zloop_negative_r.dat` | series RLC of -5 ohm and 1 nH resonating at 20 GHz, 1 to 60 GHz | `generate.py` |
