@@ -21,7 +21,7 @@ Xdut p1 p2 ibias vdd 0 pearl_ladder
 .control
 set num_threads=1
 option numdgt=9
-save v(p2) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.xcore.x1.x) v(xdut.xcore.x2.x) v(xdut.xcore.x3.x) v(xdut.xcore.x4.x) @n.xdut.xcore.x1.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.x2.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.x3.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.x4.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.x1.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.x2.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.x3.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.x4.xm2.nsg13_lv_nmos[vdss]
+save v(p2) v(xdut.d1) v(xdut.d2) v(xdut.d3) v(xdut.d4) v(xdut.xcore.x1.x) v(xdut.xcore.x1.s) v(xdut.xcore.x2.x) v(xdut.xcore.x2.s) v(xdut.xcore.x3.x) v(xdut.xcore.x3.s) v(xdut.xcore.x4.x) v(xdut.xcore.x4.s) @n.xdut.xcore.x1.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.x2.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.x3.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.x4.xm1.nsg13_lv_nmos[vdss] @n.xdut.xcore.x1.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.x2.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.x3.xm2.nsg13_lv_nmos[vdss] @n.xdut.xcore.x4.xm2.nsg13_lv_nmos[vdss]
 echo "pin_dbm pout_dbm m1_margin_v m2_margin_v m2_vds_peak_v drain1_first_v drain1_second_v drain2_first_v drain2_second_v drain3_first_v drain3_second_v drain4_first_v drain4_second_v" > p1db.dat
 
 * sweep available input power from -20 to +8 dBm in 2 dB steps
@@ -53,8 +53,9 @@ while pin <= 8
   let k = 1
   while k <= 4
     let x = v(xdut.xcore.x{$&k}.x)
+    let source = v(xdut.xcore.x{$&k}.s)
     let d = v(xdut.d{$&k})
-    let mm1 = x - @n.xdut.xcore.x{$&k}.xm1.nsg13_lv_nmos[vdss]
+    let mm1 = x - source - @n.xdut.xcore.x{$&k}.xm1.nsg13_lv_nmos[vdss]
     let mm2 = d - x - @n.xdut.xcore.x{$&k}.xm2.nsg13_lv_nmos[vdss]
     let vd2 = d - x
     meas tran lo1 min mm1 from=9n to=12n

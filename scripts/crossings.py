@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = Path("build/crossings")
 CONFIG = FOLDER / "pearl_ladder_crossings.toml"
 DOC = Path("doc/crossings.md")
+PENDING = Path("signoff/pending")
 WORKERS = 2
 TIMEOUT_S = 1800
 
@@ -78,6 +79,7 @@ ROW_LINE = re.compile(
     r"^row (?P<name>\w+), (?P<status>\w+) on the (?P<netlist>[\w ]+?): (?P<value>\S+)"
     r"(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>.+)$"
 )
+OTHER_ROW_LINE = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<reason>.*)$")
 RESULTS = {"met": "pass", "missed": "miss", "measured": "reported"}
 
 
@@ -179,7 +181,8 @@ def execute(run):
         run.output = f"timed out after {TIMEOUT_S} s\n{expired.stdout or ''}"
     run.seconds = time.monotonic() - start
     run.rows = read_rows(run)
-    state = "failed" if failure(run) else f"{len(run.rows)} figures"
+    missed = sum(row["result"] == "miss" for row in run.rows)
+    state = f"failed, {failure(run)}" if failure(run) else f"{len(run.rows)} figures, {missed} missed"
     progress(f"run {run.number:02d} {run.bench} at {run.crossing}: {state}, {run.seconds:.0f} s")
     return run
 
@@ -189,6 +192,7 @@ def read_rows(run):
     figures = {}
     for line in run.output.splitlines():
         match = ROW_LINE.match(line.strip())
+        other = OTHER_ROW_LINE.match(line.strip())
         if match:
             rows.append({
                 "name": match["name"],
@@ -198,6 +202,10 @@ def read_rows(run):
                 "result": RESULTS.get(match["status"], match["status"]),
                 "netlist": match["netlist"],
             })
+        elif other:
+            # keep a row that signoff could not judge, with its reason
+            rows.append({"name": other["name"], "value": "", "unit": "", "limit": "", "result": other["status"],
+                         "netlist": "", "reason": other["reason"]})
         elif line.startswith(f"{run.bench} ") and ": " in line:
             for item in line.split(": ", 1)[1].split(", "):
                 name, _, value = item.partition("=")
@@ -213,14 +221,26 @@ def read_rows(run):
 
 
 def failure(run):
-    if run.exit_code != 0:
-        return f"exit {run.exit_code}"
+    # signoff sim exits 1 when a row is missed, which is a result and no failure
+    if run.exit_code is None:
+        return f"timed out after {TIMEOUT_S} s"
+    unjudged = [row for row in run.rows if row["result"] not in RESULTS.values()]
+    if unjudged:
+        return "; ".join(f"{row['name']} {row['result']}: {row['reason']}" for row in unjudged)
     if not run.rows:
         return "no figure printed"
+    missed = any(row["result"] == "miss" for row in run.rows)
+    if run.exit_code not in (0, 1) or (run.exit_code == 1 and not missed):
+        return f"exit {run.exit_code} with no missed row"
     return ""
 
 
 # Document
+
+def pending_keys():
+    text = (ROOT / PENDING).read_text()
+    return {line.split()[0] for line in text.splitlines() if line.strip()}
+
 
 def last_line(text):
     lines = [line.strip() for line in text.splitlines() if line.strip()]
@@ -264,9 +284,9 @@ def write_doc(runs, total_s):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for run in runs:
-        if failure(run):
-            lines.append(f"| {run.bench} | {run.block} | {run.crossing} | none | | | run failed, "
-                         f"{failure(run)} | | {run.number:02d} |")
+        if failure(run) and all(row["result"] in RESULTS.values() for row in run.rows):
+            lines.append(f"| {run.bench} | {run.block} | {run.crossing} | none | | | run failed | | "
+                         f"{run.number:02d} |")
         for row in run.rows:
             value = f"{row['value']} {row['unit']}".strip()
             lines.append(f"| {run.bench} | {run.block} | {run.crossing} | {row['name']} | {cell(value)} | "
@@ -278,12 +298,15 @@ def write_doc(runs, total_s):
     lines += ["", "## Misses and failures", ""]
     if not misses and not failed:
         lines.append("Every row passed and every run printed its figures.")
+    pending = pending_keys()
     for run, row in misses:
-        lines.append(f"- Run {run.number:02d}: {row['name']} missed at {run.crossing}, "
-                     f"{row['value']} {row['unit']} against {row['limit']}.".replace("  ", " "))
+        listed = " The row stands in signoff/pending." if f"pearl_ladder:spec:{row['name']}" in pending else ""
+        value = f"{row['value']} {row['unit']}".strip()
+        lines.append(f"- Run {run.number:02d}: {row['name']} missed at {run.crossing}, {value} against "
+                     f"{row['limit']}.{listed}")
     for run in failed:
-        lines.append(f"- Run {run.number:02d}: {run.bench} at {run.crossing} failed ({failure(run)}), "
-                     f"last line: {cell(last_line(run.output))}")
+        lines.append(f"- Run {run.number:02d}: {run.bench} at {run.crossing} failed, {cell(failure(run))}. "
+                     f"Its last line: {cell(last_line(run.output))}")
 
     lines += [
         "",

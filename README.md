@@ -63,15 +63,7 @@ Everything that is not met or not built yet is listed in `signoff/pending`, whic
 
 ## Running it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, GNU make and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner, judges each figure against the specification's limits and plants the faults in `tests/faults/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-
-Set up the Python environment once:
-
-```
-python3 -m venv build/venv
-build/venv/bin/pip install -r requirements.txt
-export PATH=$PWD/build/venv/bin:$PATH
-```
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, GNU make, Python 3 with its venv module and the `signoff` command. `signoff` is the project's sign-off tool: it runs the benches at every corner, judges each figure against the specification's limits and plants the faults in `tests/faults/`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the amplifier at typical and write its S-parameter plot to `doc/sparams_tt.png`:
 
@@ -79,13 +71,15 @@ Run the amplifier at typical and write its S-parameter plot to `doc/sparams_tt.p
 make sim
 ```
 
-Run the tests and the sign-off:
+Run the tests and the sign-off of every configuration in `signoff/`:
 
 ```
 make test signoff
 ```
 
-`.ci/run` does the same from a fresh clone, in a fresh virtual environment, and prints `signoff/pending` at the end. `make tables` sweeps the gm/ID and fT tables at every corner and rewrites `doc/gmid_table.md` and `doc/gmid.png`.
+You install nothing by hand. Every target that runs Python first creates `build/venv` from `requirements.txt`, which takes about a minute, and creates it again when `requirements.txt` changes. The recipes put `build/venv/bin` first on PATH, because signoff's post steps run `python3 -m ladder`. `.ci/run` removes `build/venv` and runs `make test signoff` from a fresh clone, then prints `signoff/pending`.
+
+Two longer runs stay outside CI. `make tables` sweeps the gm/ID and fT tables at every corner and rewrites `doc/gmid_table.md` and `doc/gmid.png`. `make crossings` runs each block's shortest bench at the corner crossings, the cascode-gate wiring at 0.1 and 0.3 nH and a 100 ns supply ramp, and rewrites `doc/crossings.md`.
 
 ## Blocks
 
@@ -114,9 +108,12 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 | sp | S-parameters 0.1 to 40 GHz, worst S21, S11, S12 and S22 over 1 to 12 GHz, K and delta, S21 at 1, 2, 6 and 12 GHz, VDS - VDSAT of every M1 |
 | noise | noise figure from 2 to 10 GHz referred to a 290 K source, and the noise of an rppd termination against an ideal resistor |
 | power | supply power from a 1 us transient, printed only when settled to 0.5% over the last 100 ns, and each cell's current |
-| p1db | output 1 dB compression at 6 GHz from a power sweep, with the headroom of M1 and M2 and M2's peak VDS at 0 dBm output |
-| cell_stab | one cell with 0.3 nH in its vg2 path: the cascode-gate loop resistance at resonance and the least real part of its output impedance to 100 GHz |
+| p1db | output 1 dB compression at 6 GHz from a power sweep, with the headroom of M1 and M2, M2's peak VDS at 0 dBm output and the drift of each drain's mean over the measurement window |
+| cell_stab | one cell with 0.3 nH in its vg2 path (parameter `lwire`): the cascode-gate loop resistance at resonance and the least real part of its output impedance to 100 GHz |
+| ramp | each cell's current and vg2 after vdd and the bias current rise together over 100 ns, run by `make crossings` |
 | gmid | the gm/ID and fT sweep of sg13_lv_nmos behind `make tables` |
+
+The p1db bench runs each input power for 12 ns and measures over the last 3 ns (18 cycles). The drain's DC moves when the drive starts and rings in the 30 nH choke against the DC blocks near 170 MHz, so an earlier window would catch it still moving. `drain_drift_mv` is the largest change of a cell's mean drain voltage between the two halves of the window, over every cell and input power.
 
 The design review and its fixes are in `doc/design_review.rst`, and each design failure met so far is in `doc/notes/`.
 
