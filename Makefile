@@ -15,12 +15,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all check venv test tables sim signoff crossings clean
 
-# Nothing is compiled; the check reads every deck and configuration
+# Nothing is compiled; the check reads every configuration and limits file
 all: check
 
 check:
-	signoff validate $(CONFIG)
-	signoff validate signoff/pearl_ladder.limits.toml
+	for config in $(wildcard signoff/*.toml); do \
+	  signoff validate $$config || exit 1; \
+	done
 
 # Rebuild the venv when it is missing, broken or installed from another requirements.txt
 venv:

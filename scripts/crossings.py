@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,24 +15,15 @@ FOLDER = Path("build/crossings")
 CONFIG = FOLDER / "pearl_ladder_crossings.toml"
 DOC = Path("doc/crossings.md")
 PENDING = Path("signoff/pending")
+LIMITS = Path("signoff/pearl_ladder.limits.toml")
 WORKERS = 2
 TIMEOUT_S = 1800
 
-LOCKED_CORNERS = ["tt", "slow_hot", "fast_cold", "slow_cold", "fast_cold_rc_high"]
-
 # Crossings that the locked corners leave out
 CROSSING_CORNERS = {
-    "fast_hot_low": {"process": "ff", "vdd": 1.08, "temp": 85, "passives": "bcs"},
-    "slow_hot_rc_low": {"process": "ss", "vdd": 1.08, "temp": 85, "passives": "bcs"},
+    "fast_hot_low": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "slow_hot_rc_low": {"process": "ss", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
 }
-CORNER_WORDS = {
-    "tt": ("tt", 1.2, 27, "typical"),
-    "slow_hot": ("ss", 1.08, 85, "wcs"),
-    "fast_cold": ("ff", 1.32, 0, "bcs"),
-    "slow_cold": ("ss", 1.08, 0, "wcs"),
-    "fast_cold_rc_high": ("ff", 1.32, 0, "wcs"),
-}
-CORNER_WORDS.update({name: (c["process"], c["vdd"], c["temp"], c["passives"]) for name, c in CROSSING_CORNERS.items()})
 
 # Each block's shortest bench
 SHORTEST = [
@@ -107,6 +99,11 @@ def progress(text):
     print(f"crossings: {text}", flush=True)
 
 
+def locked_corners():
+    with open(ROOT / LIMITS, "rb") as stream:
+        return {corner["name"]: corner for corner in tomllib.load(stream)["corner"]}
+
+
 # Configuration
 
 def write_config():
@@ -122,9 +119,9 @@ def write_config():
             f'process = "{corner["process"]}"',
             f"vdd = {corner['vdd']}",
             f"temp = {corner['temp']}",
-            f'res = "{corner["passives"]}"',
-            f'cap = "{corner["passives"]}"',
-            f'hbt = "{corner["passives"]}"',
+            f'res = "{corner["res"]}"',
+            f'cap = "{corner["cap"]}"',
+            f'hbt = "{corner["hbt"]}"',
             "",
         ]
     cells = "".join(RAMP_CELL_ROW.format(cell=cell) for cell in range(1, 5))
@@ -141,7 +138,7 @@ def write_config():
 
 # Runs
 
-def plan():
+def plan(locked):
     runs = []
 
     def add(bench, block, corner, crossing, wiring_nh=""):
@@ -154,7 +151,7 @@ def plan():
         add("ramp", "cascode_bias, mirror_bias", corner, f"{corner}, 100 ns ramp")
 
     # gate wiring and start-up at the locked corners
-    for corner in LOCKED_CORNERS:
+    for corner in locked:
         for wiring in WIRING_NH:
             add("cell_stab", "da_cell", corner, f"{corner}, {wiring} nH vg2 wiring", wiring)
         add("ramp", "cascode_bias, mirror_bias", corner, f"{corner}, 100 ns ramp")
@@ -251,7 +248,7 @@ def cell(text):
     return str(text).replace("|", "/")
 
 
-def write_doc(runs, total_s):
+def write_doc(runs, locked, total_s):
     lines = [
         "# Corner crossings",
         "",
@@ -265,18 +262,22 @@ def write_doc(runs, total_s):
         "",
         "## Crossings",
         "",
-        "| Corner | Process | Supply | Temperature | Resistors and capacitors |",
+        "| Corner | Process | Supply | Temperature | Resistors, capacitors |",
         "|---|---|---|---|---|",
     ]
-    for name, (process, vdd, temp, passives) in CORNER_WORDS.items():
-        kind = "crossing" if name in CROSSING_CORNERS else "locked"
-        lines.append(f"| {name} ({kind}) | {process} | {vdd} V | {temp} C | {passives} |")
+    corners = [(name, "locked", corner) for name, corner in locked.items()]
+    corners += [(name, "crossing", corner) for name, corner in CROSSING_CORNERS.items()]
+    for name, kind, corner in corners:
+        passives = f"{corner.get('res', 'typical')}, {corner.get('cap', 'typical')}"
+        lines.append(f"| {name} ({kind}) | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | "
+                     f"{passives} |")
     lines += [
         "",
         "The cell_stab bench's vg2 path holds 0.3 nH of wiring, and the crossing sets its `lwire` parameter to 0.1 nH. "
         "The ramp bench (benches/ramp.sp) raises vdd and the 0.5 mA bias current from zero over 100 ns, then takes "
         "each cell's current and vg2 over the last 100 ns of a 1.1 us transient and compares vg2 with the "
-        "operating point at full supply.",
+        "operating point at full supply. Its rise times are the last crossing of 95% of each final value, counted "
+        "from the start of the ramp.",
         "",
         "## Results",
         "",
@@ -327,13 +328,14 @@ def write_doc(runs, total_s):
 
 def main():
     write_config()
-    runs = plan()
+    locked = locked_corners()
+    runs = plan(locked)
     progress(f"{len(runs)} runs, {WORKERS} at once")
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = list(pool.map(execute, runs))
-    misses, failed = write_doc(runs, time.monotonic() - start)
+    misses, failed = write_doc(runs, locked, time.monotonic() - start)
 
     # a run that failed fails the record; a miss is recorded
     progress(f"{len(misses)} rows missed, {len(failed)} runs failed")

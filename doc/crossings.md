@@ -4,17 +4,17 @@ This record is written by `make crossings` (scripts/crossings.py). It holds one 
 
 ## Crossings
 
-| Corner | Process | Supply | Temperature | Resistors and capacitors |
+| Corner | Process | Supply | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
-| tt (locked) | tt | 1.2 V | 27 C | typical |
-| slow_hot (locked) | ss | 1.08 V | 85 C | wcs |
-| fast_cold (locked) | ff | 1.32 V | 0 C | bcs |
-| slow_cold (locked) | ss | 1.08 V | 0 C | wcs |
-| fast_cold_rc_high (locked) | ff | 1.32 V | 0 C | wcs |
-| fast_hot_low (crossing) | ff | 1.08 V | 85 C | bcs |
-| slow_hot_rc_low (crossing) | ss | 1.08 V | 85 C | bcs |
+| tt (locked) | tt | 1.2 V | 27 C | typical, typical |
+| slow_hot (locked) | ss | 1.08 V | 85 C | wcs, wcs |
+| fast_cold (locked) | ff | 1.32 V | 0 C | bcs, bcs |
+| slow_cold (locked) | ss | 1.08 V | 0 C | wcs, wcs |
+| fast_cold_rc_high (locked) | ff | 1.32 V | 0 C | wcs, wcs |
+| fast_hot_low (crossing) | ff | 1.08 V | 85 C | bcs, bcs |
+| slow_hot_rc_low (crossing) | ss | 1.08 V | 85 C | bcs, bcs |
 
-The cell_stab bench's vg2 path holds 0.3 nH of wiring, and the crossing sets its `lwire` parameter to 0.1 nH. The ramp bench (benches/ramp.sp) raises vdd and the 0.5 mA bias current from zero over 100 ns, then takes each cell's current and vg2 over the last 100 ns of a 1.1 us transient and compares vg2 with the operating point at full supply.
+The cell_stab bench's vg2 path holds 0.3 nH of wiring, and the crossing sets its `lwire` parameter to 0.1 nH. The ramp bench (benches/ramp.sp) raises vdd and the 0.5 mA bias current from zero over 100 ns, then takes each cell's current and vg2 over the last 100 ns of a 1.1 us transient and compares vg2 with the operating point at full supply. Its rise times are the last crossing of 95% of each final value, counted from the start of the ramp.
 
 ## Results
 
@@ -166,34 +166,34 @@ The cell_stab bench's vg2 path holds 0.3 nH of wiring, and the crossing sets its
 
 ## Runs
 
-The 27 runs took 33 s in all.
+The 27 runs took 32 s in all.
 
 | Run | Command | Seconds | Exit |
 |---|---|---|---|
 | 01 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/01` | 2 | 0 |
 | 02 | `signoff sim build/crossings/pearl_ladder_crossings.toml power --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/02` | 3 | 0 |
-| 03 | `signoff sim build/crossings/pearl_ladder_crossings.toml noise --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/03` | 2 | 0 |
+| 03 | `signoff sim build/crossings/pearl_ladder_crossings.toml noise --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/03` | 3 | 0 |
 | 04 | `signoff sim build/crossings/pearl_ladder_crossings.toml sp --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/04` | 2 | 0 |
-| 05 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/05` | 2 | 0 |
+| 05 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/05` | 3 | 0 |
 | 06 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/06` | 2 | 0 |
 | 07 | `signoff sim build/crossings/pearl_ladder_crossings.toml power --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/07` | 3 | 0 |
-| 08 | `signoff sim build/crossings/pearl_ladder_crossings.toml noise --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/08` | 3 | 0 |
-| 09 | `signoff sim build/crossings/pearl_ladder_crossings.toml sp --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/09` | 3 | 1 |
+| 08 | `signoff sim build/crossings/pearl_ladder_crossings.toml noise --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/08` | 2 | 0 |
+| 09 | `signoff sim build/crossings/pearl_ladder_crossings.toml sp --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/09` | 2 | 1 |
 | 10 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/10` | 2 | 0 |
 | 11 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner tt --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/11` | 2 | 0 |
-| 12 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner tt --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/12` | 3 | 0 |
-| 13 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner tt --samples 0 -j 1 --out build/crossings/runs/13` | 2 | 0 |
+| 12 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner tt --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/12` | 2 | 0 |
+| 13 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner tt --samples 0 -j 1 --out build/crossings/runs/13` | 3 | 0 |
 | 14 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_hot --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/14` | 2 | 0 |
 | 15 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_hot --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/15` | 2 | 0 |
 | 16 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner slow_hot --samples 0 -j 1 --out build/crossings/runs/16` | 2 | 0 |
 | 17 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_cold --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/17` | 2 | 0 |
 | 18 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_cold --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/18` | 2 | 0 |
 | 19 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/19` | 2 | 0 |
-| 20 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_cold --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/20` | 3 | 0 |
+| 20 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_cold --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/20` | 2 | 0 |
 | 21 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_cold --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/21` | 2 | 0 |
 | 22 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner slow_cold --samples 0 -j 1 --out build/crossings/runs/22` | 2 | 0 |
 | 23 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_cold_rc_high --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/23` | 2 | 0 |
-| 24 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_cold_rc_high --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/24` | 3 | 0 |
+| 24 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_cold_rc_high --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/24` | 2 | 0 |
 | 25 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner fast_cold_rc_high --samples 0 -j 1 --out build/crossings/runs/25` | 2 | 0 |
 | 26 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_hot_low --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/26` | 2 | 0 |
-| 27 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_hot_rc_low --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/27` | 3 | 0 |
+| 27 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_hot_rc_low --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/27` | 2 | 0 |
