@@ -234,6 +234,17 @@ def failure(run):
 
 # Document
 
+def source_state():
+    # name the commit and any uncommitted change to what the runs simulate
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "circuits", "benches", "ladder"], cwd=ROOT,
+                             capture_output=True, text=True)
+    if commit.returncode != 0 or changed.returncode != 0:
+        return "The runs are not tied to a commit, because git could not read the tree."
+    state = "with uncommitted changes" if changed.stdout.strip() else "with no uncommitted change"
+    return f"The runs used circuits, benches and measurements of commit {commit.stdout.strip()}, {state}."
+
+
 def pending_keys():
     text = (ROOT / PENDING).read_text()
     return {line.split()[0] for line in text.splitlines() if line.strip()}
@@ -313,7 +324,7 @@ def write_doc(runs, locked, total_s):
         "",
         "## Runs",
         "",
-        f"The {len(runs)} runs took {total_s:.0f} s in all.",
+        f"The {len(runs)} runs took {total_s:.0f} s in all. {source_state()}",
         "",
         "| Run | Command | Seconds | Exit |",
         "|---|---|---|---|",
