@@ -31,8 +31,8 @@ while pin <= 8
   alterparam amp = $&vsrc
   reset
 
-  * Run 9 ns before measuring, because the drain's DC moves at the drive's onset and rings
-  * in the 30 nH choke against the DC blocks near 170 MHz; by 9 ns it moves about 1 mV.
+  * Run 9 ns before measuring. The drain's DC moves when the drive starts and rings in
+  * the 30 nH choke against the DC blocks near 170 MHz, and by 9 ns it moves about 1 mV.
   tran 1p 12n 9n 1p
 
   * fundamental over the last 18 cycles

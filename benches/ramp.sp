@@ -48,7 +48,7 @@ let vg2_offset = 1e3 * (vg2_end - $vg2_op_value)
 echo "vg2_v = $&vg2_end"
 echo "vg2_offset_mv = $&vg2_offset"
 
-* time of the last crossing of 95% of each final value
+* find the last crossing of 95% of each final value
 let cell1_near = 0.95 * i_cell1
 let cell4_near = 0.95 * i_cell4
 let vg2_near = 0.95 * vg2_end
