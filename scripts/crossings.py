@@ -208,12 +208,15 @@ def read_rows(run):
                 name, _, value = item.partition("=")
                 figures[name.strip()] = value.strip()
 
-    # add the figures that no row judges
-    netlist = rows[0]["netlist"] if rows else "schematic"
+    # add the figures that no row judges, and flag any the bench did not print
+    netlist = next((row["netlist"] for row in rows if row["netlist"]), "")
     for name in REPORTED.get(run.bench, []):
         if name in figures:
             rows.append({"name": name, "value": figures[name], "unit": "", "limit": "none",
                          "result": "reported", "netlist": netlist})
+        else:
+            rows.append({"name": name, "value": "", "unit": "", "limit": "none", "result": "not printed",
+                         "netlist": "", "reason": f"the {run.bench} bench printed no {name}"})
     return rows
 
 

@@ -59,6 +59,11 @@ def test_time_out_fails():
     assert "timed out" in crossings.failure(run_with("power", None, FIGURES, MET, FOOTER))
 
 
+def test_missing_reported_figure_fails():
+    run = run_with("sp", 0, "sp fast_hot_low: s21_1g_db=6.2868", MEASURED, FOOTER)
+    assert "printed no s21_12g_db" in crossings.failure(run)
+
+
 def test_reported_figures_are_taken_from_the_figure_line():
     run = run_with("sp", 0, "sp fast_hot_low: s21_1g_db=6.2868, s21_12g_db=6.9442", MEASURED, FOOTER)
     rows = {row["name"]: row for row in run.rows}
