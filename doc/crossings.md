@@ -166,18 +166,18 @@ The cell_stab bench's vg2 path holds 0.3 nH of wiring, and the crossing sets its
 
 ## Runs
 
-The 27 runs took 32 s in all. The runs used circuits, benches and measurements of commit 2ce25f7, with no uncommitted change.
+The 27 runs took 32 s in all. The runs used circuits, benches and measurements of commit 06effc6, with no uncommitted change.
 
 | Run | Command | Seconds | Exit |
 |---|---|---|---|
 | 01 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/01` | 2 | 0 |
-| 02 | `signoff sim build/crossings/pearl_ladder_crossings.toml power --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/02` | 3 | 0 |
-| 03 | `signoff sim build/crossings/pearl_ladder_crossings.toml noise --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/03` | 3 | 0 |
+| 02 | `signoff sim build/crossings/pearl_ladder_crossings.toml power --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/02` | 2 | 0 |
+| 03 | `signoff sim build/crossings/pearl_ladder_crossings.toml noise --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/03` | 2 | 0 |
 | 04 | `signoff sim build/crossings/pearl_ladder_crossings.toml sp --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/04` | 2 | 0 |
 | 05 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner fast_hot_low --samples 0 -j 1 --out build/crossings/runs/05` | 2 | 0 |
 | 06 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/06` | 2 | 0 |
 | 07 | `signoff sim build/crossings/pearl_ladder_crossings.toml power --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/07` | 3 | 0 |
-| 08 | `signoff sim build/crossings/pearl_ladder_crossings.toml noise --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/08` | 3 | 0 |
+| 08 | `signoff sim build/crossings/pearl_ladder_crossings.toml noise --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/08` | 2 | 0 |
 | 09 | `signoff sim build/crossings/pearl_ladder_crossings.toml sp --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/09` | 2 | 1 |
 | 10 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner slow_hot_rc_low --samples 0 -j 1 --out build/crossings/runs/10` | 2 | 0 |
 | 11 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner tt --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/11` | 2 | 0 |
@@ -187,7 +187,7 @@ The 27 runs took 32 s in all. The runs used circuits, benches and measurements o
 | 15 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_hot --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/15` | 2 | 0 |
 | 16 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner slow_hot --samples 0 -j 1 --out build/crossings/runs/16` | 2 | 0 |
 | 17 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_cold --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/17` | 2 | 0 |
-| 18 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_cold --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/18` | 2 | 0 |
+| 18 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner fast_cold --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/18` | 3 | 0 |
 | 19 | `signoff sim build/crossings/pearl_ladder_crossings.toml ramp --corner fast_cold --samples 0 -j 1 --out build/crossings/runs/19` | 2 | 0 |
 | 20 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_cold --samples 0 -j 1 --at lwire=0.1n --out build/crossings/runs/20` | 2 | 0 |
 | 21 | `signoff sim build/crossings/pearl_ladder_crossings.toml cell_stab --corner slow_cold --samples 0 -j 1 --at lwire=0.3n --out build/crossings/runs/21` | 2 | 0 |
