@@ -10,7 +10,7 @@ The local bypass holds the far end of Rgx at AC ground, so Rgx no longer damps a
 
 ## Resistance at M2's gate
 
-The degenerated cell from main carries `XRgd`, an rsil between the bypass and M2's gate. The table gives the rows with 100 pH at M2's gate for each value of `XRgd`, set on a copy of the tree by its length (w = 4 um, or 8 um for 2 ohm) and read at typical sheet resistance. Each bench ran at all five corners. The cell_yout and K columns give the worst corner's value, the kick column the worst ratio, and the last column S21 at 12 GHz at slow_hot from the sp bench.
+The degenerated cell carries `XRgd`, an rsil between the bypass and M2's gate. The table gives the rows with 100 pH at M2's gate for each value of `XRgd`, set on a copy of the tree by its length (w = 4 um, or 8 um for 2 ohm) and read at typical sheet resistance. Each bench ran at all five corners. The cell_yout and K columns give the worst corner's value, the kick column the worst ratio, and the last column S21 at 12 GHz at slow_hot from the sp bench.
 
 | XRgd | cell_yout (mS) | K, sp_wired | kick ratio | S21 at 12 GHz, slow_hot |
 |---|---|---|---|---|
