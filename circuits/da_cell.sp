@@ -22,9 +22,9 @@ XRgx vg2 gate2 vss rsil w=2u l=15u
 * the wiring resonance needs Rgx near 56 ohm and Rgx with Cgs2 costs 0.35 dB at 12 GHz
 XCl gate2 vss cap_cmim w=36u l=36u
 
-* a few ohms right at M2's gate bus damp the loop of Cgs2 with the wiring
-* from the local bypass, which Rgx no longer reaches
-XRgd gate2 gate2m vss rsil w=4u l=1u
+* about 22 ohm right at M2's gate bus damps the loop of Cgs2 with up to
+* 100 pH of wiring from the local bypass, which Rgx no longer reaches
+XRgd gate2 gate2m vss rsil w=2u l=5u
 
 * estimated wire loads
 XCg g vss cparasitic c=6f
