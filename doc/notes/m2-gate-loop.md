@@ -26,6 +26,6 @@ The degenerated cell carries `XRgd`, an rsil between the bypass and M2's gate. T
 
 The cell alone holds from 10 ohm. The whole amplifier needs more, and only its copy with skin-effect inductors fails: with the product's inductors the kick decays from 4 ohm up, because their shunt loss damps the lines at 40 GHz. At 2 ohm both copies oscillate. About 17 ohm is the least that holds every row at every corner, and 20 ohm leaves K at 1.30 for 0.29 dB of S21 at 12 GHz at slow_hot against the 4 ohm now drawn. S12 rises with the resistor, from -34.5 dB at 4 ohm to -29.7 dB at 20 ohm at slow_hot, still inside the -20 dB limit.
 
-## Still open
+## Fix
 
-`XRgd` stays at 4 ohm in da_cell, so the rows `cell_yout`, `k_min_wired`, `delta_max_wired` and `kick` fail at every corner and stand in signoff/pending.
+`XRgd` is an rsil of w = 2 um and l = 5 um, about 22 ohm at typical. With 100 pH at M2's gate, the least K of sp_wired is 1.48 (fast_cold), the worst kick ratio 0.005 (fast_cold), and the cell's output conductance stays at +0.09 mS or more at every corner. S21 at 12 GHz at slow_hot is 5.97 dB on the schematic.
