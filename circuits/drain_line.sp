@@ -2,13 +2,12 @@
 
 .subckt drain_line out t1 t2 t3 t4 end vdd vss
 
-* 0.42 nH on the cells' drain capacitance, above Z0^2 Cd, lifts S21 at
-* 12 GHz and offsets part of the inductor loss
-.param ld=0.42n
+* 0.36 nH sections are set with the gate line on the extracted core
+.param ld=0.36n
 
 * m-derived reverse-end half-section, m = 0.6
 XLb end b inductor_q10 l={0.533 * ld}
-XCb b vss cap_cmim w=5.80u l=5.80u
+XCb b vss cap_cmim w=5.37u l=5.37u
 
 XL0 end t1 inductor_q10 l={0.8 * ld}
 XL1 t1 t2 inductor_q10 l={ld}
@@ -18,7 +17,7 @@ XL4 t4 out inductor_q10 l={0.8 * ld}
 
 * m-derived output half-section
 XLa out a inductor_q10 l={0.533 * ld}
-XCa a vss cap_cmim w=5.80u l=5.80u
+XCa a vss cap_cmim w=5.37u l=5.37u
 
 * choke feeds all four cells, about 2 ohm of DC resistance
 XLchoke vdd end inductor_q10 l=30n
