@@ -1,6 +1,6 @@
 # Test cases
 
-Every file here except `sp_tt_first_cut.dat` is written by `generate.py`. Do not edit them by hand: change
+Every file here except `sp_tt_first_cut.dat` and the folder `merge/` is written by `generate.py`. Do not edit them by hand: change
 `generate.py` (or the tanh amplifier in `../amplifier_models.py`), then run `python3 tests/cases/generate.py`.
 `tests/test_cases.py` fails when a file and its generator disagree. The wrdata files cannot say so themselves,
 since the reader takes their first line as the header.
@@ -23,3 +23,4 @@ since the reader takes their first line as the header.
 | `empty.dat` | nothing | `generate.py` |
 | `wrdata_*.dat` | two wrdata rows, the second decreasing, truncated, not a number or not numeric | `generate.py` |
 | `touchstone_*.s2p` | Touchstone files that are empty, truncated, hold a word, name no or three ports, or hold one-port rows | `generate.py` |
+| `merge/` | a two-level circuit with one three-finger transistor and its Magic-style extraction (a finger turned round, a dummy, an internal net) | by hand |
