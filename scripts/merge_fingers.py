@@ -7,6 +7,11 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS_MODEL = "sg13_lv_nmos"
+
+# The kit's card (rfmode=0) sets the outer fringe to 0.2 fF a side per um of
+# finger but divides it by ng, so a merged device keeps one finger's worth.
+# Each merged device gets the rest back as gate-source and gate-drain capacitors.
+FRINGE_F_PER_UM = 2e-16
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -154,6 +159,10 @@ def merge(lines, devices, instances):
 
         count = len(members)
         fingers += count
+        fringe = (count - 1) * FRINGE_F_PER_UM * number(width) / 1e-6
+        if fringe > 0 and len(channel) == 2:
+            output.append(f"C{names[item]}.fgs {rename(gate)} {rename(source)} {fringe:.6g}")
+            output.append(f"C{names[item]}.fgd {rename(gate)} {rename(drain)} {fringe:.6g}")
         output.append(
             f"{names[item]} {rename(drain)} {rename(gate)} {rename(source)} {rename(bulk)} {MOS_MODEL}"
             f" w={number(width) * count:.6g} l={length} ng={count}"
