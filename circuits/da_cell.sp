@@ -16,8 +16,4 @@ XRgx vg2 gate2 vss rsil w=2u l=15u
 * the wiring resonance needs Rgx near 56 ohm and Rgx with Cgs2 costs 0.35 dB at 12 GHz
 XCl gate2 vss cap_cmim w=36u l=36u
 
-* estimated wire loads
-XCg g vss cparasitic c=6f
-XCx x vss cparasitic c=3f
-XCd d vss cparasitic c=6f
 .ends da_cell
