@@ -590,6 +590,22 @@ class Strip:
         self.c.vias("V1", x0, y0, x1, y1)
         return (x0, y0, x1, y1)
 
+    def degeneration(self, column, element, x):
+        """A source resistor laid along the band, its far contact on the band's Metal1."""
+        c = self.c
+        resistor = c.place(self.resistor(element), x, BAND + 0.43)
+        near = self.contact_vias(resistor.box("M1", 1))
+        right = resistor.box("M1", 1)[2]
+        s = column.source_strap
+        m4 = column.source_m4
+        c.rect("M2", s[2] - 0.5, min(near[1], s[1]), right, max(near[3], s[3]))
+        c.rect("M3", s[2] - 0.5, s[1], right, s[3])
+        c.rect("M4", m4[2] - 0.5, m4[1], right, m4[3])
+        c.vias("V2", s[2], s[1], right, s[3])
+        c.vias("V3", s[2], s[1], right, s[3])
+        column.source_m4 = (m4[0], m4[1], right, m4[3])
+        return right
+
     def gain_cell(self, x0, number):
         c, plan = self.c, self.cell_plan
         column = Column(c, self.kit, plan.m1, plan.m2, x0, self.a1, plan.source == "vss")
@@ -605,12 +621,30 @@ class Strip:
 
         cursor = column.right + 1.0
         if plan.degeneration:
-            raise LayoutError("da_cell: source degeneration is not drawn yet")
+            self.degeneration(column, plan.degeneration, cursor)
+        y_lo, y_hi = column.gate2_y
+        gate_end = column.upper.gate_strap[0]
+
+        # M2 gate resistor in the gate strap's path, right beside the bus
         if plan.stopper:
-            raise LayoutError("da_cell: the M2 gate resistor is not drawn yet")
+            width, length = plan.stopper.um("w"), plan.stopper.um("l")
+            stopper = c.place(self.resistor(plan.stopper), cursor + length + 0.73, (y_lo + y_hi) / 2 - width / 2, turns=1)
+            near = self.contact_vias(stopper.box("M1", 1))
+            far = self.contact_vias(stopper.box("M1", 0))
+            c.rect("M2", gate_end, y_lo, near[2], y_hi)
+            gate_end = far[0]
+            cursor = far[2] + 1.0
+
+        # Source capacitor with its stack on the left, on the source strap's Metal4
+        if plan.source_cap:
+            m4 = column.source_m4
+            stack_y = (m4[1] + m4[3]) / 2 - STACK / 2
+            cap = self.cmim(plan.source_cap, cursor + STACK + 0.21 + 0.6 + 0.3)
+            self.top_plate_stack(cap, cursor, stack_y, "M4")
+            c.rect("M4", m4[2], m4[1], cursor + STACK, m4[3])
+            cursor = cap.box("M5", 0)[2] + 1.0
 
         # Rgx from the gate2 strap up
-        y_lo, y_hi = column.gate2_y
         rgx = c.place(self.resistor(plan.rgx), cursor + 0.5, (y_lo + y_hi) / 2 + 0.2)
         bottom = self.contact_vias(rgx.box("M1", 0))
         top = self.contact_vias(rgx.box("M1", 1))
@@ -622,7 +656,7 @@ class Strip:
         cap_x = stack_x + STACK + 0.21 + 0.6 + 0.3
         cap = self.cmim(plan.gate2_cap, cap_x)
         self.top_plate_stack(cap, stack_x, (y_lo + y_hi) / 2 - STACK / 2, "M2")
-        c.rect("M2", column.upper.gate_strap[0], y_lo, stack_x + STACK, y_hi)
+        c.rect("M2", gate_end, y_lo, stack_x + STACK, y_hi)
 
         # vg2 bypass beside the cell
         bypass_element = self.cascode_plan.bypasses[number - 1]
@@ -743,9 +777,9 @@ class Strip:
     def mirror(self, x0):
         """Cascoded replica, its ibias bypass and the feed resistor to the gate line's end."""
         c, plan = self.c, self.mirror_plan
-        if plan.degeneration:
-            raise LayoutError("mirror_bias: source degeneration is not drawn yet")
         column = Column(c, self.kit, plan.m1, plan.m2, x0, self.a1, plan.source == "vss")
+        if plan.degeneration:
+            self.degeneration(column, plan.degeneration, column.right + 1.0)
         ibias = self.instances["xmirror"].nodes[0]
 
         # ibias on the gate edge

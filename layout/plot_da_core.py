@@ -53,12 +53,12 @@ def main():
     (x0, y0), (x1, y1) = top.bounding_box()
 
     # Whole core, then the first gain cell
-    first_gate = min(label.origin[0] for label in labels if label.text == "g1")
+    first, second = (min(label.origin[0] for label in labels if label.text == name) for name in ("g1", "g2"))
     figure, (whole, zoom) = plt.subplots(2, 1, figsize=(13, 6.2), gridspec_kw={"height_ratios": [1, 2.2]})
     draw(whole, polygons, labels, (x0 - 2, y0 - 2, x1 + 2, y1 + 2))
     whole.set_title(f"da_core, {x1 - x0:.0f} x {y1 - y0:.0f} um")
-    draw(zoom, polygons, labels, (first_gate - 30, y0 - 1, first_gate + 110, y1 + 1))
-    zoom.set_title("first gain cell: M1 below M2, Rgx, gate2 bypass and vg2 bypass")
+    draw(zoom, polygons, labels, (first - 30, y0 - 1, second - 28, y1 + 1))
+    zoom.set_title("first gain cell: M1 below M2 with their dummies, source RC, Rgx, gate2 bypass and vg2 bypass")
     figure.legend(handles=[Patch(color=colour, alpha=0.6, label=name) for name, _, colour in LAYERS],
                   loc="lower center", ncol=len(LAYERS), fontsize=7, frameon=False)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
