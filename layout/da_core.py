@@ -362,7 +362,8 @@ class Row:
     def strip(self, j):
         return self.x + STRIP_CENTRE + PITCH * j
 
-    def draw_gate(self):
+    def draw_gate(self, strap_span=None):
+        """Poly bus, a contact on each finger, the Metal1 bus and an M2 strap over strap_span (default all)."""
         c, x, right = self.canvas, self.x, self.x + self.length
         poly = self.side(0.18, 0.53)
         cont = self.side(0.30, 0.46)
@@ -373,7 +374,9 @@ class Row:
         self.gate_m1 = (x + 0.245, *self.side(0.25, GATE_BUS)[:1], right - 0.245, self.side(0.25, GATE_BUS)[1])
         c.rect("M1", *self.gate_m1)
         strap = self.side(0.6, GATE_BUS)
-        self.gate_strap = (x + 0.245, strap[0], right - 0.245, strap[1])
+        low, high = strap_span or (x + 0.245, right - 0.245)
+        low, high = max(low, x + 0.245), min(high, right - 0.245)
+        self.gate_strap = (low, strap[0], high, strap[1])
         c.rect("M2", *self.gate_strap)
         c.vias("V1", *self.gate_strap)
 
@@ -441,7 +444,8 @@ class Column:
         self.x0 = x0
         x = x0 + WALL + 1.4
         self.lower = Row(c, kit, lower, x, a1, "bottom", over=0)
-        self.lower.draw_gate()
+        self.g_centre = snap(x + self.lower.length / 2)
+        self.lower.draw_gate((self.g_centre - TAP / 2, self.g_centre + TAP / 2))
         self.lower.draw_over()
         self.lower.draw_out()
         a2 = self.lower.top + ROW_GAP
@@ -464,17 +468,16 @@ class Column:
         # x bus
         c.rect("M2", x, self.lower.out_bus[1], x + longest, self.lower.out_bus[3])
 
-        # Gate strap on Metal3
+        # Gate bus reaches Metal2 and Metal3 only under the tap
         g = self.lower.gate_strap
+        self.g_strap = g
         c.rect("M3", *g)
         c.vias("V2", *g)
-        self.g_strap = g
-        self.g_centre = snap(x + self.lower.length / 2)
 
         # Source strap
         s = self.lower.over_strap
         start, end = (x0, self.right) if source_is_vss else (x - 0.2, self.right + 1.0)
-        self.source_m4 = (start, s[1] - 0.5, end, s[3] + 1.25)
+        self.source_m4 = (start, s[1], end, s[3] + 1.25)
         for metal in ("M2", "M3"):
             c.rect(metal, start, s[1], end, s[3])
         c.rect("M4", *self.source_m4)
@@ -502,16 +505,20 @@ class Column:
             for metal in ("M2", "M3"):
                 right_gaps[metal].append((s[1] - 0.3, s[3] + 0.3))
             right_gaps["M4"].append((self.source_m4[1] - 0.3, self.source_m4[3] + 0.3))
+        pieces = {}
         for metal, gaps in right_gaps.items():
-            y = 0.0
+            y, pieces[metal] = 0.0, []
             for low, high in sorted(gaps) + [(self.top, self.top)]:
-                if low - y > 0.5:
+                if min(low, self.top) - y > 0.5:
+                    pieces[metal].append((y, min(low, self.top)))
                     c.rect(metal, self.wall_right, y, self.right, min(low, self.top))
-                    if metal != "M1":
-                        below = METALS[METALS.index(metal) - 1]
-                        if below == "M1" or not any(a < min(low, self.top) and y < b for a, b in right_gaps[below]):
-                            c.vias(CUTS[METALS.index(below)], self.wall_right, max(y, BAND + 0.2), self.right, min(low, self.top))
                 y = max(y, high)
+        for level in range(3):
+            for low, high in pieces[METALS[level]]:
+                for upper_low, upper_high in pieces[METALS[level + 1]]:
+                    y0, y1 = max(low, upper_low, BAND + 0.2), min(high, upper_high)
+                    if y1 - y0 > 0.5:
+                        c.vias(CUTS[level], self.wall_right, y0, self.right, y1)
         for level in range(3):
             c.vias(CUTS[level], x0, BAND + 0.2, x0 + WALL, self.top)
 
@@ -616,8 +623,12 @@ class Strip:
         g, d = column.g_centre, column.d_centre
         c.rect("M3", g - TAP / 2, 0, g + TAP / 2, column.g_strap[3])
         c.label(gate_net, "M3", g, 0.5)
-        c.rect("M3", d - TAP / 2, column.d_plane[1], d + TAP / 2, self.height)
-        c.label(drain_net, "M3", d, self.height - 0.5)
+        # Lift the drain tap to TopMetal2 above the gate bus, far from the substrate
+        rise = column.upper.gate_m1[3] + 0.3
+        c.rect("M3", d - TAP / 2, column.d_plane[1], d + TAP / 2, rise + STACK)
+        c.stack("M3", "TM2", d - TAP / 2, rise, d + TAP / 2, rise + STACK)
+        c.rect("TM2", d - TAP / 2, rise, d + TAP / 2, self.height)
+        c.label(drain_net, "TM2", d, self.height - 1.0)
 
         cursor = column.right + 1.0
         if plan.degeneration:
@@ -845,7 +856,7 @@ class Strip:
         # vg2 line along the drain edge
         c.rect("M2", self.vg2_start, self.vg2_y - 0.5, self.vg2_end, self.vg2_y + 0.5)
 
-        # vss band along the gate edge
+        # vss band along the gate edge, which returns every cell's current
         for metal in ("M1", "M2"):
             c.rect(metal, 0, 0, right, BAND)
         c.vias("V1", 0.5, 0.4, right - 0.5, BAND - 0.4)
