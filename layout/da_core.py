@@ -6,14 +6,9 @@ import re
 import sys
 from pathlib import Path
 
+import gdstk
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-
-import gdstk  # noqa: E402
-import klayout.db as kdb  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
-
 GDS = ROOT / "build/layout/da_core.gds"
 
 LAYERS = {
@@ -51,6 +46,10 @@ CAP_GAP = 1.9       # between MIM edges, for the top plates' TopMetal1 space
 
 class LayoutError(Exception):
     pass
+
+
+def progress(text):
+    print(f"da_core layout: {text}", flush=True)
 
 
 def snap(value):
@@ -204,8 +203,14 @@ class TerminationPlan:
 
 class Kit:
     def __init__(self, library):
+        # Load KLayout and the kit's PCell library only when drawing
+        pcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+        sys.path[:0] = [str(pcells), str(pcells / "pycell4klayout-api/source/python")]
+        import klayout.db
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+
         self.library = library
-        self.layout = kdb.Layout()
+        self.layout = klayout.db.Layout()
         self.cells = {}
 
     def cell(self, pcell, **params):
@@ -839,14 +844,19 @@ class Strip:
         c = self.c
         dend, gend = self.core_net("xtermd"), self.core_net("xtermg")
         x, _ = self.termination(0.5, dend, at_top=True)
+        progress(f"drain-line termination on {dend}, to x = {x:.1f} um")
         x = self.cascode(x)
+        progress(f"cascode bias, to x = {x:.1f} um")
         pitch = None
         for number in range(1, 5):
             right = self.gain_cell(x, number)
             pitch = pitch or snap(right - x)
+            progress(f"gain cell {number}, to x = {right:.1f} um")
             x = x + pitch
         x = self.mirror(x)
+        progress(f"current mirror, to x = {x:.1f} um")
         right, line = self.termination(x, gend, at_top=False)
+        progress(f"gate-line termination on {gend}, to x = {right:.1f} um")
 
         # Rfeed to the gate line's end
         f = self.feed_bottom
@@ -875,6 +885,7 @@ def main():
         for element in circuits[name][1]:
             if element.model in ("ideal", "cparasitic"):
                 raise LayoutError(f"{name}: {element.name} is an ideal element, which neither has a layout nor passes LVS")
+    progress(f"read {len(circuits)} subcircuits from circuits/")
     library = gdstk.Library("pearl_ladder", unit=1e-6, precision=1e-9)
     top = library.new_cell("da_core")
     kit = Kit(library)
@@ -883,7 +894,7 @@ def main():
     GDS.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(GDS)
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"da_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, cell pitch {strip.pitch:.2f} um, wrote {GDS.relative_to(ROOT)}")
+    progress(f"{x1 - x0:.1f} x {y1 - y0:.1f} um, cell pitch {strip.pitch:.2f} um, wrote {GDS.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
