@@ -38,8 +38,10 @@ DUMMY_GAP = 0.21
 BAND = 4.0          # vss band along the gate edge
 WALL = 1.2          # substrate-tie wall beside each device column
 GATE_BUS = 1.6      # gate bus depth below or above a row
+LOWER_BUS = 1.0     # M1's gate bus depth away from its tap, less wiring on g
 ROW_GAP = 1.5       # lower row top to upper row bottom, across the x bus
 TAP = 6.0           # width of the g and d taps
+CROSSING = 2.0      # width of a g tap where it crosses the vss band
 STACK = 2.2         # side of a via stack from a plate to the wiring
 CAP_GAP = 1.9       # between MIM edges, for the top plates' TopMetal1 space
 
@@ -367,8 +369,11 @@ class Row:
     def strip(self, j):
         return self.x + STRIP_CENTRE + PITCH * j
 
-    def draw_gate(self, strap_span=None):
-        """Poly bus, a contact on each finger, the Metal1 bus and an M2 strap over strap_span (default all)."""
+    def draw_gate(self, strap_span=None, depth=GATE_BUS, strap=True):
+        """Poly bus, a contact on each finger, the Metal1 bus, and an M2 strap over strap_span (default all).
+
+        A bus shallower than GATE_BUS keeps the full depth under the strap, for its vias.
+        """
         c, x, right = self.canvas, self.x, self.x + self.length
         poly = self.side(0.18, 0.53)
         cont = self.side(0.30, 0.46)
@@ -376,12 +381,27 @@ class Row:
         for i in range(self.fingers):
             centre = x + FINGER_CENTRE + PITCH * i
             c.rect("Cont", centre - 0.08, cont[0], centre + 0.08, cont[1])
-        self.gate_m1 = (x + 0.245, *self.side(0.25, GATE_BUS)[:1], right - 0.245, self.side(0.25, GATE_BUS)[1])
-        c.rect("M1", *self.gate_m1)
-        strap = self.side(0.6, GATE_BUS)
+        bus = self.side(0.25, depth)
+        c.rect("M1", x + 0.245, bus[0], right - 0.245, bus[1])
+        full = self.side(0.25, GATE_BUS)
+        self.gate_m1 = (x + 0.245, full[0], right - 0.245, full[1])
+        if not strap:
+            return
+        band = self.side(0.6, GATE_BUS)
         low, high = strap_span or (x + 0.245, right - 0.245)
         low, high = max(low, x + 0.245), min(high, right - 0.245)
-        self.gate_strap = (low, strap[0], high, strap[1])
+        c.rect("M1", low, full[0], high, full[1])
+        self.gate_strap = (low, band[0], high, band[1])
+        c.rect("M2", *self.gate_strap)
+        c.vias("V1", *self.gate_strap)
+
+    def draw_gate_exit(self, reach):
+        """Carry the Metal1 bus past the end dummy to an M2 pad ending at reach."""
+        c, right = self.canvas, self.x + self.length
+        bus = self.side(0.25, GATE_BUS)
+        c.rect("M1", right - 0.245, bus[0], reach, bus[1])
+        band = self.side(0.6, GATE_BUS)
+        self.gate_strap = (right + 0.2, band[0], reach, band[1])
         c.rect("M2", *self.gate_strap)
         c.vias("V1", *self.gate_strap)
 
@@ -412,12 +432,26 @@ class Row:
         bus = self.away(0.4, 1.1)
         self.out_bus = (self.x, bus[0], self.x + self.length, bus[1])
 
-    def draw_dummies(self, left_wall, right_wall):
-        """Tie both dummies' gates, sources and drains to the walls on Metal1."""
+    def draw_over_fingers(self, reach):
+        """Vias on the over strips, each with an M2 finger running across the gate bus to y = reach."""
         c = self.canvas
-        pad = self.side(0.18, 0.53)
-        cont = self.side(0.30, 0.46)
-        link = self.side(0.25, 0.51)
+        low, high = self.y + 0.2, self.top - 0.2
+        count = max(1, int(math.floor((high - low - 0.19) / 0.41 + 1e-9)) + 1)
+        first = snap((low + high) / 2 - (count * 0.19 + (count - 1) * 0.22) / 2)
+        for j in range(self.over, self.fingers + 1, 2):
+            centre = self.strip(j)
+            c.rect("M1", centre - 0.105, first - 0.05, centre + 0.105, first + count * 0.41 - 0.22 + 0.05)
+            for k in range(count):
+                c.square("V1", centre - 0.095, first + 0.41 * k, 0.19)
+            c.rect("M2", centre - 0.13, first - 0.05, centre + 0.13, reach)
+
+    def draw_dummies(self, left_wall, right_wall, tie="gate"):
+        """Tie both dummies' gates, sources and drains to the walls on Metal1, the gates on the tie side."""
+        c = self.canvas
+        edge = self.side if tie == "gate" else self.away
+        pad = edge(0.18, 0.53)
+        cont = edge(0.30, 0.46)
+        link = edge(0.25, 0.51)
         for xd, wall in zip(self.dummies, (left_wall, right_wall)):
             if xd is None:
                 continue
@@ -450,20 +484,29 @@ class Column:
         x = x0 + WALL + 1.4
         self.lower = Row(c, kit, lower, x, a1, "bottom", over=0)
         self.g_centre = snap(x + self.lower.length / 2)
-        self.lower.draw_gate((self.g_centre - TAP / 2, self.g_centre + TAP / 2))
+        self.lower.draw_gate((self.g_centre - TAP / 2, self.g_centre + TAP / 2), depth=LOWER_BUS)
         self.lower.draw_over()
         self.lower.draw_out()
         a2 = self.lower.top + ROW_GAP
         self.upper = Row(c, kit, upper, x, a2, "top", over=1)
-        self.upper.draw_gate()
-        self.upper.draw_over()
+        self.upper.draw_gate(strap=False)
         self.upper.draw_out()
         longest = max(self.lower.length, self.upper.length)
-        self.wall_right = snap(x + longest + DUMMY_GAP + 0.81 + 0.48)
+        self.wall_right = snap(x + longest + DUMMY_GAP + 0.81 + 0.68)
         self.right = self.wall_right + WALL
-        self.top = snap(self.upper.gate_m1[3] + 0.3)
+
+        # Drain fingers rise across M2's gate bus to a collector
+        collector = (self.upper.top + GATE_BUS + 0.3, self.upper.top + GATE_BUS + 1.8)
+        self.upper.draw_over_fingers(collector[1])
+        self.d_plane = (x, collector[0], x + self.upper.length, collector[1])
+        c.rect("M2", *self.d_plane)
+        c.rect("M3", *self.d_plane)
+        c.vias("V2", *self.d_plane)
+        self.d_centre = snap(x + self.upper.length / 2)
+        self.upper.draw_gate_exit(self.wall_right - 0.2)
+        self.top = snap(collector[1] + 0.3)
         self.lower.draw_dummies(x0 + WALL, self.wall_right)
-        self.upper.draw_dummies(x0 + WALL, self.wall_right)
+        self.upper.draw_dummies(x0 + WALL, self.wall_right, tie="away")
 
         # Substrate ties
         tie_bottom = self.lower.gate_m1[1]
@@ -489,14 +532,6 @@ class Column:
         c.vias("V2", x, s[1], x + self.lower.length, s[3])
         c.vias("V3", x, s[1], x + self.lower.length, s[3])
         self.source_strap = (start, s[1], end, s[3])
-
-        # Drain strap and plane
-        d = self.upper.over_strap
-        c.rect("M2", *d)
-        self.d_plane = d
-        c.rect("M3", *self.d_plane)
-        c.vias("V2", *d)
-        self.d_centre = snap(x + self.upper.length / 2)
 
         # M2 gate strap leaves to the right
         u = self.upper.gate_strap
@@ -539,7 +574,7 @@ class Strip:
         self.termination_plan = TerminationPlan(*circuits["termination"])
         self.core_ports, core = circuits["da_core"]
         self.instances = {e.name.lower(): e for e in core}
-        self.a1 = snap(BAND + 0.6 + GATE_BUS)
+        self.a1 = snap(BAND + 1.4 + GATE_BUS)
         self.cap_bottom = snap(BAND + 0.21 + 0.6 + 0.2)
         caps = [self.cell_plan.gate2_cap, self.mirror_plan.cap] + self.cascode_plan.bypasses
         if self.cell_plan.source_cap:
@@ -626,10 +661,12 @@ class Strip:
 
         # Gate and drain taps
         g, d = column.g_centre, column.d_centre
-        c.rect("M3", g - TAP / 2, 0, g + TAP / 2, column.g_strap[3])
+        # Cross the vss band narrow, to keep g's coupling to it small
+        c.rect("M3", g - CROSSING / 2, 0, g + CROSSING / 2, BAND + 0.5)
+        c.rect("M3", g - TAP / 2, BAND + 0.5, g + TAP / 2, column.g_strap[3])
         c.label(gate_net, "M3", g, 0.5)
         # Lift the drain tap to TopMetal2 above the gate bus, far from the substrate
-        rise = column.upper.gate_m1[3] + 0.3
+        rise = column.d_plane[1]
         c.rect("M3", d - TAP / 2, column.d_plane[1], d + TAP / 2, rise + STACK)
         c.stack("M3", "TM2", d - TAP / 2, rise, d + TAP / 2, rise + STACK)
         c.rect("TM2", d - TAP / 2, rise, d + TAP / 2, self.height)
