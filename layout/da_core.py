@@ -20,9 +20,10 @@ LAYERS = {
 METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
 CUTS = ["V1", "V2", "V3", "V4", "TV1", "TV2"]
 
-# Cut size, space and the inset that meets both metals' enclosure
-VIA_RULES = {"V1": (0.19, 0.29, 0.05), "V2": (0.19, 0.29, 0.05), "V3": (0.19, 0.29, 0.05),
-             "V4": (0.19, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42), "TV2": (0.9, 1.06, 0.5)}
+# Cut size, space across x and across y, and the inset that meets both metals' enclosure; an array
+# of more than three rows and columns needs the wider space in one direction only (V1.b1, Vn.b1)
+VIA_RULES = {"V1": (0.19, 0.22, 0.29, 0.05), "V2": (0.19, 0.22, 0.29, 0.05), "V3": (0.19, 0.22, 0.29, 0.05),
+             "V4": (0.19, 0.22, 0.29, 0.05), "TV1": (0.42, 0.42, 0.42, 0.42), "TV2": (0.9, 1.06, 1.06, 0.5)}
 
 GRID = 0.005
 MIM_MAX_AREA = 5625.0  # um2 for one MIM device (MIM.g)
@@ -283,11 +284,11 @@ class Canvas:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
 
     def vias(self, cut, x0, y0, x1, y1, inset_x=None, inset_y=None):
-        size, space, inset = VIA_RULES[cut]
+        size, space_x, space_y, inset = VIA_RULES[cut]
         inset_x = inset if inset_x is None else inset_x
         inset_y = inset if inset_y is None else inset_y
         spans = []
-        for low, high, margin in ((x0, x1, inset_x), (y0, y1, inset_y)):
+        for low, high, margin, space in ((x0, x1, inset_x, space_x), (y0, y1, inset_y, space_y)):
             room = high - low - 2 * margin
             count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
             if count < 1:
@@ -400,8 +401,7 @@ class Row:
         c, right = self.canvas, self.x + self.length
         bus = self.side(0.25, GATE_BUS)
         c.rect("M1", right - 0.245, bus[0], reach, bus[1])
-        band = self.side(0.6, GATE_BUS)
-        self.gate_strap = (right + 0.2, band[0], reach, band[1])
+        self.gate_strap = (right + 0.2, bus[0], reach, bus[1])
         c.rect("M2", *self.gate_strap)
         c.vias("V1", *self.gate_strap)
 
@@ -492,7 +492,7 @@ class Column:
         self.upper.draw_gate(strap=False)
         self.upper.draw_out()
         longest = max(self.lower.length, self.upper.length)
-        self.wall_right = snap(x + longest + DUMMY_GAP + 0.81 + 0.68)
+        self.wall_right = snap(x + longest + DUMMY_GAP + 0.81 + 1.9)
         self.right = self.wall_right + WALL
 
         # Drain fingers rise across M2's gate bus to a collector
