@@ -357,12 +357,13 @@ class Row:
                 canvas.place(self.dummy, xd, self.y)
 
     def side(self, near, far):
-        """An interval of y beyond the gate edge (sign +1) or the other edge (-1)."""
+        """The interval of y from near to far beyond the row's gate edge."""
         if self.gate_side == "bottom":
             return (self.y - far, self.y - near)
         return (self.top + near, self.top + far)
 
     def away(self, near, far):
+        """The same beyond the other edge."""
         if self.gate_side == "bottom":
             return (self.top + near, self.top + far)
         return (self.y - far, self.y - near)
@@ -405,8 +406,8 @@ class Row:
         c.rect("M2", *self.gate_strap)
         c.vias("V1", *self.gate_strap)
 
-    def draw_over(self, layers=("M2",)):
-        """Vias on the over strips, and the strap that joins them."""
+    def draw_over(self):
+        """Vias on the over strips, and the extent of the M2 strap that the caller draws over them."""
         c = self.canvas
         low, high = self.y + 0.2, self.top - 0.2
         count = max(1, int(math.floor((high - low - 0.19) / 0.41 + 1e-9)) + 1)
@@ -475,7 +476,7 @@ class Column:
 
     The lower row's gate bus faces the gate edge and its sources reach an over-active strap.
     Its drains and the upper row's sources meet on the x bus between the rows. The upper row's
-    drains reach an over-active strap under the Metal3 drain plane, and its gate bus is on top.
+    gate bus is on top, and its drains rise on Metal2 fingers across that bus to a collector.
     """
 
     def __init__(self, canvas, kit, lower, upper, x0, a1, source_is_vss):
