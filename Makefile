@@ -1,9 +1,17 @@
 # pearl-ladder build and sign-off
 
 CONFIG := signoff/pearl_ladder.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_hot fast_cold slow_cold
-PYTHON ?= python3
 SIM_DIR := build/signoff/pearl_ladder.sim
+
+# Python environment
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+SYSTEM_PYTHON ?= python3
+
+# Put the venv first in every recipe, because signoff's post steps run python3 -m ladder
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 # The layout runs in the kit's Python, which has KLayout but not gdstk
 PYTHON_EXE ?= python3
@@ -11,16 +19,15 @@ GDSTK_VERSION := 1.0.2
 LAYOUT_LIB := build/layout/python
 CORE_GDS := build/layout/da_core.gds
 
-.PHONY: all check test tables sim signoff layout layout-png clean
+.PHONY: all check venv test tables netlists sim signoff crossings layout layout-png clean
 
-# The check reads every deck and configuration; the core's GDS is drawn from its script
+# The check reads every configuration and limits file; the core's GDS is drawn from its script
 all: check layout
 
 check:
-	signoff validate $(CONFIG)
-	signoff validate signoff/pearl_ladder.limits.toml
-	signoff validate signoff/da_core.toml
-	signoff validate signoff/da_core.limits.toml
+	for config in $(wildcard signoff/*.toml); do \
+	  signoff validate $$config || exit 1; \
+	done
 
 # drawn core
 layout: $(CORE_GDS)
@@ -35,14 +42,26 @@ $(CORE_GDS): layout/da_core.py circuits/da_core.sp circuits/da_cell.sp circuits/
 	TMPDIR=$(CURDIR)/build/layout/tmp PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/da_core.py
 
 # picture of the drawn core for the docs
-layout-png: $(CORE_GDS)
+layout-png: venv $(CORE_GDS)
 	$(PYTHON) layout/plot_da_core.py $(CORE_GDS) doc/da_core_layout.png
 
-test:
+# Rebuild the venv when it is missing, broken or installed from another requirements.txt
+venv:
+	@if cmp -s requirements.txt $(VENV)/requirements.txt && $(PYTHON) -c "" 2>/dev/null; then \
+	  echo "make: $(VENV) is up to date with requirements.txt"; \
+	else \
+	  echo "make: creating $(VENV) from requirements.txt"; \
+	  rm -rf $(VENV) && \
+	  $(SYSTEM_PYTHON) -m venv $(VENV) && \
+	  $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt && \
+	  cp requirements.txt $(VENV)/requirements.txt; \
+	fi
+
+test: venv
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # gm/ID and fT tables at every corner
-tables:
+tables: venv
 	mkdir -p build/gmid
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) gmid --corner $$corner || exit 1; \
@@ -50,13 +69,27 @@ tables:
 	done
 	$(PYTHON) scripts/gmid_table.py build/gmid doc
 
+# bench-local variants of the circuits, committed under benches/netlists
+netlists: venv
+	$(PYTHON) scripts/bench_netlists.py
+
 # amplifier at typical, with its S-parameter plot
-sim:
+sim: venv
 	signoff sim $(CONFIG) sp --corner tt --samples 0
 	$(PYTHON) scripts/plot_sp.py $(SIM_DIR).sp/spec/sp/tt/pearl_ladder.s2p doc/sparams_tt.png
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, all of them even after a failure
+signoff: venv
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+# corner crossings outside CI, recorded in doc/crossings.md
+crossings: venv
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
