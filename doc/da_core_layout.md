@@ -40,7 +40,7 @@ Every figure below comes from `signoff run signoff/da_core.toml` on the extracte
 | DRC, kit deck with its extra rules | no violation |
 | LVS | match |
 | Supply power at tt, core extracted, lines attached | 24.81 mW (20.67 mA from 1.2 V), limit 60 mW |
-| Core | 1480.8 x 46.6 um, 69 018 um2, cell pitch 171.2 um |
+| Core | 1496.8 x 46.6 um, 69 764 um2, cell pitch 175.2 um |
 | Planted fault (missing via under the gate2 bypass) | caught by LVS |
 
 The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over Magic's coupling capacitors, is the same in all four cells:
@@ -50,7 +50,7 @@ The extraction is capacitance only. The wiring capacitance of each cell's nodes,
 | g | 18.7 fF | 11.8 fF | 4.4 fF | 2.1 fF | | 0.4 fF |
 | x | 44.0 fF | 3.4 fF | 15.4 fF | | 20.4 fF | 2.8 fF |
 | d | 39.2 fF | 8.7 fF | 0.9 fF | 20.4 fF | | 9.0 fF |
-| s | 76.1 fF | 50.1 fF | | 15.4 fF | 0.9 fF | 0.6 fF |
+| s | 75.0 fF | 49.0 fF | | 15.4 fF | 0.9 fF | 0.6 fF |
 
 Most of x's and d's capacitance is the sidewall coupling of the interleaved Metal1 source and drain strips inside the 80-finger rows, which the transistor model leaves out. The kit's model also drops part of its overlap capacitance when it is given an extracted device (pre_layout = 0).
 
@@ -65,7 +65,7 @@ The extraction gives no resistance, so the gate resistance of the drawn devices 
 | Metal1 gate bus, distributed | 0.43 ohm (0.75 um wide, fed at a 6 um tap in the middle) | 1.12 ohm (1.35 um wide, fed at its end) |
 | Vias to the tap or exit | 0.64 ohm (28 Via1 and 28 Via2) | 0.50 ohm (18 Via1), 0.14 ohm of bus extension |
 | Tap | 0.23 ohm | |
-| Total | about 1.9 ohm | about 2.6 ohm, ahead of the 4/1 rsil |
+| Total | about 1.9 ohm | about 2.6 ohm, ahead of the 22 ohm rsil |
 
 ## Current density
 
