@@ -40,6 +40,7 @@ BAND = 4.0          # vss band along the gate edge
 WALL = 1.2          # substrate-tie wall beside each device column
 GATE_BUS = 1.6      # gate bus depth below or above a row
 LOWER_BUS = 1.0     # M1's gate bus depth away from its tap, less wiring on g
+UPPER_BUS = 0.85    # M2's gate bus depth under its drain fingers, less coupling to d
 ROW_GAP = 1.5       # lower row top to upper row bottom, across the x bus
 TAP = 6.0           # width of the g and d taps
 CROSSING = 2.0      # width of a g tap where it crosses the vss band
@@ -433,8 +434,8 @@ class Row:
         bus = self.away(0.4, 1.1)
         self.out_bus = (self.x, bus[0], self.x + self.length, bus[1])
 
-    def draw_over_fingers(self, reach):
-        """Vias on the over strips, each with an M2 finger running across the gate bus to y = reach."""
+    def draw_over_fingers(self, collector):
+        """Vias on the over strips, each with an M2 finger running across the gate bus into the collector's span of y."""
         c = self.canvas
         low, high = self.y + 0.2, self.top - 0.2
         count = max(1, int(math.floor((high - low - 0.19) / 0.41 + 1e-9)) + 1)
@@ -444,7 +445,8 @@ class Row:
             c.rect("M1", centre - 0.105, first - 0.05, centre + 0.105, first + count * 0.41 - 0.22 + 0.05)
             for k in range(count):
                 c.square("V1", centre - 0.095, first + 0.41 * k, 0.19)
-            c.rect("M2", centre - 0.13, first - 0.05, centre + 0.13, reach)
+            c.rect("M2", centre - 0.13, first - 0.05, centre + 0.13, collector[1])
+            c.vias("V2", centre - 0.13, collector[0], centre + 0.13, collector[1], inset_x=0.035)
 
     def draw_dummies(self, left_wall, right_wall, tie="gate"):
         """Tie both dummies' gates, sources and drains to the walls on Metal1, the gates on the tie side."""
@@ -490,19 +492,17 @@ class Column:
         self.lower.draw_out()
         a2 = self.lower.top + ROW_GAP
         self.upper = Row(c, kit, upper, x, a2, "top", over=1)
-        self.upper.draw_gate(strap=False)
+        self.upper.draw_gate(depth=UPPER_BUS, strap=False)
         self.upper.draw_out()
         longest = max(self.lower.length, self.upper.length)
         self.wall_right = snap(x + longest + DUMMY_GAP + 0.81 + 1.9)
         self.right = self.wall_right + WALL
 
-        # Drain fingers rise across M2's gate bus to a collector
-        collector = (self.upper.top + GATE_BUS + 0.3, self.upper.top + GATE_BUS + 1.8)
-        self.upper.draw_over_fingers(collector[1])
+        # Drain fingers rise across M2's gate bus to a Metal3 collector
+        collector = (self.upper.top + UPPER_BUS + 0.4, self.upper.top + UPPER_BUS + 1.9)
+        self.upper.draw_over_fingers(collector)
         self.d_plane = (x, collector[0], x + self.upper.length, collector[1])
-        c.rect("M2", *self.d_plane)
         c.rect("M3", *self.d_plane)
-        c.vias("V2", *self.d_plane)
         self.d_centre = snap(x + self.upper.length / 2)
         self.upper.draw_gate_exit(self.wall_right - 0.2)
         self.top = snap(collector[1] + 0.3)

@@ -13,7 +13,7 @@ make layout-png    # doc/da_core_layout.png, in the project's Python
 
 The core is one strip. From left to right it holds the drain-line termination, the cascode bias, the four gain cells at an even pitch, the current mirror with its ibias bypass and Rfeed, and the gate-line termination. The gate taps of the cells sit along the bottom edge and the drain taps along the top edge, so the lines run along the two long edges. A 4 um vss band on Metal1 and Metal2 runs along the gate edge and returns the cells' current, and the vg2 line runs on Metal2 along the drain edge.
 
-In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise on Metal2 fingers across its gate bus to a collector, and the drain tap goes up to TopMetal2 there. M2's gate leaves past the end dummy through the small rsil into the gate2 node, where Rgx runs up to the vg2 line and the 2 pF bypass sits beside it. The cell's vg2 bypass from the cascode bias is drawn next to it.
+In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise on Metal2 fingers across its narrow gate bus to a Metal3 collector, and the drain tap goes up to TopMetal2 there. M2's gate leaves past the end dummy through the small rsil into the gate2 node, where Rgx runs up to the vg2 line and the 2 pF bypass sits beside it. The cell's vg2 bypass from the cascode bias is drawn next to it.
 
 Each termination's 20 pF block is drawn as three equal MIM devices of the strip's capacitor height, because one MIM device may not exceed 5625 um2 (MIM.g). The total area equals the schematic's, which is what LVS compares.
 
@@ -48,9 +48,10 @@ The extraction is capacitance only. The wiring capacitance of each cell's nodes,
 | Node | Total | To vss | To s | To x | To d | To M2's gate |
 |---|---|---|---|---|---|---|
 | g | 18.7 fF | 11.8 fF | 4.4 fF | 2.1 fF | | 0.4 fF |
-| x | 44.0 fF | 3.4 fF | 15.4 fF | | 20.4 fF | 2.8 fF |
-| d | 39.2 fF | 8.7 fF | 0.9 fF | 20.4 fF | | 9.0 fF |
-| s | 75.0 fF | 49.0 fF | | 15.4 fF | 0.9 fF | 0.6 fF |
+| x | 44.1 fF | 3.8 fF | 15.4 fF | | 20.1 fF | 2.8 fF |
+| d | 35.0 fF | 8.2 fF | 0.9 fF | 20.1 fF | | 5.7 fF |
+| s | 75.0 fF | 49.0 fF | | 15.4 fF | 0.9 fF | 0.5 fF |
+| M2's gate | 21.9 fF | 12.4 fF | 0.5 fF | 2.8 fF | 5.7 fF | |
 
 Most of x's and d's capacitance is the sidewall coupling of the interleaved Metal1 source and drain strips inside the 80-finger rows, which the transistor model leaves out. The kit's model also drops part of its overlap capacitance when it is given an extracted device (pre_layout = 0).
 
@@ -62,10 +63,10 @@ The extraction gives no resistance, so the gate resistance of the drawn devices 
 |---|---|---|
 | One finger: channel, neck, contact | 17.9 + 14.9 + 15 = 47.8 ohm | 35.9 + 14.9 + 15 = 65.8 ohm |
 | 80 fingers in parallel | 0.60 ohm | 0.82 ohm |
-| Metal1 gate bus, distributed | 0.43 ohm (0.75 um wide, fed at a 6 um tap in the middle) | 1.12 ohm (1.35 um wide, fed at its end) |
+| Metal1 gate bus, distributed | 0.43 ohm (0.75 um wide, fed at a 6 um tap in the middle) | 2.51 ohm (0.6 um wide, fed at its end) |
 | Vias to the tap or exit | 0.64 ohm (28 Via1 and 28 Via2) | 0.50 ohm (18 Via1), 0.14 ohm of bus extension |
 | Tap | 0.23 ohm | |
-| Total | about 1.9 ohm | about 2.6 ohm, ahead of the 22 ohm rsil |
+| Total | about 1.9 ohm | about 4.0 ohm, ahead of the 22 ohm rsil |
 
 ## Current density
 
@@ -75,6 +76,7 @@ The process specification allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 
 |---|---|---|
 | M1's source strap to the degeneration | Metal2 0.7 um, Metal3 0.7 um, Metal4 1.95 um: 6.7 mA | 5 mA |
 | Each source or drain strip | one Via1 on M1's 1 um fingers, four on M2's 2 um fingers | 0.125 mA |
-| M2's drain collector to the tap | Metal2 and Metal3, 1.5 um each: 6 mA each way | 2.5 mA each way |
+| M2's drain fingers | Metal2 0.26 um (0.6 mA), three Via2 into the collector | 0.125 mA |
+| M2's drain collector to the tap | Metal3 1.5 um: 3 mA each way | 2.5 mA each way |
 | Degeneration rppd | 60 um wide, 1.2 mA/um allowed | 5 mA |
 | vss band | Metal1 and Metal2, 4 um: 12 mA | about 10.5 mA each side of its middle |
