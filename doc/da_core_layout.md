@@ -40,7 +40,7 @@ Every figure below comes from `signoff run signoff/da_core.toml` on the extracte
 | DRC, kit deck with its extra rules | no violation |
 | LVS | match |
 | Supply power at tt, core extracted, lines attached | 24.81 mW (20.67 mA from 1.2 V), limit 60 mW |
-| Core | 1496.8 x 46.6 um, 69 764 um2, cell pitch 175.2 um |
+| Core | 1511.8 x 44.6 um, 67 439 um2, cell pitch 169.2 um |
 | Planted fault (missing via under the gate2 bypass) | caught by LVS |
 
 The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over Magic's coupling capacitors, is the same in all four cells:
@@ -49,8 +49,8 @@ The extraction is capacitance only. The wiring capacitance of each cell's nodes,
 |---|---|---|---|---|---|---|
 | g | 18.7 fF | 11.8 fF | 4.4 fF | 2.1 fF | | 0.4 fF |
 | x | 44.1 fF | 3.8 fF | 15.4 fF | | 20.1 fF | 2.8 fF |
-| d | 35.0 fF | 8.2 fF | 0.9 fF | 20.1 fF | | 5.7 fF |
-| s | 75.0 fF | 49.0 fF | | 15.4 fF | 0.9 fF | 0.5 fF |
+| d | 34.9 fF | 8.0 fF | 0.9 fF | 20.1 fF | | 5.7 fF |
+| s | 73.1 fF | 47.4 fF | | 15.4 fF | 0.9 fF | 0.5 fF |
 | M2's gate | 21.9 fF | 12.4 fF | 0.5 fF | 2.8 fF | 5.7 fF | |
 
 Most of x's and d's capacitance is the sidewall coupling of the interleaved Metal1 source and drain strips inside the 80-finger rows, which the transistor model leaves out. The kit's model also drops part of its overlap capacitance when it is given an extracted device (pre_layout = 0).
