@@ -13,15 +13,37 @@ SYSTEM_PYTHON ?= python3
 # Put the venv first in every recipe, because signoff's post steps run python3 -m ladder
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all check venv test tables netlists sim signoff crossings clean
+# The layout runs in the kit's Python, which has KLayout but not gdstk
+PYTHON_EXE ?= python3
+GDSTK_VERSION := 1.0.2
+LAYOUT_LIB := build/layout/python
+CORE_GDS := build/layout/da_core.gds
 
-# Nothing is compiled; the check reads every configuration and limits file
-all: check
+.PHONY: all check venv test tables netlists sim signoff crossings layout layout-png clean
+
+# The check reads every configuration and limits file; the core's GDS is drawn from its script
+all: check layout
 
 check:
 	for config in $(wildcard signoff/*.toml); do \
 	  signoff validate $$config || exit 1; \
 	done
+
+# drawn core
+layout: $(CORE_GDS)
+
+$(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION):
+	rm -rf $(LAYOUT_LIB)
+	$(PYTHON_EXE) -m pip install -q --disable-pip-version-check --target $(LAYOUT_LIB) gdstk==$(GDSTK_VERSION)
+	touch $@
+
+$(CORE_GDS): layout/da_core.py circuits/da_core.sp circuits/da_cell.sp circuits/cascode_bias.sp circuits/mirror_bias.sp circuits/termination.sp $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION)
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/da_core.py
+
+# picture of the drawn core for the docs
+layout-png: venv $(CORE_GDS)
+	$(PYTHON) layout/plot_da_core.py $(CORE_GDS) doc/da_core_layout.png
 
 # Rebuild the venv when it is missing, broken or installed from another requirements.txt
 venv:

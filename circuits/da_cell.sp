@@ -25,9 +25,4 @@ XCl gate2 vss cap_cmim w=36u l=36u
 * about 22 ohm right at M2's gate bus damps the loop of Cgs2 with up to
 * 100 pH of wiring from the local bypass, which Rgx no longer reaches
 XRgd gate2 gate2m vss rsil w=2u l=5u
-
-* estimated wire loads
-XCg g vss cparasitic c=6f
-XCx x vss cparasitic c=3f
-XCd d vss cparasitic c=6f
 .ends da_cell
