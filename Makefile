@@ -18,11 +18,13 @@ PYTHON_EXE ?= python3
 GDSTK_VERSION := 1.0.2
 LAYOUT_LIB := build/layout/python
 CORE_GDS := build/layout/da_core.gds
+CORE_EXTRACTED := build/extracted/da_core.spice
+CORE_MERGED := build/extracted/da_core_merged.spice
 
-.PHONY: all check venv test tables netlists sim signoff crossings layout layout-png clean
+.PHONY: all check venv test tables netlists sim signoff crossings layout extracted layout-png clean
 
-# The check reads every configuration and limits file; the core's GDS is drawn from its script
-all: check layout
+# The check reads every configuration and limits file; the core is drawn and extracted from its script
+all: check extracted
 
 check:
 	for config in $(wildcard signoff/*.toml); do \
@@ -40,6 +42,15 @@ $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION):
 $(CORE_GDS): layout/da_core.py circuits/da_core.sp circuits/da_cell.sp circuits/cascode_bias.sp circuits/mirror_bias.sp circuits/termination.sp $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION)
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/da_core.py
+
+# extracted core, its fingers merged for the amplifier's benches
+extracted: $(CORE_MERGED)
+
+$(CORE_EXTRACTED): $(CORE_GDS) signoff/da_core.toml
+	signoff extract signoff/da_core.toml da_core
+
+$(CORE_MERGED): $(CORE_EXTRACTED) scripts/merge_fingers.py | venv
+	$(PYTHON) scripts/merge_fingers.py $(CORE_EXTRACTED) $(CORE_MERGED)
 
 # picture of the drawn core for the docs
 layout-png: venv $(CORE_GDS)
@@ -74,12 +85,12 @@ netlists: venv
 	$(PYTHON) scripts/bench_netlists.py
 
 # amplifier at typical, with its S-parameter plot
-sim: venv
+sim: venv extracted
 	signoff sim $(CONFIG) sp --corner tt --samples 0
 	$(PYTHON) scripts/plot_sp.py $(SIM_DIR).sp/spec/sp/tt/pearl_ladder.s2p doc/sparams_tt.png
 
 # every configuration in signoff/, all of them even after a failure
-signoff: venv
+signoff: venv extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
@@ -88,7 +99,7 @@ signoff: venv
 	exit $$status
 
 # corner crossings outside CI, recorded in doc/crossings.md
-crossings: venv
+crossings: venv extracted
 	$(PYTHON) scripts/crossings.py
 
 clean:

@@ -1,4 +1,7 @@
 Cascode-gate loop and output impedance of da_cell
+.include circuits/cascode_bias.sp
+.include circuits/mirror_bias.sp
+.include circuits/termination.sp
 .include benches/netlists/da_cell_wired.sp
 
 * wiring from the local bypass to M2's gate, swept below

@@ -3,6 +3,9 @@ Transient kick of pearl-ladder with gate wiring
 .include circuits/drain_line.sp
 .include benches/netlists/gate_line_skin.sp
 .include benches/netlists/drain_line_skin.sp
+.include circuits/cascode_bias.sp
+.include circuits/mirror_bias.sp
+.include circuits/termination.sp
 .include benches/netlists/da_cell_wired.sp
 .include benches/netlists/da_core_wired.sp
 .include benches/netlists/pearl_ladder_wired.sp
