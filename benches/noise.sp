@@ -3,6 +3,7 @@ Noise figure of pearl-ladder
 .include circuits/drain_line.sp
 .include circuits/da_core.sp
 .include circuits/pearl_ladder.sp
+.include circuits/termination.sp
 
 * supply and the bench's bias current
 Vdd vdd 0 {vdd}
