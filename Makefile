@@ -21,7 +21,7 @@ CORE_GDS := build/layout/da_core.gds
 CORE_EXTRACTED := build/extracted/da_core.spice
 CORE_MERGED := build/extracted/da_core_merged.spice
 
-.PHONY: all check venv test tables netlists sim signoff crossings layout extracted layout-png clean
+.PHONY: all check venv test tables netlists sim signoff crossings gate-resistance layout extracted layout-png clean
 
 # The check reads every configuration and limits file; the core is drawn and extracted from its script
 all: check extracted
@@ -101,6 +101,10 @@ signoff: venv extracted
 # corner crossings outside CI, recorded in doc/crossings.md
 crossings: venv extracted
 	$(PYTHON) scripts/crossings.py
+
+# sp at slow_hot with the drawn gate resistance in every gain-cell gate, outside CI
+gate-resistance: venv extracted
+	$(PYTHON) scripts/gate_resistance.py --corner slow_hot
 
 clean:
 	rm -rf build
