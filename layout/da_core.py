@@ -40,10 +40,11 @@ BAND = 4.0          # vss band along the gate edge
 WALL = 1.2          # substrate-tie wall beside each device column
 GATE_BUS = 1.6      # gate bus depth below or above a row
 LOWER_BUS = 1.0     # M1's gate bus depth away from its tap, less wiring on g
-UPPER_BUS = 0.85    # M2's gate bus depth under its drain fingers, less coupling to d
+UPPER_BUS = 0.51    # M2's gate bus depth, just enclosing its contacts
 ROW_GAP = 1.5       # lower row top to upper row bottom, across the x bus
 TAP = 6.0           # width of the g and d taps
 CROSSING = 2.0      # width of a g tap where it crosses the vss band
+DRAIN_RUN = 2.0     # TopMetal2 from the drain collector to the edge, at its least width
 STACK = 2.2         # side of a via stack from a plate to the wiring
 CAP_GAP = 1.9       # between MIM edges, for the top plates' TopMetal1 space
 
@@ -373,16 +374,17 @@ class Row:
         return self.x + STRIP_CENTRE + PITCH * j
 
     def draw_gate(self, strap_span=None, depth=GATE_BUS, strap=True):
-        """Poly bus, a contact on each finger, the Metal1 bus, and an M2 strap over strap_span (default all).
+        """Poly heads, a contact on each finger, the Metal1 bus, and an M2 strap over strap_span (default all).
 
         A bus shallower than GATE_BUS keeps the full depth under the strap, for its vias.
         """
         c, x, right = self.canvas, self.x, self.x + self.length
         poly = self.side(0.18, 0.53)
         cont = self.side(0.30, 0.46)
-        c.rect("GatPoly", x + 0.255, *poly[:1], right - 0.255, poly[1])
+        # Give each finger its own poly head, which has less fringe to the substrate than a poly bus
         for i in range(self.fingers):
             centre = x + FINGER_CENTRE + PITCH * i
+            c.rect("GatPoly", centre - 0.15, poly[0], centre + 0.15, poly[1])
             c.rect("Cont", centre - 0.08, cont[0], centre + 0.08, cont[1])
         bus = self.side(0.25, depth)
         c.rect("M1", x + 0.245, bus[0], right - 0.245, bus[1])
@@ -434,19 +436,23 @@ class Row:
         bus = self.away(0.4, 1.1)
         self.out_bus = (self.x, bus[0], self.x + self.length, bus[1])
 
-    def draw_over_fingers(self, collector):
-        """Vias on the over strips, each with an M2 finger running across the gate bus into the collector's span of y."""
+    def draw_over_stack(self, top):
+        """Via stacks on the over strips from Metal1 up to metal top, each on a narrow pad over its strip."""
         c = self.canvas
         low, high = self.y + 0.2, self.top - 0.2
         count = max(1, int(math.floor((high - low - 0.19) / 0.41 + 1e-9)) + 1)
         first = snap((low + high) / 2 - (count * 0.19 + (count - 1) * 0.22) / 2)
+        pad = (first - 0.05, first + count * 0.41 - 0.22 + 0.05)
         for j in range(self.over, self.fingers + 1, 2):
             centre = self.strip(j)
-            c.rect("M1", centre - 0.105, first - 0.05, centre + 0.105, first + count * 0.41 - 0.22 + 0.05)
+            c.rect("M1", centre - 0.105, pad[0], centre + 0.105, pad[1])
             for k in range(count):
                 c.square("V1", centre - 0.095, first + 0.41 * k, 0.19)
-            c.rect("M2", centre - 0.13, first - 0.05, centre + 0.13, collector[1])
-            c.vias("V2", centre - 0.13, collector[0], centre + 0.13, collector[1], inset_x=0.035)
+            for level in range(1, METALS.index(top) + 1):
+                c.rect(METALS[level], centre - 0.13, pad[0], centre + 0.13, pad[1])
+                if level > 1:
+                    c.vias(CUTS[level - 1], centre - 0.13, pad[0], centre + 0.13, pad[1], inset_x=0.035)
+        self.stack_span = pad
 
     def draw_dummies(self, left_wall, right_wall, tie="gate"):
         """Tie both dummies' gates, sources and drains to the walls on Metal1, the gates on the tie side."""
@@ -478,10 +484,11 @@ class Column:
 
     The lower row's gate bus faces the gate edge and its sources reach an over-active strap.
     Its drains and the upper row's sources meet on the x bus between the rows. The upper row's
-    gate bus is on top, and its drains rise on Metal2 fingers across that bus to a collector.
+    gate bus is on top, and its drains rise in via stacks to a Metal5 collector over the row.
+    With gate_exit the upper gate bus runs out to the right; otherwise the caller feeds it.
     """
 
-    def __init__(self, canvas, kit, lower, upper, x0, a1, source_is_vss):
+    def __init__(self, canvas, kit, lower, upper, x0, a1, source_is_vss, gate_exit=False):
         c = self.canvas = canvas
         self.x0 = x0
         x = x0 + WALL + 1.4
@@ -498,14 +505,21 @@ class Column:
         self.wall_right = snap(x + longest + DUMMY_GAP + 0.81 + 1.9)
         self.right = self.wall_right + WALL
 
-        # Drain fingers rise across M2's gate bus to a Metal3 collector
-        collector = (self.upper.top + UPPER_BUS + 0.4, self.upper.top + UPPER_BUS + 1.9)
-        self.upper.draw_over_fingers(collector)
-        self.d_plane = (x, collector[0], x + self.upper.length, collector[1])
-        c.rect("M3", *self.d_plane)
+        # Drain stacks to a Metal5 collector over the row, clear of the gate bus and the substrate
+        self.upper.draw_over_stack("M4")
+        low, high = self.upper.stack_span
+        self.d_plane = (x, snap(low - 0.05), x + self.upper.length, snap(high + 0.05))
+        c.rect("M5", *self.d_plane)
+        for j in range(self.upper.over, self.upper.fingers + 1, 2):
+            centre = self.upper.strip(j)
+            c.vias("V4", centre - 0.13, low, centre + 0.13, high, inset_x=0.035)
         self.d_centre = snap(x + self.upper.length / 2)
-        self.upper.draw_gate_exit(self.wall_right - 0.2)
-        self.top = snap(collector[1] + 0.3)
+        self.gate2_y = None
+        if gate_exit:
+            self.upper.draw_gate_exit(self.wall_right - 0.2)
+            u = self.upper.gate_strap
+            self.gate2_y = (u[1], u[3])
+        self.top = snap(self.upper.top + GATE_BUS + 0.3)
         self.lower.draw_dummies(x0 + WALL, self.wall_right)
         self.upper.draw_dummies(x0 + WALL, self.wall_right, tie="away")
 
@@ -526,7 +540,8 @@ class Column:
         # Source strap
         s = self.lower.over_strap
         start, end = (x0, self.right) if source_is_vss else (x - 0.2, self.right + 1.0)
-        self.source_m4 = (start, s[1], end, s[3] + 1.25)
+        # Stop Metal4 at the x bus, whose coupling to s and d it would add
+        self.source_m4 = (start, s[1], end, self.lower.out_bus[1])
         for metal in ("M2", "M3"):
             c.rect(metal, start, s[1], end, s[3])
         c.rect("M4", *self.source_m4)
@@ -534,14 +549,12 @@ class Column:
         c.vias("V3", x, s[1], x + self.lower.length, s[3])
         self.source_strap = (start, s[1], end, s[3])
 
-        # M2 gate strap leaves to the right
-        u = self.upper.gate_strap
-        self.gate2_y = (u[1], u[3])
-
         # Walls on Metal1 to Metal4, open on the right where straps leave
         for metal in ("M1", "M2", "M3", "M4"):
             c.rect(metal, x0, 0, x0 + WALL, self.top)
-        right_gaps = {"M1": [], "M2": [(u[1] - 0.3, self.top + 1)], "M3": [], "M4": []}
+        right_gaps = {"M1": [], "M2": [], "M3": [], "M4": []}
+        if gate_exit:
+            right_gaps["M2"].append((self.gate2_y[0] - 0.3, self.top + 1))
         if not source_is_vss:
             for metal in ("M2", "M3"):
                 right_gaps[metal].append((s[1] - 0.3, s[3] + 0.3))
@@ -666,28 +679,33 @@ class Strip:
         c.rect("M3", g - CROSSING / 2, 0, g + CROSSING / 2, BAND + 0.5)
         c.rect("M3", g - TAP / 2, BAND + 0.5, g + TAP / 2, column.g_strap[3])
         c.label(gate_net, "M3", g, 0.5)
-        # Lift the drain tap to TopMetal2 above the gate bus, far from the substrate
-        rise = column.d_plane[1]
-        c.rect("M3", d - TAP / 2, column.d_plane[1], d + TAP / 2, rise + STACK)
-        c.stack("M3", "TM2", d - TAP / 2, rise, d + TAP / 2, rise + STACK)
-        c.rect("TM2", d - TAP / 2, rise, d + TAP / 2, self.height)
+        # Lift the drain tap to TopMetal2 straight from the collector over the row
+        rise = snap((column.d_plane[1] + column.d_plane[3]) / 2 - STACK / 2)
+        c.stack("M5", "TM2", d - TAP / 2, rise, d + TAP / 2, rise + STACK)
+        c.rect("TM2", d - DRAIN_RUN / 2, rise, d + DRAIN_RUN / 2, self.height)
         c.label(drain_net, "TM2", d, self.height - 1.0)
 
         cursor = column.right + 1.0
         if plan.degeneration:
             self.degeneration(column, plan.degeneration, cursor)
-        y_lo, y_hi = column.gate2_y
-        gate_end = column.upper.gate_strap[0]
 
-        # M2 gate resistor in the gate strap's path, right beside the bus
+        # M2 gate resistor standing on the middle of M2's gate bus, so the bus is fed at its middle
+        row_top = column.upper.top
         if plan.stopper:
-            width, length = plan.stopper.um("w"), plan.stopper.um("l")
-            stopper = c.place(self.resistor(plan.stopper), cursor + length + 0.73, (y_lo + y_hi) / 2 - width / 2, turns=1)
-            near = self.contact_vias(stopper.box("M1", 1))
-            far = self.contact_vias(stopper.box("M1", 0))
-            c.rect("M2", gate_end, y_lo, near[2], y_hi)
-            gate_end = far[0]
-            cursor = far[2] + 1.0
+            width = plan.stopper.um("w")
+            cell = self.resistor(plan.stopper)
+            head = min(box[1] for box in boxes(cell, "GatPoly"))
+            stopper = c.place(cell, d - width / 2, row_top + 0.53 + 0.3 - head)
+            near = stopper.box("M1", 0)
+            c.rect("M1", near[0], row_top + 0.25, near[2], near[3])
+            far = self.contact_vias(stopper.box("M1", 1))
+        else:
+            far = (d - 1.0, row_top + UPPER_BUS + 0.5, d + 1.0, row_top + UPPER_BUS + 1.0)
+            c.rect("M1", far[0], row_top + 0.25, far[2], far[3])
+            c.rect("M2", *far)
+            c.vias("V1", *far)
+        gate_end = far[0]
+        y_lo, y_hi = (far[1] + far[3]) / 2 - 0.5, (far[1] + far[3]) / 2 + 0.5
 
         # Source capacitor with its stack on the left, on the source strap's Metal4
         if plan.source_cap:
@@ -831,7 +849,7 @@ class Strip:
     def mirror(self, x0):
         """Cascoded replica, its ibias bypass and the feed resistor to the gate line's end."""
         c, plan = self.c, self.mirror_plan
-        column = Column(c, self.kit, plan.m1, plan.m2, x0, self.a1, plan.source == "vss")
+        column = Column(c, self.kit, plan.m1, plan.m2, x0, self.a1, plan.source == "vss", gate_exit=True)
         if plan.degeneration:
             self.degeneration(column, plan.degeneration, column.right + 1.0)
         ibias = self.instances["xmirror"].nodes[0]
@@ -844,15 +862,14 @@ class Strip:
         # Replica gate to replica drain on Metal5
         half = 1.1
         lower = (g - half, column.g_strap[1], g + half, column.g_strap[3])
-        upper = (g - half, column.d_plane[1], g + half, column.d_plane[1] + 1.2)
         c.stack("M3", "M5", *lower)
-        c.stack("M3", "M5", *upper)
-        c.rect("M5", g - half, lower[1], g + half, upper[3])
+        c.rect("M5", g - half, lower[1], g + half, column.d_plane[3])
 
-        # ibias line above the column
+        # ibias line above the column, reached from the collector on Metal5
         line = (column.top + 0.8, column.top + 1.8)
         d = column.d_centre
-        c.rect("M3", d - 0.5, column.d_plane[1], d + 0.5, line[1])
+        c.rect("M5", d - 0.5, column.d_plane[1], d + 0.5, line[1])
+        c.stack("M3", "M5", d - 0.5, line[0], d + 0.5, line[1])
 
         # Replica cascode gate to the vg2 line
         y_lo, y_hi = column.gate2_y
