@@ -12,7 +12,7 @@ FOLDER = ROOT / "build/gate_resistance"
 CONFIG = ROOT / "signoff/pearl_ladder.toml"
 
 # Worked from the drawn devices in doc/da_core_layout.md
-GATE_OHM = {"xm1": 1.9, "xm2": 4.0}
+GATE_OHM = {"xm1": 1.9, "xm2": 2.2}
 
 
 def progress(text):

@@ -13,7 +13,7 @@ make layout-png    # doc/da_core_layout.png, in the project's Python
 
 The core is one strip. From left to right it holds the drain-line termination, the cascode bias, the four gain cells at an even pitch, the current mirror with its ibias bypass and Rfeed, and the gate-line termination. The gate taps of the cells sit along the bottom edge and the drain taps along the top edge, so the lines run along the two long edges. A 4 um vss band on Metal1 and Metal2 runs along the gate edge and returns the cells' current, and the vg2 line runs on Metal2 along the drain edge.
 
-In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise on Metal2 fingers across its narrow gate bus to a Metal3 collector, and the drain tap goes up to TopMetal2 there. M2's gate leaves past the end dummy through the small rsil into the gate2 node, where Rgx runs up to the vg2 line and the 2 pF bypass sits beside it. The cell's vg2 bypass from the cascode bias is drawn next to it.
+In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. Each finger is contacted on its own poly head, because a poly bus along the row put about 1.5 fF more on each gate. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. The strap's Metal4 stops short of the x bus. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise in via stacks to a Metal5 collector over the row, and the drain tap goes up to TopMetal2 from the middle of that collector, so the drain never crosses a gate bus and has no lower-metal wire outside the row. M2's gate bus is 0.26 um of Metal1 along the row's top edge, and the 22 ohm rsil stands on its middle and feeds it there. From the rsil's far end the gate2 strap runs right on Metal2 above the cell's walls to Rgx, which runs up to the vg2 line, and to the 2 pF bypass beside it. The cell's vg2 bypass from the cascode bias is drawn next to it.
 
 Each termination's 20 pF block is drawn as three equal MIM devices of the strip's capacitor height, because one MIM device may not exceed 5625 um2 (MIM.g). The total area equals the schematic's, which is what LVS compares.
 
@@ -40,33 +40,35 @@ Every figure below comes from `signoff run signoff/da_core.toml` on the extracte
 | DRC, kit deck with its extra rules | no violation |
 | LVS | match |
 | Supply power at tt, core extracted, lines attached | 24.81 mW (20.67 mA from 1.2 V), limit 60 mW |
-| Core | 1511.8 x 44.6 um, 67 439 um2, cell pitch 169.2 um |
+| Core | 1483.0 x 44.6 um, 66 158 um2, cell pitch 162.0 um |
 | Planted fault (missing via under the gate2 bypass) | caught by LVS |
 
-The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over Magic's coupling capacitors, is the same in all four cells:
+The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over the coupling capacitors of `signoff extract` of the drawn core, is the same in all four cells:
 
 | Node | Total | To vss | To s | To x | To d | To M2's gate |
 |---|---|---|---|---|---|---|
-| g | 18.7 fF | 11.8 fF | 4.4 fF | 2.1 fF | | 0.4 fF |
-| x | 44.1 fF | 3.8 fF | 15.4 fF | | 20.1 fF | 2.8 fF |
-| d | 34.9 fF | 8.0 fF | 0.9 fF | 20.1 fF | | 5.7 fF |
-| s | 73.1 fF | 47.4 fF | | 15.4 fF | 0.9 fF | 0.5 fF |
-| M2's gate | 21.9 fF | 12.4 fF | 0.5 fF | 2.8 fF | 5.7 fF | |
+| g | 17.3 fF | 10.5 fF | 4.2 fF | 1.9 fF | 0.3 fF | 0.3 fF |
+| x | 44.5 fF | 3.8 fF | 15.0 fF |  | 21.1 fF | 2.6 fF |
+| d | 32.7 fF | 6.1 fF | 1.6 fF | 21.1 fF |  | 3.4 fF |
+| s | 73.1 fF | 48.7 fF |  | 15.0 fF | 1.6 fF | 0.3 fF |
+| M2's gate | 15.2 fF | 8.5 fF | 0.3 fF | 2.6 fF | 3.4 fF |  |
 
-Most of x's and d's capacitance is the sidewall coupling of the interleaved Metal1 source and drain strips inside the 80-finger rows, which the transistor model leaves out. The kit's model also drops part of its overlap capacitance when it is given an extracted device (pre_layout = 0).
+About 19 fF of x to d and 10 fF of x to s is the sidewall coupling of the interleaved Metal1 source and drain strips inside the 80-finger rows, which the transistor model leaves out, and about 3 fF of d to M2's gate is the same strips beside the poly fingers. Most of what is left on g and M2's gate is the poly heads and finger ends and the Metal1 gate buses over the substrate, and about 2.3 fF of d to vss is the TopMetal2 run to the drain edge. The kit's model also drops part of its overlap capacitance when it is given an extracted device (pre_layout = 0).
 
 ## Gate resistance
 
-The extraction gives no resistance, so the gate resistance of the drawn devices is worked out by hand from the process specification's typical values: 7.0 ohm/sq for salicided n+ poly, 15 ohm a contact on poly, 110 mohm/sq for Metal1, 88 mohm/sq for Metal2 and Metal3, and 9 ohm a Via1 or Via2. Each finger has one contact at its gate bus, so its channel counts a third of its resistance, and its neck from the active edge to the contact is about 2.1 squares.
+The extraction gives no resistance, so the gate resistance of the drawn devices is worked out by hand from the process specification's typical values: 7.0 ohm/sq for salicided n+ poly, 15 ohm a contact on poly, 110 mohm/sq for Metal1, 88 mohm/sq for Metal2 and Metal3, and 9 ohm a Via1 or Via2. Each finger has one contact on its poly head, so its channel counts a third of its resistance, and its neck from the active edge to the contact is about 2.1 squares.
 
 | Part | M1 (80 x 1 um) | M2 (80 x 2 um) |
 |---|---|---|
 | One finger: channel, neck, contact | 17.9 + 14.9 + 15 = 47.8 ohm | 35.9 + 14.9 + 15 = 65.8 ohm |
 | 80 fingers in parallel | 0.60 ohm | 0.82 ohm |
-| Metal1 gate bus, distributed | 0.43 ohm (0.75 um wide, fed at a 6 um tap in the middle) | 2.51 ohm (0.6 um wide, fed at its end) |
-| Vias to the tap or exit | 0.64 ohm (28 Via1 and 28 Via2) | 0.50 ohm (18 Via1), 0.14 ohm of bus extension |
+| Metal1 gate bus, distributed | 0.43 ohm (0.75 um wide, fed at a 6 um tap in the middle) | 1.36 ohm (0.26 um wide, fed at its middle by the rsil's 2 um contact, 19.3 um each side) |
+| Vias to the tap | 0.64 ohm (28 Via1 and 28 Via2) | none, the rsil's contact sits on the bus |
 | Tap | 0.23 ohm | |
-| Total | about 1.9 ohm | about 4.0 ohm, ahead of the 22 ohm rsil |
+| Total | about 1.9 ohm | about 2.2 ohm, ahead of the 22 ohm rsil |
+
+`make gate-resistance` puts these figures in every gain-cell gate of the merged extraction and runs the sp bench at slow_hot.
 
 ## Current density
 
@@ -74,9 +76,9 @@ The process specification allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 
 
 | Path | Drawn | Load |
 |---|---|---|
-| M1's source strap to the degeneration | Metal2 0.7 um, Metal3 0.7 um, Metal4 1.95 um: 6.7 mA | 5 mA |
+| M1's source strap to the degeneration | Metal2 0.7 um, Metal3 0.7 um, Metal4 1.25 um: 5.3 mA | 5 mA |
 | Each source or drain strip | one Via1 on M1's 1 um fingers, four on M2's 2 um fingers | 0.125 mA |
-| M2's drain fingers | Metal2 0.26 um (0.6 mA), three Via2 into the collector | 0.125 mA |
-| M2's drain collector to the tap | Metal3 1.5 um: 3 mA each way | 2.5 mA each way |
+| M2's drain stacks | Metal2 to Metal4 pads 0.26 um wide, four Via2, Via3 and Via4 each | 0.125 mA |
+| M2's drain collector to the tap | Metal5 1.8 um: 3.6 mA each way, then 12 TopVia1 and 3 TopVia2 | 2.5 mA each way |
 | Degeneration rppd | 60 um wide, 1.2 mA/um allowed | 5 mA |
 | vss band | Metal1 and Metal2, 4 um: 12 mA | about 10.5 mA each side of its middle |
