@@ -505,7 +505,7 @@ class Column:
         self.wall_right = snap(x + longest + DUMMY_GAP + 0.81 + 1.9)
         self.right = self.wall_right + WALL
 
-        # Drain stacks to a Metal5 collector over the row, clear of the gate bus and the substrate
+        # Drain stacks to a Metal5 collector over the row, clear of the gate bus
         self.upper.draw_over_stack("M4")
         low, high = self.upper.stack_span
         self.d_plane = (x, snap(low - 0.05), x + self.upper.length, snap(high + 0.05))
