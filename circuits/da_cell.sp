@@ -6,10 +6,10 @@
 XM1 x g s vss sg13_lv_nmos w=80u l=0.13u ng=80
 
 * about 5.6 ohm of rppd takes the low-frequency gain down with the terminations'
-* resistor corner and narrows the gm spread; 1.5 pF across it restores the
+* resistor corner and narrows the gm spread; 2.4 pF across it restores the
 * gain toward 12 GHz, where the terminations and degeneration matter less
 XRs s vss vss rppd w=60u l=1u
-XCs s vss cap_cmim w=32u l=32u
+XCs s vss cap_cmim w=40u l=40u
 
 * wide M2 lowers VGS2, which sets M1's headroom at slow corners
 XM2 d gate2m x vss sg13_lv_nmos w=160u l=0.13u ng=80

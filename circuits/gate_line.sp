@@ -2,13 +2,13 @@
 
 .subckt gate_line in t1 t2 t3 t4 end vss
 
-* 0.30 nH sections are set on the extracted core, where the degeneration's
-* peaking already lifts 12 GHz; longer sections push fast corners over 9.5 dB
-.param lg=0.30n
+* 0.42 nH sections, above Z0^2 C of the extracted cells, lift S21 toward
+* 12 GHz at slow corners; longer ones push fast corners over 9.5 dB
+.param lg=0.42n
 
 * m-derived input half-section, m = 0.6
 XLa in a inductor_q10 l={0.533 * lg}
-XCa a vss cap_cmim w=4.90u l=4.90u
+XCa a vss cap_cmim w=5.80u l=5.80u
 
 * m-derived series arm merged with the first half-section
 XL0 in t1 inductor_q10 l={0.8 * lg}
@@ -19,5 +19,5 @@ XL4 t4 end inductor_q10 l={0.8 * lg}
 
 * m-derived end half-section
 XLb end b inductor_q10 l={0.533 * lg}
-XCb b vss cap_cmim w=4.90u l=4.90u
+XCb b vss cap_cmim w=5.80u l=5.80u
 .ends gate_line
