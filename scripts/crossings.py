@@ -68,11 +68,15 @@ about = "Current of cell {cell} after the ramp, within 5% of 5 mA"
 """
 
 ROW_LINE = re.compile(
-    r"^row (?P<name>\w+), (?P<status>\w+) on the (?P<netlist>[\w ]+?): (?P<value>\S+)"
+    r"^row (?P<name>\w+), (?P<status>\w+)(?: on the (?P<netlist>[\w ]+?))?: (?P<value>\S+)"
     r"(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>.+)$"
 )
 OTHER_ROW_LINE = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<reason>.*)$")
 RESULTS = {"met": "pass", "missed": "miss", "measured": "reported"}
+
+# signoff names no netlist for the configured ones, so each bench's is given here
+CONFIGURED_NETLIST = {"cell_stab": "schematic, wired cell", "power": "extracted core", "noise": "extracted core",
+                      "sp": "extracted core", "ramp": "extracted core"}
 
 
 @dataclass
@@ -197,7 +201,7 @@ def read_rows(run):
                 "unit": match["unit"] or "",
                 "limit": match["limit"],
                 "result": RESULTS.get(match["status"], match["status"]),
-                "netlist": match["netlist"],
+                "netlist": match["netlist"] or CONFIGURED_NETLIST.get(run.bench, "configured"),
             })
         elif other:
             # keep a row that signoff could not judge, with its reason
@@ -268,8 +272,9 @@ def write_doc(runs, locked, total_s):
         "",
         "This record is written by `make crossings` (scripts/crossings.py). It holds one run of each block's shortest "
         "bench at the crossings that the locked corners leave out, the cascode-gate wiring at 0.1 and 0.3 nH, and a "
-        "100 ns ramp of vdd and ibias together. Every figure comes from `signoff sim` on the schematic netlist, one "
-        "ngspice thread a run and two runs at once. No layout is drawn yet, so nothing here is extracted. Each row is "
+        "100 ns ramp of vdd and ibias together. Every figure comes from `signoff sim`, one ngspice thread a run and "
+        "two runs at once, on the netlist named in its row: the extracted core with the line models attached, or the "
+        "bench's own wired copy of the cell schematic in cell_stab. Each row is "
         "judged by signoff against the specification's limit or the project's own row, applied at the crossing, and "
         "the ramp rows come from the configuration that the script writes to "
         f"`{CONFIG}`.",

@@ -36,6 +36,15 @@ def test_met_missed_and_unitless_rows_are_read():
     assert rows["k_min"]["unit"] == "" and rows["k_min"]["value"] == "9.4105"
 
 
+def test_rows_on_configured_netlists_name_the_bench_netlist():
+    configured = "row power, met: 24.808 mW (at most 60) at tt"
+    run = run_with("power", 0, FIGURES, configured)
+    assert run.rows[0]["result"] == "pass" and run.rows[0]["value"] == "24.808"
+    assert run.rows[0]["netlist"] == "extracted core"
+    stab = run_with("cell_stab", 0, "row cell_yout, met: 0.091 mS (at least 0) at tt")
+    assert stab.rows[0]["netlist"] == "schematic, wired cell"
+
+
 def test_a_miss_with_exit_1_is_no_failure():
     assert crossings.failure(run_with("power", 1, FIGURES, MET, MISSED, FOOTER)) == ""
 

@@ -1,0 +1,12 @@
+# Gate resistance and the device card
+
+The sign-off simulates the kit's default card for sg13_lv_nmos (rfmode=0), with pre_layout=0 on the extracted transistors. That card carries no gate resistance. The kit's RF card (rfmode=1) adds a fixed 40 ohm to every device, whatever its number of fingers, together with non-quasi-static charge and more fringe capacitance. It is calibrated on the kit's own RF transistor layout, and on the degenerated schematic it took S21 at 12 GHz at slow_hot from 6.0 to 0.1 dB (sp bench with rfmode=1 on M1 and M2). An explicit 40 ohm in series with each M1 gate cost 2.0 dB there, so that card describes a gate feed that the drawn core does not have.
+
+The gate resistance of the drawn devices is worked out from the layout in `doc/da_core_layout.md`: about 1.9 ohm for M1 (80 fingers of 1 um fed from a tap in the middle of its bus) and 2.2 ohm for M2 (80 fingers of 2 um, its bus fed at the middle through the 22 ohm rsil). `make gate-resistance` puts these resistances in series with every gain-cell gate of the merged extraction and runs the sp bench at slow_hot.
+
+| Run | S21 1 GHz | S21 6 GHz | S21 12 GHz | K | S11 |
+|---|---|---|---|---|---|
+| extracted core, sign-off netlist | 7.16 dB | 7.18 dB | 5.77 dB | 2.82 | -13.8 dB |
+| extracted core with the drawn gate resistance | 7.16 dB | 7.18 dB | 5.72 dB | 2.86 | -13.8 dB |
+
+Both rows come from the extracted core with the line models attached. The gate resistance costs 0.05 dB at 12 GHz, and every binding row of the sp bench still holds at slow_hot with it. The 8 resistors are not in the netlist that CI signs off, because signoff checks that netlist against the schematic.
