@@ -39,7 +39,7 @@ def main(source, target):
     right.set_ylabel("Rollett K")
     right.grid(alpha=0.3)
 
-    figure.suptitle("pearl-ladder, schematic, tt (make sim)")
+    figure.suptitle("pearl-ladder, extracted core with line models, tt (make sim)")
     figure.tight_layout()
     figure.savefig(target)
     print(f"plot_sp: wrote {target}")

@@ -40,7 +40,7 @@ Every figure below comes from `signoff run signoff/da_core.toml` on the extracte
 | DRC, kit deck with its extra rules | no violation |
 | LVS | match |
 | Supply power at tt, core extracted, lines attached | 24.81 mW (20.67 mA from 1.2 V), limit 60 mW |
-| Core | 1483.0 x 44.6 um, 66 158 um2, cell pitch 162.0 um |
+| Core | 1440.9 x 48.6 um, 70 044 um2, cell pitch 170.0 um |
 | Planted fault (missing via under the gate2 bypass) | caught by LVS |
 
 The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over the coupling capacitors of `signoff extract` of the drawn core, is the same in all four cells:
@@ -49,8 +49,8 @@ The extraction is capacitance only. The wiring capacitance of each cell's nodes,
 |---|---|---|---|---|---|---|
 | g | 17.3 fF | 10.5 fF | 4.2 fF | 1.9 fF | 0.3 fF | 0.3 fF |
 | x | 44.5 fF | 3.8 fF | 15.0 fF |  | 21.1 fF | 2.6 fF |
-| d | 32.7 fF | 6.1 fF | 1.6 fF | 21.1 fF |  | 3.4 fF |
-| s | 73.1 fF | 48.7 fF |  | 15.0 fF | 1.6 fF | 0.3 fF |
+| d | 33.0 fF | 6.4 fF | 1.6 fF | 21.1 fF |  | 3.4 fF |
+| s | 74.4 fF | 49.9 fF |  | 15.0 fF | 1.6 fF | 0.3 fF |
 | M2's gate | 15.2 fF | 8.5 fF | 0.3 fF | 2.6 fF | 3.4 fF |  |
 
 About 19 fF of x to d and 10 fF of x to s is the sidewall coupling of the interleaved Metal1 source and drain strips inside the 80-finger rows, which the transistor model leaves out, and about 3 fF of d to M2's gate is the same strips beside the poly fingers. Most of what is left on g and M2's gate is the poly heads and finger ends and the Metal1 gate buses over the substrate, and about 2.3 fF of d to vss is the TopMetal2 run to the drain edge. The kit's model also drops part of its overlap capacitance when it is given an extracted device (pre_layout = 0).
