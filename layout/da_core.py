@@ -146,11 +146,14 @@ class CellPlan:
             self.source_cap = only(between(elements, "cap_cmim", self.source, vss), "source capacitor")
         self.rgx = only([e for e in elements if e.model == "rsil" and vg2 in e.nodes[:2]], "Rgx")
         self.gate2 = [n for n in self.rgx.nodes[:2] if n != vg2][0]
-        self.gate2_cap = only(between(elements, "cap_cmim", self.gate2, vss), "gate2 capacitor")
+        # Accept the local bypass on gate2 or, ahead of Rgx, on vg2, which is drawn in the same place
+        bypasses = between(elements, "cap_cmim", self.gate2, vss) + between(elements, "cap_cmim", vg2, vss)
+        self.local_bypass = only(bypasses, "local bypass on gate2 or vg2")
+        self.local_net = self.gate2 if self.gate2 in self.local_bypass.nodes[:2] else vg2
         self.stopper = None
         if self.m2.nodes[1] != self.gate2:
             self.stopper = only(between(elements, "rsil", self.gate2, self.m2.nodes[1]), "M2 gate resistor")
-        used = {id(e) for e in (self.m1, self.m2, self.degeneration, self.source_cap, self.rgx, self.gate2_cap, self.stopper) if e}
+        used = {id(e) for e in (self.m1, self.m2, self.degeneration, self.source_cap, self.rgx, self.local_bypass, self.stopper) if e}
         rest = [e for e in elements if id(e) not in used]
         if rest:
             raise LayoutError(f"da_cell: no place for {rest}")
@@ -590,7 +593,7 @@ class Strip:
         self.instances = {e.name.lower(): e for e in core}
         self.a1 = snap(BAND + 1.4 + GATE_BUS)
         self.cap_bottom = snap(BAND + 0.21 + 0.6 + 0.2)
-        caps = [self.cell_plan.gate2_cap, self.mirror_plan.cap] + self.cascode_plan.bypasses
+        caps = [self.cell_plan.local_bypass, self.mirror_plan.cap] + self.cascode_plan.bypasses
         if self.cell_plan.source_cap:
             caps.append(self.cell_plan.source_cap)
         self.cap_height = max(e.um("l") for e in caps)
@@ -723,12 +726,17 @@ class Strip:
         c.rect("M2", top[0], top[1], top[2], self.vg2_y)
         cursor = bottom[2] + 1.0
 
-        # gate2 capacitor with its stack on the left
+        # Local bypass with its stack on the left to the gate2 strap, or above it to the vg2 line
         stack_x = cursor
         cap_x = stack_x + STACK + 0.21 + 0.6 + 0.3
-        cap = self.cmim(plan.gate2_cap, cap_x)
-        self.top_plate_stack(cap, stack_x, (y_lo + y_hi) / 2 - STACK / 2, "M2")
-        c.rect("M2", gate_end, y_lo, stack_x + STACK, y_hi)
+        cap = self.cmim(plan.local_bypass, cap_x)
+        if plan.local_net == plan.gate2:
+            self.top_plate_stack(cap, stack_x, (y_lo + y_hi) / 2 - STACK / 2, "M2")
+            c.rect("M2", gate_end, y_lo, stack_x + STACK, y_hi)
+        else:
+            mim = cap.box("MIM", 0)
+            self.top_plate_stack(cap, (mim[0] + mim[2]) / 2 - STACK / 2, self.vg2_y - STACK / 2, "M2")
+            c.rect("M2", gate_end, y_lo, bottom[2], y_hi)
 
         # vg2 bypass beside the cell
         bypass_element = self.cascode_plan.bypasses[number - 1]

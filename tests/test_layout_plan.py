@@ -41,7 +41,8 @@ def test_roles_follow_the_nets_not_the_order(tmp_path):
     print("layout plan: M1", plan.m1, "M2", plan.m2)
     assert plan.m1.name == "XM1" and plan.m2.name == "XM2"
     assert plan.source == "s" and plan.degeneration.name == "XRs" and plan.source_cap.name == "XCs"
-    assert plan.gate2 == "gate2" and plan.stopper.name == "XRgd" and plan.gate2_cap.name == "XCl"
+    assert plan.gate2 == "gate2" and plan.stopper.name == "XRgd" and plan.local_bypass.name == "XCl"
+    assert plan.local_net == "gate2"
     assert plan.m1.um("w") == 80.0
 
 
@@ -50,6 +51,28 @@ def test_cell_without_degeneration_draws_source_on_vss(tmp_path):
     text = "\n".join(line for line in text.splitlines() if not line.startswith(("XRs", "XCs")))
     plan = layout.CellPlan(*read(tmp_path, text))
     assert plan.source == "vss" and plan.degeneration is None and plan.source_cap is None
+
+
+def test_bypass_ahead_of_rgx_is_drawn_on_vg2(tmp_path):
+    plan = layout.CellPlan(*read(tmp_path, CELL.replace("XCl gate2 vss", "XCl vg2 vss")))
+    print("layout plan: local bypass", plan.local_bypass, "on", plan.local_net)
+    assert plan.local_bypass.name == "XCl" and plan.local_net == "vg2" and plan.gate2 == "gate2"
+
+
+def test_capacitor_with_no_place_is_refused(tmp_path):
+    # Across Rgx, on M1's drain, and a second bypass beside the first
+    for extra in ("XCx gate2 vg2 cap_cmim w=10u l=10u", "XCx x vss cap_cmim w=10u l=10u",
+                  "XCx vg2 vss cap_cmim w=10u l=10u"):
+        text = CELL.replace(".ends", extra + "\n.ends")
+        with pytest.raises(layout.LayoutError, match="no place|local bypass") as error:
+            layout.CellPlan(*read(tmp_path, text))
+        print("layout plan:", extra.split()[1:3], "refused:", error.value)
+
+
+def test_missing_bypass_is_refused(tmp_path):
+    text = "\n".join(line for line in CELL.splitlines() if not line.startswith("XCl"))
+    with pytest.raises(layout.LayoutError, match="local bypass"):
+        layout.CellPlan(*read(tmp_path, text))
 
 
 def test_wire_load_is_refused(tmp_path):

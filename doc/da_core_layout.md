@@ -13,7 +13,7 @@ make layout-png    # doc/da_core_layout.png, in the project's Python
 
 The core is one strip. From left to right it holds the drain-line termination, the cascode bias, the four gain cells at an even pitch, the current mirror with its ibias bypass and Rfeed, and the gate-line termination. The gate taps of the cells sit along the bottom edge and the drain taps along the top edge, so the lines run along the two long edges. A 4 um vss band on Metal1 and Metal2 runs along the gate edge and returns the cells' current, and the vg2 line runs on Metal2 along the drain edge.
 
-In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. Each finger is contacted on its own poly head, because a poly bus along the row put about 1.5 fF more on each gate. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. The strap's Metal4 stops short of the x bus. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise in via stacks to a Metal5 collector over the row, and the drain tap goes up to TopMetal2 from the middle of that collector, so the drain never crosses a gate bus and has no lower-metal wire outside the row. M2's gate bus is 0.26 um of Metal1 along the row's top edge, and the 22 ohm rsil stands on its middle and feeds it there. From the rsil's far end the gate2 strap runs right on Metal2 above the cell's walls to Rgx, which runs up to the vg2 line, and to the 2 pF bypass beside it. The cell's vg2 bypass from the cascode bias is drawn next to it.
+In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. Each finger is contacted on its own poly head, because a poly bus along the row put about 1.5 fF more on each gate. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. The strap's Metal4 stops short of the x bus. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise in via stacks to a Metal5 collector over the row, and the drain tap goes up to TopMetal2 from the middle of that collector, so the drain never crosses a gate bus and has no lower-metal wire outside the row. M2's gate bus is 0.26 um of Metal1 along the row's top edge, and the 22 ohm rsil stands on its middle and feeds it there. From the rsil's far end the gate2 strap runs right on Metal2 above the cell's walls to Rgx, which runs up to the vg2 line, and to the 2 pF bypass beside it. The cell's vg2 bypass from the cascode bias is drawn next to the 2 pF bypass. If a schematic wires the 2 pF bypass to the cell's vg2 pin instead, ahead of Rgx, the script draws it in the same place with its top plate stacked up to the vg2 line, and the gate2 strap ends at Rgx. This keeps such a wiring fault drawable, so that it is simulated on the extracted core instead of stopping the build.
 
 Each termination's 20 pF block is drawn as three equal MIM devices of the strip's capacitor height, because one MIM device may not exceed 5625 um2 (MIM.g). The total area equals the schematic's, which is what LVS compares.
 
