@@ -115,6 +115,7 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 | sp | S-parameters 0.1 to 40 GHz, worst S21, S11, S12 and S22 over 1 to 12 GHz, S21 at 1, 2, 6 and 12 GHz, VDS - VDSAT of every M1, and K and delta on the worse of the two inductor models (each also on its own) |
 | noise | noise figure from 2 to 10 GHz referred to a 290 K source, and the noise of an rppd termination against an ideal resistor |
 | power | supply power from a 1 us transient, printed only when settled to 0.5% over the last 100 ns, and each cell's current |
+| power_core | the same supply power without the cell-current probes, for the drawn core's own configuration `signoff/da_core.toml` |
 | p1db | output 1 dB compression at 6 GHz from a power sweep, with the headroom of M1 and M2, M2's peak VDS at 0 dBm output and the drift of each drain's mean over the measurement window |
 | cell_stab | one cell with 0.3 nH in its vg2 path (parameter `lwire`) and 0, 50 and 100 pH between its local bypass and M2's gate: the cascode-gate loop resistance at resonance and the least real part of its output admittance to 100 GHz, each at the worst wiring |
 | sp_wired | K and delta of the amplifier with 0.3 nH in each vg2 path and 100 pH at each M2's gate, on the worse inductor model |
