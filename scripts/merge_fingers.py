@@ -1,11 +1,13 @@
 """Finger merge of the extracted core"""
 
 import argparse
+import importlib.util
 import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 MOS_MODEL = "sg13_lv_nmos"
 
 # The kit's card (rfmode=0) sets the outer fringe to 0.2 fF a side per um of
@@ -43,24 +45,11 @@ def logical_lines(path):
 # Schematic
 
 def read_subcircuits(folder):
-    subcircuits = {}
-    for path in sorted(Path(folder).glob("*.sp")):
-        name = None
-        for line in logical_lines(path):
-            words = line.split()
-            if not words or line.startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                name = words[1].lower()
-                ports = [word.lower() for word in words[2:] if "=" not in word]
-                subcircuits[name] = {"ports": ports, "elements": []}
-            elif words[0].lower() == ".ends":
-                name = None
-            elif name and words[0][0].lower() == "x":
-                nodes = [word.lower() for word in words[1:] if "=" not in word]
-                params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-                subcircuits[name]["elements"].append((words[0].lower(), nodes[:-1], nodes[-1], params))
-    return subcircuits
+    """The layout script's own reading of the circuits, so that both see the same netlist."""
+    spec = importlib.util.spec_from_file_location("da_core_layout", ROOT / "layout/da_core.py")
+    layout = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(layout)
+    return layout.read_circuits(Path(folder))
 
 
 def schematic_devices(subcircuits, top):
@@ -68,15 +57,17 @@ def schematic_devices(subcircuits, top):
     if top not in subcircuits:
         raise MergeError(f"the circuits hold no .subckt {top}")
     devices = {}
-    for instance, nodes, model, _ in subcircuits[top]["elements"]:
-        if model not in subcircuits:
+    for element in subcircuits[top][1]:
+        if element.model not in subcircuits:
             continue
-        child = subcircuits[model]
-        ports = dict(zip(child["ports"], nodes))
-        for name, child_nodes, child_model, params in child["elements"]:
-            if child_model != MOS_MODEL:
+        instance = element.name.lower()
+        child_ports, child_elements = subcircuits[element.model]
+        ports = dict(zip((port.lower() for port in child_ports), (node.lower() for node in element.nodes)))
+        for child in child_elements:
+            if child.model != MOS_MODEL:
                 continue
-            drain, gate, source, bulk = (ports.get(node, f"{instance}_{node}") for node in child_nodes)
+            name, params = child.name.lower(), {key.lower(): value for key, value in child.params.items()}
+            drain, gate, source, bulk = (ports.get(node.lower(), f"{instance}_{node.lower()}") for node in child.nodes)
             devices[f"{instance}.{name}"] = {"drain": drain, "gate": gate, "source": source,
                                              "channel": frozenset((drain, source)), "bulk": bulk,
                                              "finger": number(params["w"]) / int(params.get("ng", "1"))}
@@ -182,7 +173,7 @@ def main():
     try:
         subcircuits = read_subcircuits(arguments.circuits)
         devices = schematic_devices(subcircuits, arguments.top)
-        instances = [instance for instance, _, model, _ in subcircuits[arguments.top]["elements"]]
+        instances = [element.name.lower() for element in subcircuits[arguments.top][1]]
         progress(f"read {len(devices)} transistors of {arguments.top} from {arguments.circuits}")
         lines = read_extraction(arguments.extraction)
         merged, fingers, count = merge(lines, devices, instances)
