@@ -21,7 +21,7 @@ CORE_GDS := build/layout/da_core.gds
 CORE_EXTRACTED := build/extracted/da_core.spice
 CORE_MERGED := build/extracted/da_core_merged.spice
 
-.PHONY: all check venv test tables netlists sim signoff crossings gate-resistance layout extracted layout-png clean
+.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance layout extracted layout-png clean
 
 # The check reads every configuration and limits file; the core is drawn and extracted from its script
 all: check extracted
@@ -88,6 +88,10 @@ netlists: venv
 sim: venv extracted
 	signoff sim $(CONFIG) sp --corner tt --samples 0
 	$(PYTHON) scripts/plot_sp.py $(SIM_DIR).sp/spec/sp/tt/pearl_ladder.s2p doc/sparams_tt.png
+
+# sp bench at four corners, copied into tests/cases for the scikit-rf test
+sp-cases: venv extracted
+	$(PYTHON) scripts/sp_cases.py
 
 # every configuration in signoff/, all of them even after a failure
 signoff: venv extracted

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import warnings
 
 import numpy as np
 import skrf
@@ -11,10 +12,7 @@ from ladder.errors import MeasurementError
 
 PORT_LINE = re.compile(r"^!\s*port\s+(\S+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 PORT_COUNT_SUFFIX = re.compile(r"\.s(\d+)p$", re.IGNORECASE)
-FREQUENCY_UNITS = {"HZ": 1.0, "KHZ": 1e3, "MHZ": 1e6, "GHZ": 1e9}
-DATA_FORMATS = ("RI", "MA", "DB")
-PARAMETER_KINDS = ("S", "Y", "Z", "G", "H")
-TWO_PORT_VALUES = 9
+REFERENCE_OHM = 50.0
 
 
 # Text files
@@ -131,7 +129,7 @@ def read_table(path, names):
     return {name: table[:, header.index(name)].copy() for name in names}
 
 
-# Touchstone writing
+# Touchstone checks
 
 def _check_ports(ports):
     if len(ports) != 2 or len(set(ports)) != 2:
@@ -141,65 +139,24 @@ def _check_ports(ports):
             raise MeasurementError(f"port name {name!r} is empty or holds a space")
 
 
-def write_s2p(path, freq_hz, s, ports=("rfin", "rfout")):
-    _check_ports(ports)
-    freq_hz = np.asarray(freq_hz, dtype=float)
-    s = np.asarray(s, dtype=complex)
+def _check_suffix(path):
+    # scikit-rf takes the port count from the suffix and appends one where it is missing
+    suffix = PORT_COUNT_SUFFIX.search(os.fspath(path))
+    if not suffix:
+        raise MeasurementError(f"{path}: name does not end in .s2p")
+    if int(suffix.group(1)) != 2:
+        raise MeasurementError(f"{path}: a {suffix.group(1)}-port file, expected 2 ports")
 
-    # check the data
-    if freq_hz.ndim != 1 or s.shape != (len(freq_hz), 2, 2):
-        raise MeasurementError(f"{path}: S has shape {s.shape}, expected ({len(freq_hz)}, 2, 2)")
-    if len(freq_hz) < 1:
-        raise MeasurementError(f"{path}: no frequency points to write")
-    if not np.all(np.isfinite(freq_hz)) or not np.all(np.isfinite(s)):
+
+def _check_sweep(path, freq, s):
+    if freq.ndim != 1 or s.shape != (len(freq), 2, 2):
+        raise MeasurementError(f"{path}: S has shape {s.shape}, expected ({len(freq)}, 2, 2)")
+    if len(freq) < 1:
+        raise MeasurementError(f"{path}: no frequency points")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(s)):
         raise MeasurementError(f"{path}: frequency or S holds a value that is not finite")
-    if freq_hz[0] < 0 or np.any(np.diff(freq_hz) <= 0):
+    if freq[0] < 0 or np.any(np.diff(freq) <= 0):
         raise MeasurementError(f"{path}: frequency is negative or not strictly increasing")
-
-    # write S11 S21 S12 S22, the Touchstone v1 order for two ports
-    lines = [f"! port 1 = {ports[0]}", f"! port 2 = {ports[1]}", "# HZ S RI R 50"]
-    for frequency, matrix in zip(freq_hz, s):
-        values = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
-        words = [f"{frequency:.12e}"]
-        for value in values:
-            words += [f"{value.real: .12e}", f"{value.imag: .12e}"]
-        lines.append(" ".join(words))
-    with open(path, "w", encoding="ascii") as stream:
-        stream.write("\n".join(lines) + "\n")
-
-
-# Touchstone reading
-
-def _parse_option(path, number, text):
-    unit, kind, form, reference = "GHZ", "S", "MA", 50.0
-    words = text[1:].upper().split()
-    index = 0
-    while index < len(words):
-        word = words[index]
-        if word in FREQUENCY_UNITS:
-            unit = word
-        elif word in PARAMETER_KINDS:
-            kind = word
-        elif word in DATA_FORMATS:
-            form = word
-        elif word == "R" and index + 1 < len(words) and _is_number(words[index + 1]):
-            reference = float(words[index + 1])
-            index += 1
-        else:
-            raise MeasurementError(f"{path}: line {number}: option line has an unknown word {word!r}")
-        index += 1
-    if kind != "S":
-        raise MeasurementError(f"{path}: line {number}: holds {kind} parameters, expected S")
-    if not math.isfinite(reference) or reference <= 0:
-        raise MeasurementError(f"{path}: line {number}: reference resistance {reference} is not positive")
-    return FREQUENCY_UNITS[unit], form, reference
-
-
-def _to_complex(first, second, form):
-    if form == "RI":
-        return first + 1j * second
-    magnitude = first if form == "MA" else 10 ** (first / 20)
-    return magnitude * np.exp(1j * np.deg2rad(second))
 
 
 def _check_port_names(path, port_names, ports):
@@ -222,73 +179,94 @@ def _check_port_names(path, port_names, ports):
     )
 
 
-def read_s2p(path, ports=("rfin", "rfout")):
-    _check_ports(ports)
-
-    # reject other port counts by suffix
-    suffix = PORT_COUNT_SUFFIX.search(os.fspath(path))
-    if suffix and int(suffix.group(1)) != 2:
-        raise MeasurementError(f"{path}: a {suffix.group(1)}-port file, expected 2 ports")
-
-    lines = _read_lines(path)
+def _scan_lines(path):
     port_names = {}
-    option = None
-    rows = []
-    for number, line in enumerate(lines, start=1):
+    option_lines = 0
+    data_lines = 0
+    for number, line in enumerate(_read_lines(path), start=1):
         text = line.strip()
-        if not text:
-            continue
 
         # collect port comment lines
-        if text.startswith("!"):
-            match = PORT_LINE.match(text)
-            if match:
-                if not match.group(1).isdigit():
-                    raise MeasurementError(f"{path}: line {number}: port number {match.group(1)!r} is not a number")
-                port = int(match.group(1))
-                if port in port_names:
-                    raise MeasurementError(f"{path}: line {number}: port {port} is named twice")
-                port_names[port] = match.group(2)
+        match = PORT_LINE.match(text)
+        if match:
+            if not match.group(1).isdigit():
+                raise MeasurementError(f"{path}: line {number}: port number {match.group(1)!r} is not a number")
+            port = int(match.group(1))
+            if port in port_names:
+                raise MeasurementError(f"{path}: line {number}: port {port} is named twice")
+            port_names[port] = match.group(2)
             continue
+
+        # count option and data lines
         text = text.split("!", 1)[0].strip()
-
-        # read the option line
         if text.startswith("#"):
-            if option is not None or rows:
-                raise MeasurementError(f"{path}: line {number}: a second option line or one after the data")
-            option = _parse_option(path, number, text)
-            continue
-        if text.startswith("["):
-            raise MeasurementError(f"{path}: line {number}: Touchstone v2 keyword {text!r}, expected v1")
-        if option is None:
-            raise MeasurementError(f"{path}: line {number}: data before the option line")
+            option_lines += 1
+        elif text and not text.startswith("["):
+            data_lines += 1
+    return port_names, option_lines, data_lines
 
-        # parse a data line
-        words = text.split()
-        if len(words) != TWO_PORT_VALUES:
-            raise MeasurementError(
-                f"{path}: line {number} has {len(words)} values, expected {TWO_PORT_VALUES} for two ports"
-            )
-        rows.append(_numbers(path, number, text))
 
-    if option is None:
-        raise MeasurementError(f"{path}: no option line such as '# HZ S RI R 50'")
-    if not rows:
-        raise MeasurementError(f"{path}: no data lines")
+# Touchstone writing
+
+def write_s2p(path, freq_hz, s, ports=("rfin", "rfout"), notes=()):
+    _check_ports(ports)
+    _check_suffix(path)
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    s = np.asarray(s, dtype=complex)
+    _check_sweep(path, freq_hz, s)
+
+    # name the ports in comment lines, then any notes
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq_hz, unit="Hz"), s=s, z0=REFERENCE_OHM,
+                           f_unit="Hz")
+    comments = [f"port {number} = {name}" for number, name in enumerate(ports, start=1)] + list(notes)
+    network.comments = "\n".join(f" {comment}" for comment in comments)
+
+    # write Touchstone v1 in Hz, real and imaginary
+    try:
+        network.write_touchstone(os.fspath(path), skrf_comment=False, form="ri")
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: scikit-rf cannot write it: {error}") from error
+
+
+# Touchstone reading
+
+def read_s2p(path, ports=("rfin", "rfout")):
+    _check_ports(ports)
+    _check_suffix(path)
+
+    # check the project's lines
+    port_names, option_lines, data_lines = _scan_lines(path)
     _check_port_names(path, port_names, ports)
+    if option_lines != 1:
+        raise MeasurementError(f"{path}: {option_lines} option lines such as '# Hz S RI R 50', expected one")
 
-    # convert to S in Hz
-    scale, form, reference = option
-    table = np.array(rows)
-    freq = table[:, 0] * scale
-    if freq[0] < 0 or np.any(np.diff(freq) <= 0):
-        raise MeasurementError(f"{path}: frequency is negative or not strictly increasing")
-    pairs = [_to_complex(table[:, column], table[:, column + 1], form) for column in (1, 3, 5, 7)]
-    s = np.empty((len(freq), 2, 2), dtype=complex)
-    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = pairs
+    # read through read_touchstone, because Network(path) first tries to unpickle the file
+    network = skrf.Network()
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", UserWarning)
+            network.read_touchstone(os.fspath(path))
+    except Exception as error:
+        raise MeasurementError(f"{path}: scikit-rf cannot read it: {type(error).__name__}: {error}") from error
 
-    name = os.path.splitext(os.path.basename(path))[0]
-    frequency = skrf.Frequency.from_f(freq, unit="Hz")
-    network = skrf.Network(frequency=frequency, s=s, z0=reference, name=name)
+    # check what scikit-rf made of it
+    if network.nports != 2:
+        raise MeasurementError(f"{path}: scikit-rf reads {network.nports} ports, expected 2")
+    if network.port_names is not None and tuple(network.port_names) != tuple(ports):
+        raise MeasurementError(
+            f"{path}: scikit-rf reads port names {', '.join(network.port_names)} from '! Port[n]' lines, "
+            f"expected {', '.join(ports)}"
+        )
+    if network.noise is not None:
+        raise MeasurementError(f"{path}: frequency falls after {network.f[-1]:g} Hz, so the rest reads as noise data")
+    if len(network.f) != data_lines:
+        raise MeasurementError(
+            f"{path}: {data_lines} data lines read as {len(network.f)} frequency points, expected one a line"
+        )
+    _check_sweep(path, network.f, network.s)
+    if not np.all(np.isfinite(network.z0)) or np.any(network.z0.real <= 0) or np.any(network.z0.imag != 0):
+        raise MeasurementError(f"{path}: reference impedance {network.z0[0, 0]} is not a positive resistance")
+
+    network.name = os.path.splitext(os.path.basename(path))[0]
     network.port_names = list(ports)
     return network

@@ -8,7 +8,10 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).parent / "cases"
-NOT_GENERATED = {"README.md", "generate.py", "sp_tt_first_cut.dat"}
+SP_CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold")
+NOT_GENERATED = {"README.md", "generate.py", "sp_tt_first_cut.dat"} | {
+    f"sp_{corner}_extracted.s2p" for corner in SP_CORNERS
+}
 GENERATED = sorted(path.name for path in CASES.iterdir() if path.is_file() and path.name not in NOT_GENERATED)
 
 

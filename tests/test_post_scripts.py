@@ -153,8 +153,9 @@ def test_post_sp_writes_touchstone_with_ports(tmp_path, touchstone):
     copy_case(POSTS["post_sp"][0], tmp_path)
     assert run_post("post_sp", tmp_path).returncode == 0
     lines = (tmp_path / touchstone).read_text().splitlines()
-    assert lines[:3] == ["! port 1 = rfin", "! port 2 = rfout", "# HZ S RI R 50"]
-    assert len(lines) == 403
+    assert lines[:2] == ["! port 1 = rfin", "! port 2 = rfout"]
+    assert lines[2].split() == ["#", "Hz", "S", "RI", "R", "50.0"]
+    assert len([line for line in lines if line[0] not in "!#"]) == 400
 
 
 @pytest.mark.parametrize("script, present", [

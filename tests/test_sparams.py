@@ -12,6 +12,7 @@ from ladder.touchstone import read_s2p, read_wrdata, write_s2p
 
 CASES = Path(__file__).parent / "cases"
 GHZ = 1e9
+SP_CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold")
 
 
 def lossless_line(freq, tau):
@@ -184,3 +185,33 @@ def test_first_cut_s21_at_6_ghz_is_near_6_8_db_with_s12_25_db_below(tmp_path):
     assert 6.5 < figures["s21_6g_db"] < 7.2
     assert value_at(freq, db(vectors["S_1_2"]), 6 * GHZ) < figures["s21_6g_db"] - 25
     assert figures["s21_min_db"] <= figures["s21_12g_db"] <= figures["s21_max_db"]
+
+
+# Extracted core against scikit-rf
+
+@pytest.mark.parametrize("corner", SP_CORNERS)
+def test_extracted_case_names_its_run(corner):
+    comments = read_s2p(CASES / f"sp_{corner}_extracted.s2p").comments
+    assert f"sp bench at {corner}, extracted core" in comments
+    assert f"made by signoff sim signoff/pearl_ladder.toml sp --corner {corner} --samples 0" in comments
+
+
+@pytest.mark.parametrize("corner", SP_CORNERS)
+def test_scikit_rf_figures_agree_with_ladder_at_extracted_corner(corner):
+    network = read_s2p(CASES / f"sp_{corner}_extracted.s2p")
+    figures = sp_figures(network)
+
+    # take K, abs(delta) and the S21 window from scikit-rf's own network and slicing
+    stability_band = network["0.1-40ghz"]
+    band = network["1-12ghz"]
+    assert band.f[0] == 1 * GHZ and band.f[-1] == 12 * GHZ
+    scikit_figures = {
+        "k_min": float(np.min(stability_band.stability)),
+        "delta_max": float(np.max(np.abs(np.linalg.det(stability_band.s)))),
+        "s21_min_db": float(np.min(band.s_db[:, 1, 0])),
+        "s21_max_db": float(np.max(band.s_db[:, 1, 0])),
+    }
+    print(f"{corner}: " + ", ".join(f"{name} {value:.4f} against {figures[name]:.4f}"
+                                    for name, value in scikit_figures.items()))
+    for name, value in scikit_figures.items():
+        assert figures[name] == pytest.approx(value, abs=5e-5), name

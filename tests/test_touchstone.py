@@ -94,7 +94,23 @@ def test_s2p_round_trip_keeps_s_and_ports(tmp_path):
     assert np.max(np.abs(network.s - s)) < 1e-11
     assert np.all(network.z0 == 50)
     lines = (tmp_path / "dut.s2p").read_text().splitlines()
-    assert lines[:3] == ["! port 1 = rfin", "! port 2 = rfout", "# HZ S RI R 50"]
+    assert lines[:2] == ["! port 1 = rfin", "! port 2 = rfout"]
+    assert lines[2].split() == ["#", "Hz", "S", "RI", "R", "50.0"]
+
+
+def test_s2p_notes_follow_the_port_lines(tmp_path):
+    freq, s = sample_s()
+    write_s2p(tmp_path / "dut.s2p", freq, s, notes=["made by a test"])
+    lines = (tmp_path / "dut.s2p").read_text().splitlines()
+    assert lines[:3] == ["! port 1 = rfin", "! port 2 = rfout", "! made by a test"]
+    assert "made by a test" in read_s2p(tmp_path / "dut.s2p").comments
+
+
+def test_s2p_without_its_suffix_fails(tmp_path):
+    freq, s = sample_s()
+    with pytest.raises(MeasurementError, match="does not end in .s2p"):
+        write_s2p(tmp_path / "dut", freq, s)
+    assert not list(tmp_path.iterdir())
 
 
 def test_swapped_port_order_fails(tmp_path):
@@ -118,15 +134,22 @@ def test_missing_touchstone_fails(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("touchstone_empty.s2p", "empty file"),
-    ("touchstone_truncated.s2p", "line 5 has 8 values, expected 9"),
-    ("touchstone_word.s2p", "line 5 is not numeric"),
+    ("touchstone_truncated.s2p", "scikit-rf cannot read it: ValueError"),
+    ("touchstone_word.s2p", "scikit-rf cannot read it: ValueError: .*'minus'"),
     ("touchstone_no_ports.s2p", "no port comment lines"),
     ("touchstone_three_ports.s2p", r"name ports \[1, 2, 3\]"),
-    ("touchstone_one_port.s2p", "line 4 has 3 values, expected 9"),
+    ("touchstone_one_port.s2p", "scikit-rf cannot read it: ValueError"),
+    ("touchstone_one_port_three_rows.s2p", "3 data lines read as 1 frequency points"),
+    ("touchstone_falling.s2p", r"frequency falls after 2e\+09 Hz, so the rest reads as noise data"),
+    ("touchstone_repeated.s2p", "not monotonously increasing"),
+    ("touchstone_nan.s2p", "not finite"),
+    ("touchstone_no_option.s2p", "0 option lines"),
+    ("touchstone_ports_swapped_in_brackets.s2p", r"reads port names rfout, rfin from '! Port\[n\]' lines"),
 ])
 def test_garbled_touchstone_fails(case, message):
-    with pytest.raises(MeasurementError, match=message):
+    with pytest.raises(MeasurementError, match=message) as error:
         read_s2p(CASES / case)
+    assert str(error.value).startswith(f"{CASES / case}: ")
 
 
 def test_touchstone_of_other_port_count_fails(tmp_path):

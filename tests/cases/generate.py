@@ -80,13 +80,21 @@ BROKEN_WRDATA = {
 PORT_LINES = ["! port 1 = rfin", "! port 2 = rfout"]
 OPTION_LINE = "# HZ S RI R 50"
 GOOD_S2P = ["1.0e9 0.1 0.0 0.9 -0.1 0.01 0.0 0.2 0.0", "2.0e9 0.1 0.0 0.8 -0.2 0.01 0.0 0.2 0.0"]
+ONE_PORT_S1P = ["1.0e9 0.1 0.0", "2.0e9 0.1 0.0", "3.0e9 0.1 0.0"]
 BROKEN_S2P = {
     "touchstone_empty.s2p": [],
     "touchstone_no_ports.s2p": [OPTION_LINE] + GOOD_S2P,
-    "touchstone_one_port.s2p": PORT_LINES + [OPTION_LINE, "1.0e9 0.1 0.0", "2.0e9 0.1 0.0"],
+    "touchstone_one_port.s2p": PORT_LINES + [OPTION_LINE] + ONE_PORT_S1P[:2],
     "touchstone_three_ports.s2p": PORT_LINES + ["! port 3 = bias", OPTION_LINE] + GOOD_S2P,
     "touchstone_truncated.s2p": PORT_LINES + [OPTION_LINE, GOOD_S2P[0], GOOD_S2P[1].rsplit(" ", 1)[0]],
     "touchstone_word.s2p": PORT_LINES + [OPTION_LINE, GOOD_S2P[0], GOOD_S2P[1].replace("-0.2", "minus")],
+    "touchstone_one_port_three_rows.s2p": PORT_LINES + [OPTION_LINE] + ONE_PORT_S1P,
+    "touchstone_falling.s2p": PORT_LINES + [OPTION_LINE, GOOD_S2P[1], GOOD_S2P[0]],
+    "touchstone_repeated.s2p": PORT_LINES + [OPTION_LINE, GOOD_S2P[0], GOOD_S2P[0]],
+    "touchstone_nan.s2p": PORT_LINES + [OPTION_LINE, GOOD_S2P[0], GOOD_S2P[1].replace("-0.2", "nan")],
+    "touchstone_no_option.s2p": PORT_LINES + GOOD_S2P,
+    "touchstone_ports_swapped_in_brackets.s2p": ["! Port[1] = rfout", "! Port[2] = rfin"] + PORT_LINES
+    + [OPTION_LINE] + GOOD_S2P,
 }
 
 

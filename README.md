@@ -86,6 +86,8 @@ You install nothing by hand. Every target that runs Python first creates `build/
 
 `make layout` draws the core into `build/layout/da_core.gds` with the kit's PCells, and `make extracted` extracts it and merges its fingers into `build/extracted/da_core_merged.spice`, which the amplifier's benches simulate. Both run as part of `make sim` and `make signoff`. `make layout-png` redraws `doc/da_core_layout.png`.
 
+Touchstone files are written and read with scikit-rf, and the project checks only around it (port names, one option line, one frequency point a line, a finite and rising sweep). `make sp-cases` runs the sp bench at tt, slow_hot, fast_cold and slow_cold and copies its Touchstone files, cut to 81 points, into `tests/cases/`. There a test checks that scikit-rf's Rollett K, abs(delta) and S21 window agree with the project's own figures to four decimals.
+
 Three longer runs stay outside CI. `make tables` sweeps the gm/ID and fT tables at every corner and rewrites `doc/gmid_table.md` and `doc/gmid.png`. `make crossings` runs each block's shortest bench at the corner crossings, the cascode-gate wiring at 0.1 and 0.3 nH and a 100 ns supply ramp, and rewrites `doc/crossings.md`. `make gate-resistance` runs the sp bench at slow_hot with the drawn gate resistance in every gain-cell gate.
 
 ## Blocks

@@ -1,9 +1,14 @@
 # Test cases
 
-Every file here except `sp_tt_first_cut.dat` and the folder `merge/` is written by `generate.py`. Do not edit them by hand: change
+Every file here except `sp_tt_first_cut.dat`, the four `sp_*_extracted.s2p` files and the folder `merge/` is written by `generate.py`. Do not edit them by hand: change
 `generate.py` (or the tanh amplifier in `../amplifier_models.py`), then run `python3 tests/cases/generate.py`.
 `tests/test_cases.py` fails when a file and its generator disagree. The wrdata files cannot say so themselves,
 since the reader takes their first line as the header.
+
+The `sp_*_extracted.s2p` files come from the sp bench with the extracted core. `make sp-cases` runs it at
+tt, slow_hot, fast_cold and slow_cold and copies each corner's `pearl_ladder.s2p` here, cut to 81 points to keep
+the files small. Their comment lines name the command that made them. Run `make sp-cases` again after a
+change to the circuits or the layout.
 
 | File | Holds | Made by |
 | --- | --- | --- |
@@ -22,5 +27,6 @@ since the reader takes their first line as the header.
 | `kick_tank_damped.dat` | as `kick_damped.dat` with the `tank` decaying with 5 ns | `generate.py` |
 | `empty.dat` | nothing | `generate.py` |
 | `wrdata_*.dat` | two wrdata rows, the second decreasing, truncated, not a number or not numeric | `generate.py` |
-| `touchstone_*.s2p` | Touchstone files that are empty, truncated, hold a word, name no or three ports, or hold one-port rows | `generate.py` |
+| `touchstone_*.s2p` | Touchstone files that are empty, truncated, hold a word, a NaN or one-port rows, name no or three ports, have no option line, repeat a frequency or step back to a lower one, or name their ports swapped in scikit-rf's `! Port[n]` lines | `generate.py` |
+| `sp_tt_extracted.s2p`, `sp_slow_hot_extracted.s2p`, `sp_fast_cold_extracted.s2p`, `sp_slow_cold_extracted.s2p` | S-parameters of the amplifier with the extracted core, 0.1 GHz and every 0.5 GHz to 40 GHz (81 of the bench's 400 points) | `signoff sim signoff/pearl_ladder.toml sp --corner C --samples 0`, copied by `make sp-cases` (`scripts/sp_cases.py`) |
 | `merge/` | a two-level circuit with one three-finger transistor and its Magic-style extraction (a finger turned round, a dummy, an internal net) | by hand |
