@@ -21,7 +21,7 @@ CORE_GDS := build/layout/da_core.gds
 CORE_EXTRACTED := build/extracted/da_core.spice
 CORE_MERGED := build/extracted/da_core_merged.spice
 
-.PHONY: all check venv test tables netlists sim signoff crossings gate-resistance layout extracted layout-png clean
+.PHONY: all check venv test tables netlists sim signoff crossings gate-resistance plots layout extracted layout-png clean
 
 # The check reads every configuration and limits file; the core is drawn and extracted from its script
 all: check extracted
@@ -105,6 +105,10 @@ crossings: venv extracted
 # sp at slow_hot with the drawn gate resistance in every gain-cell gate, outside CI
 gate-resistance: venv extracted
 	$(PYTHON) scripts/gate_resistance.py --corner slow_hot
+
+# datasheet plots from the last run of signoff/pearl_ladder.toml
+plots: venv
+	$(PYTHON) scripts/plot_datasheet.py
 
 clean:
 	rm -rf build

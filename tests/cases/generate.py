@@ -79,6 +79,12 @@ BROKEN_WRDATA = {
 }
 PORT_LINES = ["! port 1 = rfin", "! port 2 = rfout"]
 OPTION_LINE = "# HZ S RI R 50"
+
+# Datasheet S-parameters: constant magnitudes, S21 set by corner and delayed 100 ps, 0.1 GHz and 1 to 40 GHz
+DATASHEET_S21_DB = {"tt": 8.0, "slow_hot": 6.0, "fast_cold": 9.0, "slow_cold": 7.0, "fast_cold_rc_high": 9.25}
+DATASHEET_S = {"S11": 0.3, "S22": 0.2, "S12": 0.05}
+DATASHEET_DELAY_S = 100e-12
+DATASHEET_FREQ_HZ = [0.1e9] + [ghz * 1e9 for ghz in range(1, 41)]
 GOOD_S2P = ["1.0e9 0.1 0.0 0.9 -0.1 0.01 0.0 0.2 0.0", "2.0e9 0.1 0.0 0.8 -0.2 0.01 0.0 0.2 0.0"]
 BROKEN_S2P = {
     "touchstone_empty.s2p": [],
@@ -203,6 +209,17 @@ def kicks(folder):
         write_wrdata(folder, name, "time", time, vectors)
 
 
+def datasheet(folder):
+    for corner, gain_db in DATASHEET_S21_DB.items():
+        lines = PORT_LINES + [OPTION_LINE]
+        for frequency in DATASHEET_FREQ_HZ:
+            s21 = 10 ** (gain_db / 20) * np.exp(-2j * np.pi * frequency * DATASHEET_DELAY_S)
+            values = [DATASHEET_S["S11"], s21, DATASHEET_S["S12"], DATASHEET_S["S22"]]
+            words = [f"{frequency:.9e}"] + [f"{part: .9e}" for value in values for part in (value.real, value.imag)]
+            lines.append(" ".join(words))
+        write_text(folder, f"datasheet_sp_{corner}.s2p", lines)
+
+
 def broken(folder):
     write_text(folder, "empty.dat", [])
     header = "".join(f" {name:<16}" for name in ["frequency", "S_2_1", "S_2_1"])
@@ -215,7 +232,7 @@ def broken(folder):
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     folder.mkdir(parents=True, exist_ok=True)
-    for case in (noise, p1db, power, impedances, constant_two_port, kicks, broken):
+    for case in (noise, p1db, power, impedances, constant_two_port, kicks, datasheet, broken):
         case(folder)
 
 

@@ -86,6 +86,17 @@ You install nothing by hand. Every target that runs Python first creates `build/
 
 `make layout` draws the core into `build/layout/da_core.gds` with the kit's PCells, and `make extracted` extracts it and merges its fingers into `build/extracted/da_core_merged.spice`, which the amplifier's benches simulate. Both run as part of `make sim` and `make signoff`. `make layout-png` redraws `doc/da_core_layout.png`.
 
+`make plots` draws the datasheet's plots into `doc/` from the outputs of the last `signoff run signoff/pearl_ladder.toml`, so run `make signoff` first. It simulates nothing. It stops and names the folder or file when a corner's output is missing, or when a run simulated the schematic instead of the extracted core. `python3 scripts/plot_datasheet.py --spec FOLDER` draws them from another spec folder, such as one that `signoff sim` leaves, and each plot's title names the run that made it.
+
+| Plot | Shows | Bench |
+|---|---|---|
+| `doc/sparams_corners.png` | S21, S11, S22 and S12 from 0.1 to 40 GHz at every corner, with the limits over 1 to 12 GHz | sp |
+| `doc/noise_figure.png` | noise figure from 2 to 10 GHz at every corner | noise |
+| `doc/stability.png` | Rollett K and abs(delta) from 0.1 to 40 GHz at every corner, on both inductor models | sp |
+| `doc/compression.png` | output power and gain against input power at 6 GHz, typical corner, with the 1 dB point | p1db |
+
+The committed plots come from `signoff sim` runs of the sp, noise and p1db benches at the locked corners, without mismatch samples, as their titles say.
+
 Three longer runs stay outside CI. `make tables` sweeps the gm/ID and fT tables at every corner and rewrites `doc/gmid_table.md` and `doc/gmid.png`. `make crossings` runs each block's shortest bench at the corner crossings, the cascode-gate wiring at 0.1 and 0.3 nH and a 100 ns supply ramp, and rewrites `doc/crossings.md`. `make gate-resistance` runs the sp bench at slow_hot with the drawn gate resistance in every gain-cell gate.
 
 ## Blocks

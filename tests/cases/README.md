@@ -16,6 +16,7 @@ since the reader takes their first line as the header.
 | `zloop_positive_r.dat` | series RLC of +8 ohm and 1 nH resonating at 30 GHz, 1 to 60 GHz | `generate.py` |
 | `zout_rc.dat` | 50 ohm in parallel with 50 fF, 0.1 to 120 GHz | `generate.py` |
 | `zout_dip_positive.dat`, `zout_dip_negative.dat` | 100 fF across 2 mS less a 5 GHz wide Gaussian dip, to +1 mS at 40 GHz or -1 mS at 60 GHz, 0.1 to 100 GHz | `generate.py` |
+| `datasheet_sp_*.s2p` | one Touchstone file for each locked corner, S21 of 6 to 9.25 dB by corner with a 100 ps delay, S11 = 0.3, S22 = 0.2, S12 = 0.05, at 0.1 GHz and 1 to 40 GHz | `generate.py` |
 | `sp_skin_constant.dat` | constant S33 = S44 = 0.5, S43 = 2, S34 = 0.1 (K = 1.25625, delta = 0.05), 0.1 to 40 GHz | `generate.py` |
 | `kick_damped.dat` | 10 GHz ringing from 1 ns on a drifting level, decaying with 2 ns (`out_q10`) and 2.5 ns (`out_skin`), undamped `tank`, 4 and 6 ps steps to 11.5 ns | `generate.py` |
 | `kick_undamped.dat` | as above with `out_q10` undamped and `out_skin` decaying with 2 ns | `generate.py` |
