@@ -1,0 +1,62 @@
+Block simulation of da_core for the model
+.include header.spice
+.include cells.spice
+.include passives.sp
+
+* supply and the bench's bias current
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 0.5m
+
+* DC paths of the lines, open from 0.5 GHz up
+Lg1 gend g1 1m
+Lg2 gend g2 1m
+Lg3 gend g3 1m
+Lg4 gend g4 1m
+Ld1 vdd d1 1m
+Ld2 vdd d2 1m
+Ld3 vdd d3 1m
+Ld4 vdd d4 1m
+Ldend vdd dend 1m
+
+Xcore g1 g2 g3 g4 d1 d2 d3 d4 gend dend ibias vdd 0 da_core
+
+* a source at each tap and line end, AC-coupled; Y is read one driven column at a time
+Vg1 ag1 0 dc 0 ac 0
+Vg2 ag2 0 dc 0 ac 0
+Vg3 ag3 0 dc 0 ac 0
+Vg4 ag4 0 dc 0 ac 0
+Vd1 ad1 0 dc 0 ac 0
+Vd2 ad2 0 dc 0 ac 0
+Vd3 ad3 0 dc 0 ac 0
+Vd4 ad4 0 dc 0 ac 0
+Vgend agend 0 dc 0 ac 0
+Vdend adend 0 dc 0 ac 0
+Cg1 ag1 g1 1u
+Cg2 ag2 g2 1u
+Cg3 ag3 g3 1u
+Cg4 ag4 g4 1u
+Cd1 ad1 d1 1u
+Cd2 ad2 d2 1u
+Cd3 ad3 d3 1u
+Cd4 ad4 d4 1u
+Cgend agend gend 1u
+Cdend adend dend 1u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* one AC run for each driven source
+foreach port g1 g2 g3 g4 d1 d2 d3 d4 gend dend
+  alter @v{$port}[acmag] = 1
+  ac lin 40 0.5e9 20e9
+  wrdata drive_{$port}.dat i(vg1) i(vg2) i(vg3) i(vg4) i(vd1) i(vd2) i(vd3) i(vd4) i(vgend) i(vdend)
+  alter @v{$port}[acmag] = 0
+end
+
+* the passives' own sources stay at 1 V throughout
+wrdata passives.dat i(varm_gate) i(varm_drain) i(vport) i(vdegeneration) i(vgate_network)
+.endc
+.end

@@ -1,0 +1,148 @@
+"""Sizes of the planned amplifier, read from its circuits"""
+
+import os
+import re
+from dataclasses import dataclass
+
+from ladder.errors import MeasurementError
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)([a-z]*)$", re.IGNORECASE)
+SCALED = re.compile(r"^\{\s*(?:([\d.]+)\s*\*\s*)?(\w+)\s*\}$")
+WORD = re.compile(r"\S+=\{[^}]*\}|\S+")
+SECTIONS = ["XL0", "XL1", "XL2", "XL3", "XL4"]
+ARMS = [("XLa", "XCa"), ("XLb", "XCb")]
+
+
+def spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    value, suffix = float(match.group(1)), match.group(2).lower()
+    if suffix.startswith("meg"):
+        return value * 1e6
+    if suffix and suffix[0] not in SUFFIXES:
+        raise MeasurementError(f"{text!r} has an unknown suffix")
+    return value * SUFFIXES.get(suffix[:1], 1.0)
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list
+    model: str
+    params: dict
+
+
+def read_subcircuit(path, name):
+    """(ports, {element name: Element}, {parameter: text}) of one subcircuit in a deck."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    with open(path, encoding="utf-8") as stream:
+        lines = stream.read().splitlines()[1:]
+    ports, elements, parameters, inside = None, {}, {}, False
+    for raw in lines:
+        words = WORD.findall(raw)
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            ports, inside = words[2:], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword == ".param":
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                parameters[key] = value
+        elif inside and keyword.startswith("x"):
+            positional = [word for word in words if "=" not in word]
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            elements[words[0].lower()] = Element(words[0], positional[1:-1], positional[-1], params)
+    if ports is None:
+        raise MeasurementError(f"{path}: no subcircuit {name}")
+    return ports, elements, parameters
+
+
+def _element(path, elements, name, model):
+    element = elements.get(name.lower())
+    if element is None or element.model != model:
+        raise MeasurementError(f"{path}: no {model} named {name}")
+    return element
+
+
+def _inductance(path, element, parameters):
+    text = element.params.get("l", "")
+    scaled = SCALED.match(text)
+    if scaled:
+        if scaled.group(2) not in parameters:
+            raise MeasurementError(f"{path}: {element.name} scales {scaled.group(2)}, which is not a parameter")
+        factor = float(scaled.group(1)) if scaled.group(1) else 1.0
+        return factor * spice_number(parameters[scaled.group(2)])
+    if not text:
+        raise MeasurementError(f"{path}: {element.name} has no l")
+    return spice_number(text)
+
+
+def _size(element):
+    return element.params.get("w", ""), element.params.get("l", "")
+
+
+@dataclass
+class Line:
+    """Inductances of one line from its port end to its far end, and its shunt arms"""
+
+    series: list
+    arm_inductance: float
+    arm_cap: tuple
+
+
+@dataclass
+class Plan:
+    gate: Line
+    drain: Line
+    choke: float
+    port_cap: tuple
+    degeneration: dict
+    gate_network: dict
+
+
+def _line(path, name, order, arms):
+    _, elements, parameters = read_subcircuit(path, name)
+    series = [_inductance(path, _element(path, elements, e, "inductor_q10"), parameters) for e in order]
+
+    # check that both m-derived arms are the same
+    sizes = [(_inductance(path, _element(path, elements, inductor, "inductor_q10"), parameters),
+              _size(_element(path, elements, cap, "cap_cmim"))) for inductor, cap in arms]
+    if sizes[0] != sizes[1]:
+        raise MeasurementError(f"{path}: the two m-derived arms differ, {sizes[0]} and {sizes[1]}")
+    arm, cap = sizes[0]
+    return Line(series, arm, cap), elements, parameters
+
+
+def read_plan(root):
+    """Line, port and cell sizes that the model needs, from circuits/ under root."""
+    circuits = os.path.join(root, "circuits")
+
+    # lines, both listed from the end nearest cell 1
+    gate_path = os.path.join(circuits, "gate_line.sp")
+    gate, _, _ = _line(gate_path, "gate_line", SECTIONS, ARMS)
+    drain_path = os.path.join(circuits, "drain_line.sp")
+    drain, elements, parameters = _line(drain_path, "drain_line", SECTIONS, ARMS)
+    choke = _inductance(drain_path, _element(drain_path, elements, "XLchoke", "inductor_q10"), parameters)
+
+    # port blocks
+    top_path = os.path.join(circuits, "pearl_ladder.sp")
+    _, elements, _ = read_subcircuit(top_path, "pearl_ladder")
+    port_cap = _size(_element(top_path, elements, "XCin", "cap_cmim"))
+    if _size(_element(top_path, elements, "XCout", "cap_cmim")) != port_cap:
+        raise MeasurementError(f"{top_path}: XCin and XCout differ, and the model takes one port block")
+
+    # the cell's own passives
+    cell_path = os.path.join(circuits, "da_cell.sp")
+    _, elements, _ = read_subcircuit(cell_path, "da_cell")
+    degeneration = {"rs": _size(_element(cell_path, elements, "XRs", "rppd")),
+                    "cs": _size(_element(cell_path, elements, "XCs", "cap_cmim"))}
+    gate_network = {"rgx": _size(_element(cell_path, elements, "XRgx", "rsil")),
+                    "cl": _size(_element(cell_path, elements, "XCl", "cap_cmim")),
+                    "rgd": _size(_element(cell_path, elements, "XRgd", "rsil"))}
+    return Plan(gate, drain, choke, port_cap, degeneration, gate_network)
