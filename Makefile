@@ -21,7 +21,7 @@ CORE_GDS := build/layout/da_core.gds
 CORE_EXTRACTED := build/extracted/da_core.spice
 CORE_MERGED := build/extracted/da_core_merged.spice
 
-.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance plots layout extracted layout-png clean
+.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots layout extracted layout-png clean
 
 # The check reads every configuration and limits file; the core is drawn and extracted from its script
 all: check extracted
@@ -105,6 +105,10 @@ signoff: venv extracted
 # corner crossings outside CI, recorded in doc/crossings.md
 crossings: venv extracted
 	$(PYTHON) scripts/crossings.py
+
+# model's S21 spread at 12 GHz against 30 transistor samples, outside CI, recorded in doc/model_spread.md
+model-spread: venv extracted
+	$(PYTHON) scripts/model_spread.py
 
 # sp at slow_hot with the drawn gate resistance in every gain-cell gate, outside CI
 gate-resistance: venv extracted

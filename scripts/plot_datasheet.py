@@ -39,6 +39,9 @@ EXTRACTED_LINE = "* da_core, extracted by the project"
 DPI = 100
 LARGEST_PNG_BYTES = 120_000
 COMPRESSION_HZ = 6e9
+MODEL_COMPARED_GHZ = (1, 6, 12)
+YIELD_FILE = "yield_s21_12g.dat"
+YIELD_HZ = 12e9
 
 PRODUCT_FILE = PRODUCT[1]
 SKIN_FILE = SKIN[1]
@@ -315,11 +318,88 @@ def compression_figure(run, target):
     return {"pin_dbm": pin, "pout_dbm": pout, "op1db_dbm": op1db, "pin_1db_dbm": pin_1db}
 
 
+def model_figure(run, target):
+    transistors, model = {}, {}
+    for corner in run.corners:
+        for name, store in (("transistors.s2p", transistors), ("model.s2p", model)):
+            path = corner_file(run, "model", corner, name)
+            store[corner] = read_s2p(path)
+            print(f"{SCRIPT}: read {path.relative_to(run.spec)}, {len(store[corner].f)} points", flush=True)
+    bound = limit(run, "model_s21", "max")
+
+    # draw S21 of both, then the model's error
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 4.2))
+    for corner in run.corners:
+        colour = run.colour(corner)
+        ghz = transistors[corner].f / 1e9
+        s21_transistors = db(transistors[corner].s[:, 1, 0])
+        s21_model = db(model[corner].s[:, 1, 0])
+        left.plot(ghz, s21_transistors, color=colour, linewidth=1.2, label=corner)
+        left.plot(ghz, s21_model, color=colour, linewidth=1.0, linestyle="--")
+        right.plot(ghz, s21_model - s21_transistors, color=colour, linewidth=1.2, label=corner)
+    for axis in (left, right):
+        for ghz in MODEL_COMPARED_GHZ:
+            axis.axvline(ghz, color="0.6", linewidth=0.6, linestyle=":")
+        axis.set_xlabel("frequency (GHz)")
+        axis.grid(alpha=0.3)
+    right.axhline(bound, color="k", linestyle="--", linewidth=1.0)
+    right.axhline(-bound, color="k", linestyle="--", linewidth=1.0)
+    left.set_ylabel("S21 (dB), transistors solid, model dashed")
+    right.set_ylabel("model - transistors (dB)")
+    right.set_ylim(-1.5 * bound, 1.5 * bound)
+    left.legend(loc="lower left", fontsize=7)
+
+    titled(figure, "model against transistors, judged at 1, 6 and 12 GHz", run)
+    figure.tight_layout()
+    save(figure, target)
+    return {"transistors": transistors, "model": model}
+
+
+def yield_figure(run, target):
+    corners = run.rows.get("model_yield", {}).get("corners", [])
+    if len(corners) != 1:
+        raise PlotError(f"{LIMITS}: row model_yield names corners {corners}, expected one")
+    corner = corners[0]
+    floor = limit(run, "s21_12g_mismatch", "min")
+    samples = int(run.rows["s21_12g_mismatch"].get("samples", 0))
+
+    # read the model's draws and the transistor samples
+    path = corner_file(run, "yield", corner, YIELD_FILE)
+    model = np.loadtxt(path, comments="#")
+    if model.ndim != 1 or not np.all(np.isfinite(model)):
+        raise PlotError(f"{path}: expected one finite value a line")
+    print(f"{SCRIPT}: read {path.relative_to(run.spec)}, {len(model)} model samples", flush=True)
+    transistors = []
+    for number in range(1, samples + 1):
+        network = read_s2p(corner_file(run, "sp", f"{corner}_sample_{number}", PRODUCT_FILE))
+        index = int(np.argmin(np.abs(network.f - YIELD_HZ)))
+        transistors.append(float(db(network.s[index, 1, 0])))
+    print(f"{SCRIPT}: read {len(transistors)} transistor samples of the sp bench", flush=True)
+
+    # draw the histogram with the transistor samples beneath
+    figure, axis = plt.subplots(figsize=(6.5, 4.2))
+    axis.hist(model, bins=40, color=COLOURS[0], alpha=0.8, label=f"model, {len(model)} samples")
+    axis.plot(transistors, np.zeros(len(transistors)), "|", color=COLOURS[3], markersize=18, markeredgewidth=1.5,
+              label=f"transistors, {len(transistors)} samples")
+    axis.axvline(floor, color="k", linestyle="--", linewidth=1.0, label=f"floor, {floor:g} dB")
+    axis.set_xlabel(f"S21 at {YIELD_HZ / 1e9:g} GHz (dB)")
+    axis.set_ylabel("model samples")
+    axis.legend(loc="upper left", fontsize=7)
+    axis.grid(alpha=0.3)
+    share = 100 * float(np.mean(model >= floor))
+    titled(figure, f"S21 spread at {YIELD_HZ / 1e9:g} GHz, {corner}, model yield {share:.1f}%", run)
+    figure.tight_layout()
+    save(figure, target)
+    return {"model": model, "transistors": np.array(transistors)}
+
+
 FIGURES = {
     "sparams": (sparams_figure, "sparams_corners.png"),
     "noise": (noise_figure, "noise_figure.png"),
     "stability": (stability_figure, "stability.png"),
     "compression": (compression_figure, "compression.png"),
+    "model": (model_figure, "model_vs_transistors.png"),
+    "yield": (yield_figure, "yield_histogram.png"),
 }
 
 
