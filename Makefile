@@ -21,7 +21,7 @@ CORE_GDS := build/layout/da_core.gds
 CORE_EXTRACTED := build/extracted/da_core.spice
 CORE_MERGED := build/extracted/da_core_merged.spice
 
-.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots layout extracted layout-png clean
+.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots datasheet layout extracted layout-png clean
 
 # The check reads every configuration and limits file; the core is drawn and extracted from its script
 all: check extracted
@@ -117,6 +117,10 @@ gate-resistance: venv extracted
 # datasheet plots from the last run of signoff/pearl_ladder.toml
 plots: venv
 	$(PYTHON) scripts/plot_datasheet.py
+
+# datasheet tables from the last sign-off run; the prose is in doc/datasheet_template.md
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build
