@@ -28,6 +28,17 @@ MODEL_PARAMETERS = (
     ("cs_pf", "Cs", "pF"), ("rgd_ohm", "Rgd", "ohm"), ("rgx_ohm", "Rgx", "ohm"), ("cl_pf", "Cl", "pF"),
     ("rterm_gate_ohm", "gate termination", "ohm"), ("rterm_drain_ohm", "drain termination", "ohm"),
 )
+OWN_ROW_NETLISTS = {
+    "cell_gate_loop": "schematic, wired cell",
+    "cell_yout": "schematic, wired cell",
+    "k_min_wired": "schematic, wired cells",
+    "delta_max_wired": "schematic, wired cells",
+    "kick": "schematic, wired cells",
+    "cell_current": "extracted core",
+    "cell_current_last": "extracted core",
+    "m1_headroom": "extracted core",
+    "rppd_noise": "schematic termination",
+}
 YIELD_FIGURES = (
     ("yield_pct", "Share of samples with S21 at 12 GHz of at least 5 dB", "%"),
     ("s21_12g_nominal_db", "S21 at 12 GHz, nominal cells", "dB"),
@@ -97,8 +108,11 @@ def number(figure, digits=2):
 
 
 def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    def cells(row):
+        return "| " + " | ".join(cell.replace("|", "\\|") for cell in row) + " |"
+
+    lines = [cells(header), "|" + "---|" * len(header)]
+    lines += [cells(row) for row in rows]
     return "\n".join(lines)
 
 
@@ -137,7 +151,8 @@ def results_table(limits, corners, values):
             where, entry = matches[0]
         source = {"model_yield": "model", "core_area": "drawn core"}.get(name, "extracted core")
         stretch = " (stretch)" if row.get("stretch") and "min" in row else ""
-        single.append([row["about"] + stretch, limit_text(row), f"{entry[0]:.2f} {row.get('unit', '')}".strip(),
+        digits = 0 if name == "core_area" else 2
+        single.append([row["about"] + stretch, limit_text(row), f"{entry[0]:.{digits}f} {row.get('unit', '')}".strip(),
                        where, source])
     narrow = table(["Row", "Limit", "Value", "Where", "Netlist"], single)
     return wide + "\n\n" + narrow
@@ -157,12 +172,13 @@ def s21_table(spec, corners):
 
 
 def own_rows_table(limits, config, corners, values):
-    own = [row for row in config.get("spec", [])]
     rows = []
-    for row in own:
+    for row in config.get("spec", []):
+        if row["name"] not in OWN_ROW_NETLISTS:
+            raise DatasheetError(f"row {row['name']} has no netlist named in OWN_ROW_NETLISTS")
         figures = [number(value(values, row["name"], corner), 3) for corner in corners]
-        rows.append([row["about"], limit_text(row)] + figures)
-    return table(["Row", "Limit"] + list(corners), rows)
+        rows.append([row["about"], limit_text(row)] + figures + [OWN_ROW_NETLISTS[row["name"]]])
+    return table(["Row", "Limit"] + list(corners) + ["Netlist"], rows)
 
 
 def model_table(spec, corners):

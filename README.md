@@ -18,7 +18,7 @@ Drain current enters through a 30 nH choke at the reverse end of the drain line,
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pearl_ladder.toml`, which simulates the drawn core extracted by Magic (capacitance only, fingers merged by `scripts/merge_fingers.py`) with the line models attached. Each value is the worst over the five locked corners, at the corner named. The limits are the specification's.
+The datasheet, `doc/datasheet.md`, gives the ports, the operating conditions, every figure at every corner, the model's fitted parameters and the plots. Every figure below comes from `signoff run signoff/pearl_ladder.toml`, which simulates the drawn core extracted by Magic (capacitance only, fingers merged by `scripts/merge_fingers.py`) with the line models attached. Each value is the worst over the five locked corners, at the corner named. The limits are the specification's.
 
 | Row | Limit | Value | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -35,8 +35,8 @@ Every figure below comes from `signoff run signoff/pearl_ladder.toml`, which sim
 | Output 1 dB compression at 6 GHz (stretch) | at least 0 dBm | 5.18 dBm | tt | extracted core |
 | S22, 1 to 12 GHz (reported) | none | -15.4 dB | fast_cold | extracted core |
 | Core area (reported) | none | 70 044 um2 | | drawn core |
-| Model against transistors | within 1 dB | not built | | |
-| Model yield (stretch) | at least 99% | not built | | |
+| Model S21 against transistors at 1, 6 and 12 GHz | within 1 dB | 0.08 dB | slow_cold | model, fitted to the extracted core |
+| Model yield of S21 at 12 GHz, 2000 samples (stretch) | at least 99% | 100% | slow_hot | model, fitted to the extracted core |
 
 `signoff run signoff/da_core.toml` checks the drawn core alone: zero DRC errors, an LVS match and the supply power at typical with the core extracted. Its figures and the core's wiring and gate resistance are in `doc/da_core_layout.md`.
 
@@ -64,7 +64,7 @@ S21 at 1, 6 and 12 GHz from the sp bench of the same run:
 
 ![S-parameters at tt](doc/sparams_tt.png)
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. M1's headroom at the slow corners is under its 0.1 V budget, and the model, its yield and the datasheet are not built yet. The crossings of the locked corners are recorded in `doc/crossings.md` (extracted core), and `make gate-resistance` shows the drawn gate resistance costing 0.05 dB at 12 GHz at slow_hot (`doc/notes/gate-resistance.md`).
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. M1's headroom at the slow corners, under its 0.1 V budget, is the only open item. The crossings of the locked corners are recorded in `doc/crossings.md` (extracted core), and `make gate-resistance` shows the drawn gate resistance costing 0.05 dB at 12 GHz at slow_hot (`doc/notes/gate-resistance.md`).
 
 ## Running it
 
@@ -96,10 +96,12 @@ Touchstone files are written and read with scikit-rf, and the project checks onl
 | `doc/noise_figure.png` | noise figure from 2 to 10 GHz at every corner | noise |
 | `doc/stability.png` | Rollett K and abs(delta) from 0.1 to 40 GHz at every corner, on both inductor models | sp |
 | `doc/compression.png` | output power and gain against input power at 6 GHz, typical corner, with the 1 dB point | p1db |
+| `doc/model_vs_transistors.png` | the model's S21 against the transistors' from 0.5 to 20 GHz at every corner, and its error | model |
+| `doc/yield_histogram.png` | the model's 2000 samples of S21 at 12 GHz at slow_hot, with the 30 transistor samples | yield, sp |
 
-The committed plots come from `signoff sim` runs of the sp, noise and p1db benches at the locked corners, without mismatch samples, as their titles say.
+`make datasheet` writes `doc/datasheet.md` from `doc/datasheet_template.md` and the same run's figures, so run it after `make signoff` too. Edit the template, never the datasheet.
 
-Three longer runs stay outside CI. `make tables` sweeps the gm/ID and fT tables at every corner and rewrites `doc/gmid_table.md` and `doc/gmid.png`. `make crossings` runs each block's shortest bench at the corner crossings, the cascode-gate wiring at 0.1 and 0.3 nH and a 100 ns supply ramp, and rewrites `doc/crossings.md`. `make gate-resistance` runs the sp bench at slow_hot with the drawn gate resistance in every gain-cell gate.
+Four longer runs stay outside CI. `make model-spread` runs the yield bench and 30 mismatch samples of the sp bench at slow_hot and records the model's spread of S21 at 12 GHz against the transistors' in `doc/model_spread.md`. `make tables` sweeps the gm/ID and fT tables at every corner and rewrites `doc/gmid_table.md` and `doc/gmid.png`. `make crossings` runs each block's shortest bench at the corner crossings, the cascode-gate wiring at 0.1 and 0.3 nH and a 100 ns supply ramp, and rewrites `doc/crossings.md`. `make gate-resistance` runs the sp bench at slow_hot with the drawn gate resistance in every gain-cell gate.
 
 ## Blocks
 
@@ -134,11 +136,15 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 | sp_wired | K and delta of the amplifier with 0.3 nH in each vg2 path and 100 pH at each M2's gate, on the worse inductor model |
 | kick | a 20 ps pulse into the amplifier with the same wiring, on both inductor models: the ringing from 9 to 11 ns against that from 2 to 4 ns after the pulse |
 | ramp | each cell's current and vg2 after vdd and the bias current rise together over 100 ns, run by `make crossings` |
+| model | a command (`ladder/model_bench.py`): fits each cell to the extracted core's Y matrix (`model_block.sp`), runs the model and the transistors' S21 (`model_amp.sp`), and prints the largest error at 1, 6 and 12 GHz with the fitted parameters |
+| yield | a command (`ladder/yield_bench.py`) at slow_hot: 30 mismatch samples of the block, 2000 model samples, the share of them with S21 at 12 GHz of at least 5 dB |
 | gmid | the gm/ID and fT sweep of sg13_lv_nmos behind `make tables` |
 
 The p1db bench runs each input power for 12 ns and measures over the last 3 ns (18 cycles). The drain's DC moves when the drive starts and rings in the 30 nH choke against the DC blocks near 170 MHz, so an earlier window would catch it still moving. `drain_drift_mv` is the largest change of a cell's mean drain voltage between the two halves of the window, over every cell and input power.
 
 The wiring inductance and the skin-effect inductor stay out of the product's circuits. The benches reach them through copies in `benches/netlists/`, which `make netlists` writes from `circuits/` with `scripts/bench_netlists.py`. Run it after you change a circuit, because a test fails while a copy is stale.
+
+Four faults are planted by signoff in copies of the project, and each must fail its row. In `signoff/pearl_ladder.toml`, `mirror_ratio` leaves the replica at its old width (cell_current), `gate_bypass_side` moves each cell's local bypass to the vg2 side of Rgx (s21_min), and `drain_taps_reversed` wires the core's drain taps from the output end (model_s21, which the model cannot follow). In `signoff/da_core.toml`, `gate2_bypass_via` drops a via of the drawn bypass (LVS).
 
 The design review and its fixes are in `doc/design_review.rst`, and each design failure met so far is in `doc/notes/`.
 

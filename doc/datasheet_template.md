@@ -90,7 +90,7 @@ Each plot is drawn by `make plots` from the sign-off run named in its title.
 
 ## Using the views
 
-**Subcircuits in ngspice.** The amplifier is `pearl_ladder` in `circuits/pearl_ladder.sp`, with ports rfin, rfout, ibias, vdd and vss. Include the kit's corner libraries, `circuits/inductor_q10.sp`, `gate_line.sp`, `drain_line.sp` and `pearl_ladder.sp`, and then either the schematic core (`da_core.sp`, `da_cell.sp`, `cascode_bias.sp`, `mirror_bias.sp`, `termination.sp`) or the extracted core in `build/extracted/da_core_merged.spice`, which `make extracted` writes. The extracted netlist keeps the schematic's names, so a probe such as `@n.xdut.xcore.x1.xm1.nsg13_lv_nmos[vds]` reaches the first cell's M1 in both. Load the kit's OSDI models and set `num_threads=1`, as `benches/sp.sp` does.
+**Subcircuits in ngspice.** The amplifier is `pearl_ladder` in `circuits/pearl_ladder.sp`, with ports rfin, rfout, ibias, vdd and vss. Include the kit's corner libraries, `circuits/inductor_q10.sp`, `gate_line.sp`, `drain_line.sp` and `pearl_ladder.sp`, and then either the schematic core (`da_core.sp`, `da_cell.sp`, `cascode_bias.sp`, `mirror_bias.sp`, `termination.sp`) or the extracted core in `build/extracted/da_core_merged.spice`, which `make extracted` writes. The extracted netlist keeps the schematic's names, so a probe such as `@n.xdut.xcore.x1.xm1.nsg13_lv_nmos[vds]` reaches the first cell's M1 in both. Load the kit's OSDI models (`psp103.osdi` and the others under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi`) in your `.spiceinit`, and set `num_threads=1` as `benches/sp.sp` does.
 
 **Touchstone files.** After `make signoff`, each corner's folder holds the transistors' S-parameters from 0.1 to 40 GHz in `build/signoff/pearl_ladder/spec/sp/CORNER/pearl_ladder.s2p`, the same with skin-effect inductors in `pearl_ladder_skin.s2p`, and the model and the transistors from 0.5 to 20 GHz in `spec/model/CORNER/model.s2p` and `transistors.s2p`. Port 1 is rfin and port 2 is rfout, as the comment lines at the top of each file say. Read them with `ladder.touchstone.read_s2p`, which checks the port names, or with scikit-rf.
 
