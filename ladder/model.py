@@ -1,7 +1,6 @@
 """Distributed-amplifier model"""
 
 import numpy as np
-import skrf
 
 from ladder.cell import cell_admittance
 
@@ -136,13 +135,6 @@ def amplifier_s(omega, plan, block, cells):
     # add the port blocks
     port = series_abcd(block.port.impedance(omega))
     return abcd_to_s(port @ admittance_to_abcd(y_amplifier) @ port)
-
-
-def network(freq, s, name):
-    frequency = skrf.Frequency.from_f(np.asarray(freq, dtype=float), unit="Hz")
-    result = skrf.Network(frequency=frequency, s=s, z0=Z0, name=name)
-    result.port_names = ["rfin", "rfout"]
-    return result
 
 
 def db(value):

@@ -8,7 +8,7 @@ import numpy as np
 from ladder.block import read_block, run_block, run_ngspice
 from ladder.cell import CELL_PARAMETERS, check_fit, fit_cell
 from ladder.errors import MeasurementError
-from ladder.model import amplifier_s, db, network
+from ladder.model import amplifier_s, db
 from ladder.plan import read_plan
 from ladder.report import complex_vector, print_figures, progress, run, signoff_dir
 from ladder.touchstone import read_wrdata, write_s2p
@@ -28,13 +28,18 @@ def environment_file(name):
     return path
 
 
-def fit_block(root, folder, header, netlist, plan, label):
-    """Simulate the block, then fit each cell; returns (block, [parameters of cells 1 to 4])."""
+def fit_block(root, folder, header, netlist, plan, label, held=None):
+    """Simulate the block, then fit each cell; returns (block, [parameters of cells 1 to 4]).
+
+    The cells are fitted over the degeneration and gate network of held, where it is
+    given, so that a mismatch sample's spread lands in the cell parameters.
+    """
     run_block(root, folder, header, netlist, plan, label)
     block = read_block(folder)
+    passives = held or block
     cells = []
     for k, y in enumerate(block.cells, start=1):
-        parameters, worst = fit_cell(block.freq, y, block.degeneration, block.gate_network)
+        parameters, worst = fit_cell(block.freq, y, passives.degeneration, passives.gate_network)
         check_fit(f"{label} cell {k}", worst)
         cells.append(parameters)
     return block, cells
@@ -85,12 +90,15 @@ def parameter_figures(cells, block):
     return figures
 
 
-def main():
-    folder = signoff_dir()
+def command_inputs():
+    """Run folder, project root, corner header, core netlist and the plan, as signoff gives them."""
     root = os.getcwd()
-    header = environment_file("SIGNOFF_HEADER")
-    netlist = environment_file("SIGNOFF_NETLIST")
-    plan = read_plan(root)
+    return (signoff_dir(), root, environment_file("SIGNOFF_HEADER"), environment_file("SIGNOFF_NETLIST"),
+            read_plan(root))
+
+
+def main():
+    folder, root, header, netlist, plan = command_inputs()
 
     # fit the cells from the block
     block, cells = fit_block(root, os.path.join(folder, "block"), header, netlist, plan, "block")

@@ -5,13 +5,12 @@ import re
 
 import numpy as np
 
-from ladder.block import read_block, run_block
-from ladder.cell import NAMES, check_fit, fit_cell
+from ladder.cell import NAMES
 from ladder.errors import MeasurementError
 from ladder.model import amplifier_s, db
-from ladder.model_bench import environment_file, fit_block
-from ladder.plan import read_plan, spice_number
-from ladder.report import print_figures, progress, run, signoff_dir
+from ladder.model_bench import command_inputs, fit_block
+from ladder.plan import spice_number
+from ladder.report import print_figures, progress, run
 
 SCRIPT = "yield"
 SAMPLES = 2000
@@ -95,14 +94,8 @@ def log_parameters(cells):
 
 
 def fit_sample(root, folder, header, netlist, plan, nominal, label):
-    """Cells of one block run, fitted with the nominal degeneration and gate network."""
-    run_block(root, folder, header, netlist, plan, label)
-    block = read_block(folder)
-    cells = []
-    for k, y in enumerate(block.cells, start=1):
-        parameters, worst = fit_cell(block.freq, y, nominal.degeneration, nominal.gate_network)
-        check_fit(f"{label} cell {k}", worst)
-        cells.append(parameters)
+    """Log parameters of the cells of one block run, fitted with the nominal degeneration and gate network."""
+    _, cells = fit_block(root, folder, header, netlist, plan, label, held=nominal)
     return log_parameters(cells)
 
 
@@ -125,11 +118,7 @@ def spread_terms(samples, nominal):
 
 
 def main():
-    folder = signoff_dir()
-    root = os.getcwd()
-    header = environment_file("SIGNOFF_HEADER")
-    netlist = environment_file("SIGNOFF_NETLIST")
-    plan = read_plan(root)
+    folder, root, header, netlist, plan = command_inputs()
     with open(header, encoding="utf-8") as stream:
         header_text = stream.read()
     with open(netlist, encoding="utf-8") as stream:

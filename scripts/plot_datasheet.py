@@ -105,6 +105,13 @@ def limit(run, row, key):
     return float(run.rows[row][key])
 
 
+def only_corner(run, row):
+    corners = run.rows.get(row, {}).get("corners", [])
+    if len(corners) != 1:
+        raise PlotError(f"{LIMITS}: row {row} names corners {corners}, expected one")
+    return corners[0]
+
+
 def corner_file(run, bench, corner, name):
     folder = run.spec / bench / corner
     if not folder.is_dir():
@@ -275,10 +282,7 @@ def stability_figure(run, target):
 
 
 def compression_figure(run, target):
-    corners = run.rows.get("op1db", {}).get("corners", [])
-    if len(corners) != 1:
-        raise PlotError(f"{LIMITS}: row op1db names corners {corners}, expected one")
-    corner = corners[0]
+    corner = only_corner(run, "op1db")
     goal = limit(run, "op1db", "min")
 
     # read the sweep and find the 1 dB point as the bench's post step does
@@ -356,10 +360,7 @@ def model_figure(run, target):
 
 
 def yield_figure(run, target):
-    corners = run.rows.get("model_yield", {}).get("corners", [])
-    if len(corners) != 1:
-        raise PlotError(f"{LIMITS}: row model_yield names corners {corners}, expected one")
-    corner = corners[0]
+    corner = only_corner(run, "model_yield")
     floor = limit(run, "s21_12g_mismatch", "min")
     samples = int(run.rows["s21_12g_mismatch"].get("samples", 0))
 
