@@ -65,6 +65,8 @@ def chain_to_admittance(chain):
 def reduce(y, keep, loads):
     """Y of the kept ports once the others are loaded with the given admittances."""
     drop = [index for index in range(y.shape[-1]) if index not in keep]
+    if len(loads) != len(drop):
+        raise ValueError(f"{len(loads)} loads for {len(drop)} loaded ports")
     y = y.copy()
     for index, load in zip(drop, loads):
         y[..., index, index] += load
