@@ -374,6 +374,8 @@ def yield_figure(run, target):
     for number in range(1, samples + 1):
         network = read_s2p(corner_file(run, "sp", f"{corner}_sample_{number}", PRODUCT_FILE))
         index = int(np.argmin(np.abs(network.f - YIELD_HZ)))
+        if abs(network.f[index] - YIELD_HZ) > 1e-6 * YIELD_HZ:
+            raise PlotError(f"{corner} sample {number}: no point at {YIELD_HZ / 1e9:g} GHz in the sp sweep")
         transistors.append(float(db(network.s[index, 1, 0])))
     print(f"{SCRIPT}: read {len(transistors)} transistor samples of the sp bench", flush=True)
 

@@ -98,3 +98,66 @@ def test_schematic_run_fails(tmp_path):
     run = plot_datasheet.load_run(spec, "test cases")
     with pytest.raises(plot_datasheet.PlotError, match="not a run of the extracted core"):
         plot_datasheet.sparams_figure(run, tmp_path / "sparams.png")
+
+
+def make_model_spec(folder):
+    # give the model bench the same case as both model and transistors
+    spec = make_spec(folder)
+    for corner in DATASHEET_S21_DB:
+        target = spec / "model" / corner
+        target.mkdir(parents=True)
+        for name in ("model.s2p", "transistors.s2p"):
+            shutil.copy(CASES / f"datasheet_sp_{corner}.s2p", target / name)
+        (target / "cells.spice").write_text(EXTRACTED_CELLS)
+    return spec
+
+
+def test_model_figure_draws_both_at_every_corner(tmp_path):
+    spec = make_model_spec(tmp_path)
+    run = plot_datasheet.load_run(spec, "test cases")
+    curves = plot_datasheet.model_figure(run, tmp_path / "model.png")
+    assert set(curves["model"]) == set(DATASHEET_S21_DB)
+    for corner, gain_db in DATASHEET_S21_DB.items():
+        np.testing.assert_allclose(20 * np.log10(np.abs(curves["model"][corner].s[:, 1, 0])), gain_db, atol=1e-6)
+    print(f"model and transistors read at {len(curves['model'])} corners")
+
+
+def test_model_figure_without_the_model_fails(tmp_path):
+    spec = make_model_spec(tmp_path)
+    (spec / "model" / "slow_cold" / "model.s2p").unlink()
+    run = plot_datasheet.load_run(spec, "test cases")
+    with pytest.raises(plot_datasheet.PlotError, match="slow_cold wrote no model.s2p"):
+        plot_datasheet.model_figure(run, tmp_path / "model.png")
+
+
+def make_yield_spec(folder, samples=30):
+    # lay out the yield bench's draws and the sp bench's mismatch samples at slow_hot
+    spec = make_spec(folder)
+    target = spec / "yield" / "slow_hot"
+    target.mkdir(parents=True)
+    draws = np.random.default_rng(3).normal(5.8, 0.07, 2000)
+    np.savetxt(target / plot_datasheet.YIELD_FILE, draws, fmt="%.6f", header="test draws")
+    (target / "cells.spice").write_text(EXTRACTED_CELLS)
+    for number in range(1, samples + 1):
+        sample = spec / "sp" / f"slow_hot_sample_{number}"
+        sample.mkdir(parents=True)
+        shutil.copy(CASES / "datasheet_sp_slow_hot.s2p", sample / PRODUCT_FILE)
+        (sample / "cells.spice").write_text(EXTRACTED_CELLS)
+    return spec, draws
+
+
+def test_yield_figure_reads_draws_and_samples(tmp_path):
+    spec, draws = make_yield_spec(tmp_path)
+    run = plot_datasheet.load_run(spec, "test cases")
+    result = plot_datasheet.yield_figure(run, tmp_path / "yield.png")
+    np.testing.assert_allclose(result["model"], draws, atol=1e-6)
+    assert len(result["transistors"]) == 30
+    np.testing.assert_allclose(result["transistors"], DATASHEET_S21_DB["slow_hot"], atol=1e-6)
+    print(f"{len(result['model'])} draws and {len(result['transistors'])} transistor samples read")
+
+
+def test_yield_figure_with_a_sample_missing_fails(tmp_path):
+    spec, _ = make_yield_spec(tmp_path, samples=29)
+    run = plot_datasheet.load_run(spec, "test cases")
+    with pytest.raises(plot_datasheet.PlotError, match="slow_hot_sample_30"):
+        plot_datasheet.yield_figure(run, tmp_path / "yield.png")
