@@ -15,7 +15,7 @@ from ladder.report import print_figures, progress, run
 SCRIPT = "yield"
 SAMPLES = 2000
 BLOCK_SEEDS = range(1, 31)
-MODEL_SEED = 20261220
+MODEL_SEED = 1
 FLOOR_DB = 5.0
 YIELD_HZ = 12e9
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
