@@ -138,8 +138,8 @@ At slow_hot, from `signoff run signoff/pearl_ladder.toml`:
 | Share of samples with S21 at 12 GHz of at least 5 dB | 100 % |
 | S21 at 12 GHz, nominal cells | 5.79 dB |
 | Mean of the samples | 5.79 dB |
-| Sigma of the samples | 0.0651 dB |
-| Least sample | 5.58 dB |
+| Sigma of the samples | 0.0648 dB |
+| Least sample | 5.57 dB |
 | Sigma of gm shared by the four cells | 0.539 % |
 | Sigma of gm of each cell, without its gate length | 0.321 % |
 | Sigma of gm from each cell's gate lengths | 0.459 % |
