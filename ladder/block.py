@@ -91,19 +91,27 @@ def passives_deck(plan):
 def run_block(root, folder, header, netlist, plan, label):
     """Simulate the block in folder with the given header and core netlist; returns the folder."""
     os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "passives.sp"), "w", encoding="ascii") as stream:
+        stream.write(passives_deck(plan))
+    outputs = [f"drive_{port}.dat" for port in PORTS] + ["passives.dat"]
+    run_deck(root, folder, header, netlist, DECK, outputs, label)
+    return folder
+
+
+def run_deck(root, folder, header, netlist, deck, outputs, label):
+    """Run a bench deck in folder beside copies of the header and the core netlist, its old outputs removed."""
+    os.makedirs(folder, exist_ok=True)
     for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
         if not os.path.isfile(source):
             raise MeasurementError(f"{label}: {source}: no such file")
         shutil.copyfile(source, os.path.join(folder, name))
-    with open(os.path.join(folder, "passives.sp"), "w", encoding="ascii") as stream:
-        stream.write(passives_deck(plan))
-    shutil.copyfile(os.path.join(root, DECK), os.path.join(folder, "block.sp"))
-    for name in [f"drive_{port}.dat" for port in PORTS] + ["passives.dat"]:
-        path = os.path.join(folder, name)
+    name = os.path.basename(deck)
+    shutil.copyfile(os.path.join(root, deck), os.path.join(folder, name))
+    for output in outputs:
+        path = os.path.join(folder, output)
         if os.path.exists(path):
             os.remove(path)
-    run_ngspice(folder, "block.sp", label)
-    return folder
+    run_ngspice(folder, name, label)
 
 
 def run_ngspice(folder, deck, label):

@@ -1,17 +1,17 @@
 """Model against transistors"""
 
 import os
-import shutil
 
 import numpy as np
 
-from ladder.block import read_block, run_block, run_ngspice
+from ladder.block import read_block, run_block, run_deck
 from ladder.cell import CELL_PARAMETERS, check_fit, fit_cell
 from ladder.errors import MeasurementError
 from ladder.model import amplifier_s, db
 from ladder.plan import read_plan
-from ladder.report import complex_vector, print_figures, progress, run, signoff_dir
-from ladder.touchstone import read_wrdata, write_s2p
+from ladder.post_sp import read_sweep
+from ladder.report import print_figures, progress, run, signoff_dir
+from ladder.touchstone import write_s2p
 
 SCRIPT = "model"
 AMPLIFIER_DECK = os.path.join("benches", "model_amp.sp")
@@ -53,19 +53,8 @@ def index_of(freq, target):
 
 
 def simulate_amplifier(root, folder, header, netlist):
-    os.makedirs(folder, exist_ok=True)
-    shutil.copyfile(header, os.path.join(folder, "header.spice"))
-    shutil.copyfile(netlist, os.path.join(folder, "cells.spice"))
-    shutil.copyfile(os.path.join(root, AMPLIFIER_DECK), os.path.join(folder, "amplifier.sp"))
-    data = os.path.join(folder, "amplifier.dat")
-    if os.path.exists(data):
-        os.remove(data)
-    run_ngspice(folder, "amplifier.sp", "amplifier")
-    names = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
-    freq, vectors = read_wrdata(data, names, scale_name="frequency")
-    s = np.empty((len(freq), 2, 2), dtype=complex)
-    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = (complex_vector(data, vectors, name) for name in names)
-    return freq, s
+    run_deck(root, folder, header, netlist, AMPLIFIER_DECK, ["amplifier.dat"], "amplifier")
+    return read_sweep(os.path.join(folder, "amplifier.dat"), ("S_1_1", "S_2_1", "S_1_2", "S_2_2"))
 
 
 def parameter_figures(cells, block):

@@ -16,16 +16,18 @@ PRODUCT = ("sp.dat", "pearl_ladder.s2p", ("S_1_1", "S_2_1", "S_1_2", "S_2_2"))
 SKIN = ("sp_skin.dat", "pearl_ladder_skin.s2p", ("S_3_3", "S_4_3", "S_3_4", "S_4_4"))
 
 
+def read_sweep(data_path, names):
+    """Frequencies and the S matrix from a wrdata file of S11, S21, S12 and S22 under the given names."""
+    freq, vectors = read_wrdata(data_path, names, scale_name="frequency")
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = (complex_vector(data_path, vectors, name) for name in names)
+    return freq, s
+
+
 def read_network(script, folder, data_file, touchstone_file, names):
     # read the sweep
-    data_path = os.path.join(folder, data_file)
-    freq, vectors = read_wrdata(data_path, names, scale_name="frequency")
-    s11, s21, s12, s22 = (complex_vector(data_path, vectors, name) for name in names)
+    freq, s = read_sweep(os.path.join(folder, data_file), names)
     progress(script, f"read {data_file}, {len(freq)} points, {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz")
-
-    # assemble the S matrix
-    s = np.empty((len(freq), 2, 2), dtype=complex)
-    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
 
     # write and read back the Touchstone file
     touchstone_path = os.path.join(folder, touchstone_file)
