@@ -2,11 +2,31 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
 
 from ladder.errors import MeasurementError
+
+
+ROW_LINE = re.compile(r"^row (\w+), ([^:]+):")
+JUDGED_ROWS = ("met", "missed", "measured")
+
+
+def signoff_sim(root, arguments):
+    """Run signoff sim; returns its result, and fails unless every row was judged and exit 1 means a miss."""
+    command = ["signoff", "sim"] + list(arguments)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True, check=False)
+
+    # signoff sim exits 1 when a row is missed, which is a result and no failure
+    states = [match.group(2) for match in map(ROW_LINE.match, result.stdout.splitlines()) if match]
+    unjudged = [state for state in states if state not in JUDGED_ROWS]
+    missed = "missed" in states
+    if not states or unjudged or result.returncode not in (0, 1) or (result.returncode == 1) != missed:
+        raise MeasurementError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout}{result.stderr}")
+    return result
 
 
 def signoff_dir():

@@ -2,10 +2,15 @@
 
 import csv
 import os
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ladder.errors import MeasurementError  # noqa: E402
+from ladder.report import signoff_sim  # noqa: E402
 
 CONFIG = "signoff/pearl_ladder.toml"
 CORNER = "slow_hot"
@@ -22,14 +27,14 @@ SIGMA_RATIO = (0.5, 2.0)
 
 
 def simulate(arguments):
-    command = ["signoff", "sim", CONFIG] + arguments
-    print("model_spread: " + " ".join(command), flush=True)
-
-    # signoff sim exits 1 when a row is missed, which the record states; other codes are failures
-    result = subprocess.run(command, check=False)
-    if result.returncode not in (0, 1):
-        sys.exit(f"model_spread: {' '.join(command)} exited {result.returncode}")
-    return result.returncode
+    print(f"model_spread: signoff sim {CONFIG} {' '.join(arguments)}", flush=True)
+    try:
+        result = signoff_sim(ROOT, [CONFIG] + arguments)
+    except MeasurementError as error:
+        sys.exit(f"model_spread: {error}")
+    for line in result.stdout.splitlines():
+        if line.startswith("row "):
+            print(f"model_spread: {line}", flush=True)
 
 
 def read_model():

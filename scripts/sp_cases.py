@@ -1,7 +1,5 @@
 """S-parameter test cases"""
 
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ladder.errors import MeasurementError  # noqa: E402
+from ladder.report import signoff_sim  # noqa: E402
 from ladder.touchstone import read_s2p, write_s2p  # noqa: E402
 
 CONFIG = "signoff/pearl_ladder.toml"
@@ -17,8 +16,6 @@ CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold")
 RUN_FOLDER = ROOT / "build/signoff/pearl_ladder.sim.sp/spec/sp"
 TARGET = "tests/cases/sp_{corner}_extracted.s2p"
 EXTRACTED_MARK = "* da_core, extracted by the project"
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+):")
-JUDGED = ("met", "missed", "measured")
 
 # The sp bench sweeps 0.1 to 40 GHz in 0.1 GHz steps
 SWEEP_STEP_HZ = 0.1e9
@@ -37,18 +34,14 @@ def fail(text):
 
 
 def simulate(corner):
-    command = ["signoff", "sim", CONFIG, "sp", "--corner", corner, "--samples", "0"]
+    arguments = [CONFIG, "sp", "--corner", corner, "--samples", "0"]
     (RUN_FOLDER / corner / "pearl_ladder.s2p").unlink(missing_ok=True)
-    progress(f"running {' '.join(command)}")
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-
-    # signoff sim exits 1 when a row is missed, which is a result and no failure
-    states = [match.group(2) for match in map(ROW_LINE.match, result.stdout.splitlines()) if match]
-    unjudged = [state for state in states if state not in JUDGED]
-    missed = "missed" in states
-    if not states or unjudged or result.returncode not in (0, 1) or (result.returncode == 1) != missed:
-        fail(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout}{result.stderr}")
-    return command
+    progress(f"running signoff sim {' '.join(arguments)}")
+    try:
+        signoff_sim(ROOT, arguments)
+    except MeasurementError as error:
+        fail(str(error))
+    return ["signoff", "sim"] + arguments
 
 
 def check_extracted(corner):
