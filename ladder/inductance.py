@@ -2,7 +2,7 @@
 
 import math
 from dataclasses import dataclass
-from decimal import Decimal, getcontext, localcontext
+from decimal import Context, Decimal, getcontext, localcontext
 from numbers import Real
 
 import numpy as np
@@ -17,7 +17,7 @@ TARGET_ERROR = 1e-10
 
 # Bound on a float term's error in ulps of its value. The error of the float sum
 # stayed under 0.7 ulp of its largest terms over 300 random bar pairs checked
-# against a 80-digit evaluation, so 4 leaves a margin.
+# against an 80-digit evaluation, so 4 leaves a margin.
 FLOAT_TERM_ULPS = 4
 
 # Decimal digits kept beyond the cancellation, and guard digits inside each term
@@ -179,8 +179,7 @@ def _corner_sum(intervals):
     cancellation = magnitude / total if total > 0 else 1e16
     for _ in range(8):
         digits = int(math.log10(max(cancellation, 1.0))) + DECIMAL_MARGIN
-        with localcontext() as context:
-            context.prec = digits + DECIMAL_GUARD
+        with localcontext(Context(prec=digits + DECIMAL_GUARD)):
             terms = _corner_terms(intervals, Decimal, _primitive_decimal)
             total = sum(terms, Decimal(0))
             magnitude = sum((abs(term) for term in terms), Decimal(0))
