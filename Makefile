@@ -18,21 +18,22 @@ PYTHON_EXE ?= python3
 GDSTK_VERSION := 1.0.2
 LAYOUT_LIB := build/layout/python
 CORE_GDS := build/layout/da_core.gds
+CORE_LEF := build/layout/da_core.lef
 CORE_EXTRACTED := build/extracted/da_core.spice
 CORE_MERGED := build/extracted/da_core_merged.spice
 
 .PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots datasheet layout extracted layout-png clean
 
-# The check reads every configuration and limits file; the core is drawn and extracted from its script
-all: check extracted
+# The check reads every configuration and limits file; the core is drawn, abstracted and extracted from its script
+all: check layout extracted
 
 check:
 	for config in $(wildcard signoff/*.toml); do \
 	  signoff validate $$config || exit 1; \
 	done
 
-# drawn core
-layout: $(CORE_GDS)
+# drawn core and its abstract
+layout: $(CORE_GDS) $(CORE_LEF)
 
 $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION):
 	rm -rf $(LAYOUT_LIB)
@@ -42,6 +43,9 @@ $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION):
 $(CORE_GDS): layout/da_core.py circuits/da_core.sp circuits/da_cell.sp circuits/cascode_bias.sp circuits/mirror_bias.sp circuits/termination.sp $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION)
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/da_core.py
+
+$(CORE_LEF): $(CORE_GDS) layout/lef.py $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION)
+	PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/lef.py $(CORE_GDS) $@
 
 # extracted core, its fingers merged for the amplifier's benches
 extracted: $(CORE_MERGED)
@@ -94,7 +98,7 @@ sp-cases: venv extracted
 	$(PYTHON) scripts/sp_cases.py
 
 # every configuration in signoff/, all of them even after a failure
-signoff: venv extracted
+signoff: venv layout extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "make: signoff run $$config"; \
