@@ -22,7 +22,7 @@ CORE_LEF := build/layout/da_core.lef
 CORE_EXTRACTED := build/extracted/da_core.spice
 CORE_MERGED := build/extracted/da_core_merged.spice
 
-.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots datasheet layout extracted layout-png clean
+.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots datasheet layout extracted layout-png place-core clean
 
 # The check reads every configuration and limits file; the core is drawn, abstracted and extracted from its script
 all: check layout extracted
@@ -55,6 +55,10 @@ $(CORE_EXTRACTED): $(CORE_GDS) signoff/da_core.toml
 
 $(CORE_MERGED): $(CORE_EXTRACTED) scripts/merge_fingers.py | venv
 	$(PYTHON) scripts/merge_fingers.py $(CORE_EXTRACTED) $(CORE_MERGED)
+
+# core's LEF placed by OpenROAD in a small floorplan, outside CI
+place-core: $(CORE_LEF)
+	CORE_LEF=$(CORE_LEF) OUT_DIR=build/place_core openroad -exit -no_init -no_splash scripts/place_core.tcl
 
 # picture of the drawn core for the docs
 layout-png: venv $(CORE_GDS)
