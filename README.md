@@ -38,7 +38,7 @@ The datasheet, `doc/datasheet.md`, gives the ports, the operating conditions, ev
 | Model S21 against transistors at 1, 6 and 12 GHz | within 1 dB | 0.08 dB | slow_cold | model, fitted to the extracted core |
 | Model yield of S21 at 12 GHz, 2000 samples (stretch) | at least 99% | 100% | slow_hot | model, fitted to the extracted core |
 
-`signoff run signoff/da_core.toml` checks the drawn core alone: zero DRC errors, an LVS match and the supply power at typical with the core extracted. Its figures and the core's wiring and gate resistance are in `doc/da_core_layout.md`.
+`signoff run signoff/da_core.toml` checks the drawn core alone: zero DRC errors, an LVS match, a LEF that is true of the layout and the supply power at typical with the core extracted. Its figures and the core's wiring and gate resistance are in `doc/da_core_layout.md`.
 
 The project's own rows, from the same run of `signoff/pearl_ladder.toml`:
 
@@ -84,7 +84,7 @@ make test signoff
 
 You install nothing by hand. Every target that runs Python first creates `build/venv` from `requirements.txt`, which takes about a minute, and creates it again when `requirements.txt` changes. The recipes put `build/venv/bin` first on PATH, because signoff's post steps run `python3 -m ladder`. `.ci/run` removes `build/venv` and runs `make test signoff` from a fresh clone, then prints `signoff/pending`.
 
-`make layout` draws the core into `build/layout/da_core.gds` with the kit's PCells, and `make extracted` extracts it and merges its fingers into `build/extracted/da_core_merged.spice`, which the amplifier's benches simulate. Both run as part of `make sim` and `make signoff`. `make layout-png` redraws `doc/da_core_layout.png`.
+`make layout` draws the core into `build/layout/da_core.gds` with the kit's PCells and writes its LEF, `build/layout/da_core.lef`, for a top level. `make extracted` extracts the core and merges its fingers into `build/extracted/da_core_merged.spice`, which the amplifier's benches simulate. Both run as part of `make signoff`, and `make sim` draws and extracts the core. `make layout-png` redraws `doc/da_core_layout.png`. `make place-core` places that LEF in a small OpenROAD floorplan, outside CI.
 
 Touchstone files are written and read with scikit-rf, and the project checks only around it (port names, one option line, one frequency point a line, a finite and rising sweep). `make sp-cases` runs the sp bench at tt, slow_hot, fast_cold and slow_cold and copies its Touchstone files, cut to 81 points, into `tests/cases/`. There a test checks that scikit-rf's Rollett K, abs(delta) and S21 window agree with the project's own figures to four decimals.
 

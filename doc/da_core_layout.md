@@ -31,6 +31,30 @@ Each termination's 20 pF block is drawn as three equal MIM devices of the strip'
 
 The vss label sits in the middle of the band. Join vss along the band or at its middle, because the band carries about 10 mA each way from there.
 
+## Abstract
+
+`make layout` also writes the core's LEF, `build/layout/da_core.lef`, from the drawn GDS with `layout/lef.py`, so that an OpenROAD top level can place the core. It is built like the GDS and is not committed. To write the LEF of another GDS, run the writer in the kit's Python:
+
+```
+PYTHONPATH=build/layout/python $PYTHON_EXE layout/lef.py build/layout/da_core.gds build/layout/da_core.lef
+```
+
+The macro is CLASS BLOCK. Its SIZE and ORIGIN come from the bounding box of every drawn layer, snapped outward to the 0.005 um manufacturing grid. Every label in the top cell becomes a pin, whatever its name. The pin's shape is the whole merged piece of metal under the label, on the label's layer only, and each labelled piece is one PORT. A port that is drawn in several labelled pieces, which the level above joins, is therefore one PIN with a PORT for each piece. Every other piece of Metal1 to TopMetal2 is listed under OBS on its own layer. The layer names are those of the kit's technology LEF.
+
+Cut layers are left out of OBS, as in the kit's own SRAM abstracts. Every cut lies inside metal on both of its layers, which is already covered, and the core's 111 000 cuts would otherwise fill most of the file. Signoff's lef check judges the metals only.
+
+| Pin | DIRECTION | USE |
+|---|---|---|
+| g1 to g4, d1 to d4, gend, dend, ibias | INOUT | ANALOG |
+| vdd | INOUT | POWER |
+| vss | INOUT | GROUND |
+
+The signal pins are USE ANALOG because they carry the RF waves and the bias current to the hand-drawn lines, which a top level must neither time nor buffer. Their layers are those of the ports table. SYMMETRY X Y lets the top level mirror the strip to bring either end toward its ports. R90 is left out, because the lines run along the strip's long edges.
+
+The writer stops with a message, and writes no LEF, when a label lies on a layer that is no metal or over no metal, when two names share one piece of metal, or when the GDS has no single top cell.
+
+`make place-core` reads the kit's technology and cell LEFs and the core's LEF into OpenROAD, places the core in a floorplan with 60 um to spare around it and writes `build/place_core/top.def`. It prints each pin's use and layer and ends with PASS. It takes about a second and is not part of CI, where signoff's lef check judges the LEF.
+
 ## Results
 
 Every figure below comes from `signoff run signoff/da_core.toml` on the extracted layout, which ended SIGNOFF PASS, or from `signoff extract signoff/da_core.toml da_core` of the same layout.
