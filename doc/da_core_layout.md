@@ -63,6 +63,7 @@ Every figure below comes from `signoff run signoff/da_core.toml` on the extracte
 |---|---|
 | DRC, kit deck with its extra rules | no violation |
 | LVS | match |
+| LEF | true of the layout: 1440.93 x 48.61 um, 13 pins on their own nets, no metal outside a PIN or OBS |
 | Supply power at tt, core extracted, lines attached | 24.81 mW (20.67 mA from 1.2 V), limit 60 mW |
 | Core | 1440.9 x 48.6 um, 70 044 um2, cell pitch 170.0 um |
 | Planted fault (missing via under the gate2 bypass) | caught by LVS |
