@@ -21,11 +21,15 @@ CORE_GDS := build/layout/da_core.gds
 CORE_LEF := build/layout/da_core.lef
 CORE_EXTRACTED := build/extracted/da_core.spice
 CORE_MERGED := build/extracted/da_core_merged.spice
+CORE_SPLIT := build/extracted/da_core_split.spice
+GROUND_RECORD := build/layout/da_core.ground.json
+GROUND_BUILT := build/ground/da_core_ground.sp
+GROUND_NETLIST := benches/ground/da_core_ground.sp
 
-.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots datasheet layout extracted layout-png place-core clean
+.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots datasheet layout extracted ground ground-netlist layout-png place-core clean
 
 # The check reads every configuration and limits file; the core is drawn, abstracted and extracted from its script
-all: check layout extracted
+all: check layout extracted ground
 
 check:
 	for config in $(wildcard signoff/*.toml); do \
@@ -47,14 +51,30 @@ $(CORE_GDS): layout/da_core.py circuits/da_core.sp circuits/da_cell.sp circuits/
 $(CORE_LEF): $(CORE_GDS) layout/lef.py $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION)
 	PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/lef.py $(CORE_GDS) $@
 
-# extracted core, its fingers merged for the amplifier's benches
-extracted: $(CORE_MERGED)
+# extracted core, its fingers merged for the amplifier's benches, and its ground split by return
+extracted: $(CORE_MERGED) $(CORE_SPLIT)
 
 $(CORE_EXTRACTED): $(CORE_GDS) signoff/da_core.toml
 	signoff extract signoff/da_core.toml da_core
 
 $(CORE_MERGED): $(CORE_EXTRACTED) scripts/merge_fingers.py | venv
 	$(PYTHON) scripts/merge_fingers.py $(CORE_EXTRACTED) $(CORE_MERGED)
+
+$(CORE_SPLIT): $(CORE_MERGED) $(GROUND_RECORD) scripts/split_ground.py ladder/ground.py | venv
+	$(PYTHON) scripts/split_ground.py $(CORE_MERGED) $(GROUND_RECORD) $@
+
+# The layout script writes the ground record with the GDS
+$(GROUND_RECORD): $(CORE_GDS)
+
+# ground network of the drawn core; signoff compares the committed copy with the one built here
+ground: $(GROUND_BUILT)
+
+$(GROUND_BUILT): $(GROUND_RECORD) scripts/ground_network.py ladder/ground.py ladder/inductance.py | venv
+	$(PYTHON) scripts/ground_network.py $(GROUND_RECORD) $@
+
+# rewrite the committed copy after a change of the layout, or in a copy of the project that plants a layout fault
+ground-netlist: $(GROUND_BUILT)
+	cp $(GROUND_BUILT) $(GROUND_NETLIST)
 
 # core's LEF placed by OpenROAD in a small floorplan, outside CI
 place-core: $(CORE_LEF)

@@ -1,6 +1,6 @@
 * Distributed amplifier core
 
-.subckt da_core g1 g2 g3 g4 d1 d2 d3 d4 gend dend ibias vdd vss
+.subckt da_core rfin rfout gin dout g1 g2 g3 g4 d1 d2 d3 d4 gend dend gend_arm dend_arm ibias vdd vss
 
 * gain cells
 X1 g1 d1 vg2 vss da_cell
@@ -15,4 +15,14 @@ Xmirror ibias vg2 gend vss mirror_bias
 * line ends
 Xtermg gend vss termination
 Xtermd dend vss termination
+
+* 10 pF port blocks, 0.1 dB at 1 GHz; each bottom plate is on the line side,
+* where its 67 fF to the substrate takes the place of the end's m-derived arm
+XCin rfin gin cap_cmim w=81.6u l=81.6u
+XCout rfout dout cap_cmim w=81.6u l=81.6u
+
+* m-derived shunt arms at the reverse ends, 0.3 of a section's capacitance,
+* bottom plates on vss
+XCgend gend_arm vss cap_cmim w=5.80u l=5.80u
+XCdend dend_arm vss cap_cmim w=6.20u l=6.20u
 .ends da_core

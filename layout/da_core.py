@@ -1,5 +1,6 @@
 """Distributed amplifier core layout"""
 
+import json
 import math
 import os
 import re
@@ -47,6 +48,10 @@ CROSSING = 2.0      # width of a g tap where it crosses the vss band
 DRAIN_RUN = 2.0     # TopMetal2 from the drain collector to the edge, at its least width
 STACK = 2.2         # side of a via stack from a plate to the wiring
 CAP_GAP = 1.9       # between MIM edges, for the top plates' TopMetal1 space
+TM1_SPACE = 1.64    # TopMetal1 space (TM1.b)
+TM2_WIDE_SPACE = 5.0    # TopMetal2 space beside wide metal on a long run (TM2.bR)
+PLANE_BRIDGE_PITCH = 40.0   # slit along the plane, bridged this often
+PLANE_BRIDGE = 6.0
 
 
 class LayoutError(Exception):
@@ -279,6 +284,7 @@ class Placed:
 class Canvas:
     def __init__(self, cell):
         self.cell = cell
+        self.drawn = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -287,6 +293,8 @@ class Canvas:
             raise LayoutError(f"empty {layer} rectangle at ({x0}, {y0})")
         number, datatype = LAYERS[layer]
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        self.drawn.setdefault(layer, []).append((x0, y0, x1, y1))
+        return (x0, y0, x1, y1)
 
     def vias(self, cut, x0, y0, x1, y1, inset_x=None, inset_y=None):
         size, space_x, space_y, inset = VIA_RULES[cut]
@@ -303,14 +311,14 @@ class Canvas:
         for x in spans[0]:
             for y in spans[1]:
                 self.rect(cut, x, y, x + size, y + size)
+        return len(spans[0]) * len(spans[1])
 
     def stack(self, low, high, x0, y0, x1, y1):
-        """Metals low to high over one box, with cuts between each pair."""
+        """Metals low to high over one box, with cuts between each pair; the cut counts by layer."""
         first, last = METALS.index(low), METALS.index(high)
         for level in range(first, last + 1):
             self.rect(METALS[level], x0, y0, x1, y1)
-        for level in range(first, last):
-            self.vias(CUTS[level], x0, y0, x1, y1)
+        return {CUTS[level]: self.vias(CUTS[level], x0, y0, x1, y1) for level in range(first, last)}
 
     def place(self, cell, x, y, turns=0):
         placed = Placed(cell, x, y, turns)
@@ -418,11 +426,14 @@ class Row:
         low, high = self.y + 0.2, self.top - 0.2
         count = max(1, int(math.floor((high - low - 0.19) / 0.41 + 1e-9)) + 1)
         first = snap((low + high) / 2 - (count * 0.19 + (count - 1) * 0.22) / 2)
+        self.over_strips = 0
         for j in range(self.over, self.fingers + 1, 2):
             centre = self.strip(j)
             c.rect("M1", centre - 0.105, first - 0.05, centre + 0.105, first + count * 0.41 - 0.22 + 0.05)
             for k in range(count):
                 c.square("V1", centre - 0.095, first + 0.41 * k, 0.19)
+            self.over_strips += 1
+        self.over_vias = count
         self.over_strap = (self.x, self.y + 0.15, self.x + self.length, self.top - 0.15)
 
     def draw_out(self):
@@ -446,15 +457,19 @@ class Row:
         count = max(1, int(math.floor((high - low - 0.19) / 0.41 + 1e-9)) + 1)
         first = snap((low + high) / 2 - (count * 0.19 + (count - 1) * 0.22) / 2)
         pad = (first - 0.05, first + count * 0.41 - 0.22 + 0.05)
+        self.stack_cuts, self.stack_strips = {"V1": 0}, 0
         for j in range(self.over, self.fingers + 1, 2):
             centre = self.strip(j)
             c.rect("M1", centre - 0.105, pad[0], centre + 0.105, pad[1])
             for k in range(count):
                 c.square("V1", centre - 0.095, first + 0.41 * k, 0.19)
+            self.stack_cuts["V1"] += count
+            self.stack_strips += 1
             for level in range(1, METALS.index(top) + 1):
                 c.rect(METALS[level], centre - 0.13, pad[0], centre + 0.13, pad[1])
                 if level > 1:
-                    c.vias(CUTS[level - 1], centre - 0.13, pad[0], centre + 0.13, pad[1], inset_x=0.035)
+                    cut = CUTS[level - 1]
+                    self.stack_cuts[cut] = self.stack_cuts.get(cut, 0) + c.vias(cut, centre - 0.13, pad[0], centre + 0.13, pad[1], inset_x=0.035)
         self.stack_span = pad
 
     def draw_dummies(self, left_wall, right_wall, tie="gate"):
@@ -513,9 +528,10 @@ class Column:
         low, high = self.upper.stack_span
         self.d_plane = (x, snap(low - 0.05), x + self.upper.length, snap(high + 0.05))
         c.rect("M5", *self.d_plane)
+        self.upper.stack_cuts["V4"] = 0
         for j in range(self.upper.over, self.upper.fingers + 1, 2):
             centre = self.upper.strip(j)
-            c.vias("V4", centre - 0.13, low, centre + 0.13, high, inset_x=0.035)
+            self.upper.stack_cuts["V4"] += c.vias("V4", centre - 0.13, low, centre + 0.13, high, inset_x=0.035)
         self.d_centre = snap(x + self.upper.length / 2)
         self.gate2_y = None
         if gate_exit:
@@ -548,8 +564,7 @@ class Column:
         for metal in ("M2", "M3"):
             c.rect(metal, start, s[1], end, s[3])
         c.rect("M4", *self.source_m4)
-        c.vias("V2", x, s[1], x + self.lower.length, s[3])
-        c.vias("V3", x, s[1], x + self.lower.length, s[3])
+        self.source_cuts = {cut: c.vias(cut, x, s[1], x + self.lower.length, s[3]) for cut in ("V2", "V3")}
         self.source_strap = (start, s[1], end, s[3])
 
         # Walls on Metal1 to Metal4, open on the right where straps leave
@@ -570,6 +585,7 @@ class Column:
                     pieces[metal].append((y, min(low, self.top)))
                     c.rect(metal, self.wall_right, y, self.right, min(low, self.top))
                 y = max(y, high)
+        self.wall_pieces = {x0: {metal: [(0.0, self.top)] for metal in right_gaps}, self.wall_right: pieces}
         for level in range(3):
             for low, high in pieces[METALS[level]]:
                 for upper_low, upper_high in pieces[METALS[level + 1]]:
@@ -580,8 +596,75 @@ class Column:
             c.vias(CUTS[level], x0, BAND + 0.2, x0 + WALL, self.top)
 
 
+class PortPlan:
+    """Port blocks and m-derived arm capacitors drawn in da_core itself."""
+
+    def __init__(self, ports, elements):
+        caps = [e for e in elements if e.model == "cap_cmim"]
+        self.port_in = only([e for e in caps if e.nodes[0] == "rfin"], "port block with its top plate on rfin")
+        self.port_out = only([e for e in caps if e.nodes[0] == "rfout"], "port block with its top plate on rfout")
+        self.gin, self.dout = self.port_in.nodes[1], self.port_out.nodes[1]
+        self.arms = {}
+        for end in ("gend", "dend"):
+            self.arms[end] = only([e for e in caps if e.nodes[:2] == [f"{end}_arm", "vss"]], f"arm capacitor from {end}_arm to vss")
+        used = {id(e) for e in [self.port_in, self.port_out, *self.arms.values()]}
+        rest = [e for e in caps if id(e) not in used]
+        if rest:
+            raise LayoutError(f"da_core: no place for {rest}")
+
+
+# Kit names of the drawn layers, as the ground and wire records give them
+KIT_NAMES = {"M1": "Metal1", "M2": "Metal2", "M3": "Metal3", "M4": "Metal4", "M5": "Metal5", "TM1": "TopMetal1",
+             "TM2": "TopMetal2", "V1": "Via1", "V2": "Via2", "V3": "Via3", "V4": "Via4", "TV1": "TopVia1", "TV2": "TopVia2"}
+
+
+class Record:
+    """The drawn ground and the wires that carry DC, written beside the GDS."""
+
+    def __init__(self):
+        self.band, self.cuts, self.plane, self.returns, self.pins = [], [], [], [], []
+        self.wires, self.wire_cuts = [], []
+
+    def band_rect(self, layer, box):
+        self.band.append({"layer": KIT_NAMES[layer], "box": [round(v, 4) for v in box]})
+
+    def band_cuts(self, layer, box, count):
+        if count:
+            self.cuts.append({"layer": KIT_NAMES[layer], "box": [round(v, 4) for v in box], "count": count})
+
+    def ground_return(self, name, x0, x1, path=(), pin=None):
+        """A return reaching the band between x0 and x1 through the pieces of path, or a pin of its own."""
+        entry = {"name": name, "x": [round(x0, 4), round(x1, 4)], "path": list(path)}
+        if pin is not None:
+            entry["pin"] = [round(v, 4) for v in pin]
+        self.returns.append(entry)
+
+    def extend_return(self, name, path):
+        only([entry for entry in self.returns if entry["name"] == name], f"return {name}")["path"] += list(path)
+
+    def wire(self, name, layer, width, load, share=1.0):
+        self.wires.append({"name": name, "layer": KIT_NAMES.get(layer, layer), "width": round(width, 4), "load": load, "share": share})
+
+    def wire_cut(self, name, layer, count, load, share=1.0):
+        self.wire_cuts.append({"name": name, "layer": KIT_NAMES.get(layer, layer), "count": count, "load": load, "share": share})
+
+    def write(self, folder, extent):
+        ground = {"cell": "da_core", "unit": "um", "extent": [round(v, 4) for v in extent], "band": self.band,
+                  "cuts": self.cuts, "plane": self.plane, "returns": self.returns, "pins": self.pins}
+        (folder / "da_core.ground.json").write_text(json.dumps(ground, indent=1) + "\n")
+        wires = {"cell": "da_core", "unit": "um", "wires": self.wires, "cuts": self.wire_cuts}
+        (folder / "da_core.wires.json").write_text(json.dumps(wires, indent=1) + "\n")
+
+
+def piece(layers, box, direction, to="lower", cuts=None):
+    """One conductor of a return's path to the band's lower metals or to the plane over them: a box on the
+    metals from layers[0] to layers[1], carrying current along y or z, behind the cuts that reach it."""
+    return {"layers": [KIT_NAMES[layer] for layer in layers], "box": [round(v, 4) for v in box],
+            "direction": direction, "to": to, "cuts": {KIT_NAMES[cut]: count for cut, count in (cuts or {}).items()}}
+
+
 class Strip:
-    """The core drawn left to right between the vss band and the vg2 line."""
+    """The core drawn left to right along the vss band, its rows under a TopMetal2 ground plane."""
 
     def __init__(self, canvas, kit, circuits):
         self.c, self.kit, self.circuits = canvas, kit, circuits
@@ -590,34 +673,83 @@ class Strip:
         self.cascode_plan = CascodePlan(*circuits["cascode_bias"])
         self.termination_plan = TerminationPlan(*circuits["termination"])
         self.core_ports, core = circuits["da_core"]
+        self.port_plan = PortPlan(self.core_ports, core)
         self.instances = {e.name.lower(): e for e in core}
+        self.record = Record()
+        self.crossings, self.open_band, self.pins, self.cells = [], [], [], {}
         self.a1 = snap(BAND + 1.4 + GATE_BUS)
         self.cap_bottom = snap(BAND + 0.21 + 0.6 + 0.2)
-        caps = [self.cell_plan.local_bypass, self.mirror_plan.cap] + self.cascode_plan.bypasses
+        caps = [self.mirror_plan.cap] + self.cascode_plan.bypasses
         if self.cell_plan.source_cap:
             caps.append(self.cell_plan.source_cap)
         self.cap_height = max(e.um("l") for e in caps)
-        plate_top = self.cap_bottom + self.cap_height + 0.6
-        self.vg2_y = snap(plate_top + 0.3 + STACK / 2)
+
+        # Local bypass over the gain cell's rows, its top plate on the gate2 strap at M2's gate resistor
+        plan = self.cell_plan
+        m1_fingers, m2_fingers = (int(number(e.params.get("ng", "1"))) for e in (plan.m1, plan.m2))
+        row_top = self.a1 + plan.m1.um("w") / m1_fingers + ROW_GAP + plan.m2.um("w") / m2_fingers
+        longest = max(row_length(m1_fingers), row_length(m2_fingers))
+        self.column_width = snap(WALL + 1.4 + longest + DUMMY_GAP + 0.81 + 1.9 + WALL)
+        self.strap_y = snap(self.stopper_centre(row_top))
+        self.local_y = snap(self.strap_y - 0.5 + STACK + 1.11)
+        area = plan.local_bypass.um("w") * plan.local_bypass.um("l")
+        self.local_w = snap(self.column_width - 1.2)
+        self.local_l = snap(area / self.local_w)
+        cell = self.kit.cell("cmim", w=f"{self.local_w:g}u", l=f"{self.local_l:g}u")
+        clear = max(0.6, boxes(cell, "TM1")[0][3] - boxes(cell, "MIM")[0][3] + TM1_SPACE) + 0.05
+        stitch_top = self.local_y + self.local_l + clear + STACK + 0.1
+        top = max(self.cap_bottom + self.cap_height + 0.6, stitch_top)
+        self.vg2_y = snap(top + 0.3 + STACK / 2)
         self.height = snap(self.vg2_y + STACK / 2 + 0.5)
+
+    def stopper_centre(self, row_top):
+        """Height of the gate2 strap, on the far contact of M2's gate resistor standing on the gate bus."""
+        if not self.cell_plan.stopper:
+            return row_top + UPPER_BUS + 0.75
+        cell = self.resistor(self.cell_plan.stopper)
+        head = min(box[1] for box in boxes(cell, "GatPoly"))
+        far = boxes(cell, "M1")[1]
+        return row_top + 0.53 + 0.3 - head + (far[1] + far[3]) / 2
 
     # Capacitors
 
-    def cmim(self, element, x, w=None, l=None):
+    def cmim(self, element, x, w=None, l=None, y=None, tie=True):
         w = element.um("w") if w is None else w
         l = element.um("l") if l is None else l
         if w * l > MIM_MAX_AREA:
             raise LayoutError(f"{element.name}: {w} x {l} um is over the MIM area limit")
-        placed = self.c.place(self.kit.cell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x, self.cap_bottom)
-        self.tie_plate(placed)
+        placed = self.c.place(self.kit.cell("cmim", w=f"{w:g}u", l=f"{l:g}u"), x, self.cap_bottom if y is None else y)
+        if tie:
+            self.tie_plate(placed)
         return placed
 
     def tie_plate(self, placed):
         """Join the bottom plate (Metal5, vss) to the band below it."""
         m5 = placed.box("M5", 0)
+        self.c.rect("M5", m5[0], 0.4, m5[2], m5[1] + 0.1)
+        return m5[0], m5[2]
+
+    def stitch_plate(self, placed, side, avoid=()):
+        """Bottom plate (Metal5, vss) up to the TopMetal2 plane over its top or bottom edge, clear of avoid;
+    the stitch's box and its cut counts."""
         c = self.c
-        c.rect("M5", m5[0], 0.4, m5[2], m5[1] + 0.1)
-        c.stack("M2", "M5", m5[0] + 0.3, 0.4, m5[2] - 0.3, BAND - 0.4)
+        m5, mim, plate = placed.box("M5", 0), placed.box("MIM", 0), placed.box("TM1", 0)
+        if side == "top":
+            y0 = snap(max(mim[3] + 0.6, plate[3] + TM1_SPACE) + 0.05)
+            c.rect("M5", m5[0], m5[3] - 0.1, m5[2], y0 + STACK + 0.1)
+        else:
+            y0 = snap(min(mim[1] - 0.6, plate[1] - TM1_SPACE) - 0.05 - STACK)
+            c.rect("M5", m5[0], y0 - 0.1, m5[2], m5[1] + 0.1)
+        cuts = {"TV1": 0, "TV2": 0}
+        for x0, x1 in spans_between(m5[0] + 0.3, m5[2] - 0.3, avoid):
+            if x1 - x0 < 2.0:
+                continue
+            c.rect("TM1", x0, y0, x1, y0 + STACK)
+            for cut in cuts:
+                cuts[cut] += c.vias(cut, x0, y0, x1, y0 + STACK)
+        if not all(cuts.values()):
+            raise LayoutError(f"no room to stitch the plate at ({m5[0]:.1f}, {y0:.1f}) to the plane")
+        return (m5[0], y0, m5[2], y0 + STACK), cuts
 
     def top_plate_stack(self, placed, x0, y0, low):
         """A via stack from the top plate (TopMetal1) down to metal low, in a box at (x0, y0) beside the plate."""
@@ -651,28 +783,88 @@ class Strip:
             x0, x1 = x0 - grow, x1 + grow
         self.c.rect("M1", x0, y0, x1, y1)
         self.c.rect("M2", x0, y0, x1, y1)
-        self.c.vias("V1", x0, y0, x1, y1)
+        self.contact_count = self.c.vias("V1", x0, y0, x1, y1)
         return (x0, y0, x1, y1)
 
-    def degeneration(self, column, element, x):
+    def degeneration(self, column, element, x, load):
         """A source resistor laid along the band, its far contact on the band's Metal1."""
-        c = self.c
-        resistor = c.place(self.resistor(element), x, BAND + 0.43)
+        c, record = self.c, self.record
+        cell = self.resistor(element)
+        resistor = c.place(cell, x, BAND + 0.43)
         near = self.contact_vias(resistor.box("M1", 1))
+        record.wire_cut(f"{load} degeneration contact Via1", "V1", self.contact_count, load)
+        # the head's contact is one bar, rated as the square contacts that its length would hold
+        head = [box for box in boxes(cell, "Cont") if box[1] < 0][0]
+        contacts = int((head[2] - head[0] + 0.18) / (0.16 + 0.18))
+        record.wire_cut(f"{load} degeneration head contacts", "Cont", contacts, load)
+        record.wire(f"{load} degeneration rppd", "rppd", element.um("w"), load)
         right = resistor.box("M1", 1)[2]
         s = column.source_strap
         m4 = column.source_m4
         c.rect("M2", s[2] - 0.5, min(near[1], s[1]), right, max(near[3], s[3]))
         c.rect("M3", s[2] - 0.5, s[1], right, s[3])
         c.rect("M4", m4[2] - 0.5, m4[1], right, m4[3])
-        c.vias("V2", s[2], s[1], right, s[3])
-        c.vias("V3", s[2], s[1], right, s[3])
+        for cut in ("V2", "V3"):
+            record.wire_cut(f"{load} degeneration link {KIT_NAMES[cut]}", cut, c.vias(cut, s[2], s[1], right, s[3]), load)
         column.source_m4 = (m4[0], m4[1], right, m4[3])
         return right
 
-    def gain_cell(self, x0, number):
+    def cell_wires(self, column, load):
+        """The DC path of one gain cell, from its drain tap to its source strap, in the wire record."""
+        record = self.record
+        upper, lower = column.upper, column.lower
+        record.wire(f"{load} drain collector", "M5", column.d_plane[3] - column.d_plane[1], load, 0.5)
+        for cut, count in upper.stack_cuts.items():
+            record.wire_cut(f"{load} drain stacks {KIT_NAMES[cut]}", cut, count, load)
+        strips = min(upper.stack_strips, lower.over_strips)
+        record.wire(f"{load} drain stack pads", "M2", 0.26, load, 1 / upper.stack_strips)
+        record.wire(f"{load} source and drain strips", "M1", 0.16, load, 1 / strips)
+        for row, name in ((lower, "M1"), (upper, "M2")):
+            contacts = len(boxes(row.cell, "Cont")) // (row.fingers + 1)
+            record.wire_cut(f"{load} {name} strip contacts", "Cont", contacts, load, 1 / strips)
+        record.wire_cut(f"{load} source strips Via1", "V1", lower.over_vias * lower.over_strips, load)
+        strap, m4 = column.source_strap, column.source_m4
+        widths = {"M2": strap[3] - strap[1], "M3": strap[3] - strap[1], "M4": m4[3] - m4[1]}
+        for metal, width in widths.items():
+            record.wire(f"{load} source strap {KIT_NAMES[metal]}", metal, width, load, round(width / sum(widths.values()), 4))
+        for cut, count in column.source_cuts.items():
+            record.wire_cut(f"{load} source strap {KIT_NAMES[cut]}", cut, count, load)
+
+    def column_walls(self, column, top):
+        """Carry both substrate-tie walls up to top on Metal3 to Metal5, so the plate over the rows meets them."""
+        c = self.c
+        for wall in (column.x0, column.wall_right):
+            c.rect("M5", wall, BAND - 0.5, wall + WALL, top)
+            for metal in ("M3", "M4"):
+                c.rect(metal, wall, column.top - 1.0, wall + WALL, top)
+            c.vias("V3", wall, column.top + 0.3, wall + WALL, top)
+            c.vias("V4", wall, column.top + 0.3, wall + WALL, top)
+            for low, high in column.wall_pieces[wall]["M4"]:
+                if high - low > 1.0:
+                    c.vias("V4", wall, max(low, BAND + 0.2), wall + WALL, min(high, column.top))
+
+    def local_bypass(self, column, d, y_lo):
+        """The 2 pF bypass over the rows; its top plate stacks onto the gate2 strap right at M2's gate resistor."""
         c, plan = self.c, self.cell_plan
+        cap = self.cmim(plan.local_bypass, column.x0 + 0.6, self.local_w, self.local_l, y=self.local_y, tie=False)
+        m5 = cap.box("M5", 0)
+        self.column_walls(column, m5[1] + 0.5)
+        avoid = [(d - DRAIN_RUN / 2 - TM2_WIDE_SPACE - 0.5, d + DRAIN_RUN / 2 + TM2_WIDE_SPACE + 0.5)]
+        if plan.local_net == plan.gate2:
+            self.top_plate_stack(cap, d - STACK / 2, y_lo, "M2")
+        else:
+            # a bypass wired ahead of Rgx reaches the vg2 line over its top edge, beside the drain tap
+            stack_x = snap(d + DRAIN_RUN / 2 + TM2_WIDE_SPACE + 3.0)
+            self.top_plate_stack(cap, stack_x, self.vg2_y - STACK / 2, "M2")
+            avoid.append((stack_x - TM1_SPACE - 0.3, stack_x + STACK + TM1_SPACE + 0.3))
+        return cap, m5, avoid
+
+    def gain_cell(self, x0, number):
+        c, plan, record = self.c, self.cell_plan, self.record
+        load = f"cell{number}"
         column = Column(c, self.kit, plan.m1, plan.m2, x0, self.a1, plan.source == "vss")
+        if abs(column.right - x0 - self.column_width) > GRID:
+            raise LayoutError(f"gain cell {number}: column is {column.right - x0:.3f} um wide, {self.column_width:.3f} um planned")
         instance = self.instances[f"x{number}"]
         gate_net, drain_net = instance.nodes[0], instance.nodes[1]
 
@@ -680,17 +872,22 @@ class Strip:
         g, d = column.g_centre, column.d_centre
         # Cross the vss band narrow, to keep g's coupling to it small
         c.rect("M3", g - CROSSING / 2, 0, g + CROSSING / 2, BAND + 0.5)
+        self.crossings.append((g - CROSSING / 2, g + CROSSING / 2))
         c.rect("M3", g - TAP / 2, BAND + 0.5, g + TAP / 2, column.g_strap[3])
         c.label(gate_net, "M3", g, 0.5)
         # Lift the drain tap to TopMetal2 straight from the collector over the row
         rise = snap((column.d_plane[1] + column.d_plane[3]) / 2 - STACK / 2)
-        c.stack("M5", "TM2", d - TAP / 2, rise, d + TAP / 2, rise + STACK)
+        tap_cuts = c.stack("M5", "TM2", d - TAP / 2, rise, d + TAP / 2, rise + STACK)
         c.rect("TM2", d - DRAIN_RUN / 2, rise, d + DRAIN_RUN / 2, self.height)
         c.label(drain_net, "TM2", d, self.height - 1.0)
+        record.wire(f"{load} drain tap", "TM2", DRAIN_RUN, load)
+        for cut, count in tap_cuts.items():
+            record.wire_cut(f"{load} drain tap {KIT_NAMES[cut]}", cut, count, load)
+        self.cell_wires(column, load)
 
-        cursor = column.right + 1.0
+        cursor = source_left = column.right + 1.0
         if plan.degeneration:
-            self.degeneration(column, plan.degeneration, cursor)
+            self.degeneration(column, plan.degeneration, cursor, load)
 
         # M2 gate resistor standing on the middle of M2's gate bus, so the bus is fed at its middle
         row_top = column.upper.top
@@ -709,42 +906,46 @@ class Strip:
             c.vias("V1", *far)
         gate_end = far[0]
         y_lo, y_hi = (far[1] + far[3]) / 2 - 0.5, (far[1] + far[3]) / 2 + 0.5
+        if abs((y_lo + y_hi) / 2 - self.strap_y) > GRID:
+            raise LayoutError(f"gain cell {number}: the gate2 strap is at {(y_lo + y_hi) / 2:.3f} um, {self.strap_y:.3f} um planned")
+
+        # Local bypass over the rows, on the walls and stitched to the plane over its top edge
+        local, local_m5, avoid = self.local_bypass(column, d, y_lo)
+        record.ground_return(f"{load}.local", x0, column.right, [
+            piece(("M3", "M5"), (x0, BAND, x0 + WALL, local_m5[1]), "y"),
+            piece(("M3", "M5"), (column.wall_right, BAND, column.right, local_m5[1]), "y")])
+        record.ground_return(f"{load}.substrate", x0, column.right)
 
         # Source capacitor with its stack on the left, on the source strap's Metal4
+        source_right = cursor
         if plan.source_cap:
             m4 = column.source_m4
             stack_y = (m4[1] + m4[3]) / 2 - STACK / 2
             cap = self.cmim(plan.source_cap, cursor + STACK + 0.21 + 0.6 + 0.3)
             self.top_plate_stack(cap, cursor, stack_y, "M4")
             c.rect("M4", m4[2], m4[1], cursor + STACK, m4[3])
-            cursor = cap.box("M5", 0)[2] + 1.0
+            source_right = cap.box("M5", 0)[2]
+            cursor = source_right + 1.0
+        record.ground_return(f"{load}.source", source_left, source_right)
 
-        # Rgx from the gate2 strap up
+        # Rgx from the gate2 strap up, and the strap from M2's gate resistor to it
         rgx = c.place(self.resistor(plan.rgx), cursor + 0.5, (y_lo + y_hi) / 2 + 0.2)
         bottom = self.contact_vias(rgx.box("M1", 0))
         top = self.contact_vias(rgx.box("M1", 1))
         c.rect("M2", top[0], top[1], top[2], self.vg2_y)
+        c.rect("M2", gate_end, y_lo, bottom[2], y_hi)
         cursor = bottom[2] + 1.0
-
-        # Local bypass with its stack on the left to the gate2 strap, or above it to the vg2 line
-        stack_x = cursor
-        cap_x = stack_x + STACK + 0.21 + 0.6 + 0.3
-        cap = self.cmim(plan.local_bypass, cap_x)
-        if plan.local_net == plan.gate2:
-            self.top_plate_stack(cap, stack_x, (y_lo + y_hi) / 2 - STACK / 2, "M2")
-            c.rect("M2", gate_end, y_lo, stack_x + STACK, y_hi)
-        else:
-            mim = cap.box("MIM", 0)
-            self.top_plate_stack(cap, (mim[0] + mim[2]) / 2 - STACK / 2, self.vg2_y - STACK / 2, "M2")
-            c.rect("M2", gate_end, y_lo, bottom[2], y_hi)
 
         # vg2 bypass beside the cell
         bypass_element = self.cascode_plan.bypasses[number - 1]
-        bypass_x = cap.box("MIM", 0)[2] + CAP_GAP
-        bypass = self.cmim(bypass_element, bypass_x)
+        bypass = self.cmim(bypass_element, cursor + 0.9)
         mim = bypass.box("MIM", 0)
         self.top_plate_stack(bypass, (mim[0] + mim[2]) / 2 - STACK / 2, self.vg2_y - STACK / 2, "M2")
-        return snap(bypass.box("M5", 0)[2] + 1.0)
+        plate = bypass.box("M5", 0)
+        record.ground_return(f"{load}.vg2", plate[0], plate[2])
+        self.pin_vss((source_left + source_right) / 2, BAND / 2)
+        self.cells[number] = {"span": (x0, plate[2]), "local": local, "avoid": avoid, "column": column, "d": d}
+        return snap(plate[2] + 1.0)
 
     def termination(self, x0, line_net, at_top):
         """50 ohm rppd and its DC block, split into MIM devices under the area limit."""
@@ -765,12 +966,15 @@ class Strip:
             c.label(line_net, "M3", tap_x, self.height - 0.5)
         else:
             c.rect("M3", tap_x - TAP / 2, 0, tap_x + TAP / 2, line[3])
+            self.crossings.append((tap_x - TAP / 2, tap_x + TAP / 2))
             c.label(line_net, "M3", tap_x, 0.5)
 
-        # Mid node up to TopMetal2 across the capacitors
+        # Mid node up to TopMetal2 over the capacitors' top edge, clear of the plane below
         mid = self.contact_vias(mid_contact)
         mx0, mx1 = mid[0], mid[2]
-        my0, my1 = (mid[3] - STACK, mid[3]) if at_top else (mid[1], mid[1] + STACK)
+        my1 = self.cap_bottom + self.cap_height - 0.6
+        my0 = my1 - STACK
+        c.rect("M2", mx0, min(mid[1], my0), mx1, max(mid[3], my1))
         c.stack("M2", "TM2", mx0, my0, mx1, my1)
 
         # Split the block into equal pieces of the strip's capacitor height
@@ -781,13 +985,98 @@ class Strip:
             pieces += 1
             piece_w = snap(area / pieces / self.cap_height)
         x = mx1 + 2.3
+        plates = []
         for _ in range(pieces):
             placed = self.cmim(plan.cap, x, piece_w, self.cap_height)
             plate = placed.box("TM1", 0)
             c.vias("TV2", plate[0] + 0.1, my0, plate[2] - 0.1, my1)
+            plates.append(placed.box("M5", 0))
             x = placed.box("MIM", 0)[2] + CAP_GAP
         c.rect("TM2", mx0, my0, x - CAP_GAP - 0.2, my1)
+        self.record.ground_return(f"term.{line_net}", plates[0][0], plates[-1][2])
+        self.pin_vss((plates[0][0] + plates[-1][2]) / 2, BAND / 2)
         return snap(x - CAP_GAP + 0.6 + 1.0), line
+
+    def port_block(self, x0, element, line_at_top):
+        """A 10 pF port block as MIM pieces with the top plates on the port and the bottom plates on the line."""
+        c = self.c
+        port, line_net = element.nodes[0], element.nodes[1]
+        area = element.um("w") * element.um("l")
+        pieces = math.ceil(area / MIM_MAX_AREA - 1e-9)
+        piece_w = snap(area / pieces / self.cap_height)
+        while piece_w * self.cap_height > MIM_MAX_AREA:
+            pieces += 1
+            piece_w = snap(area / pieces / self.cap_height)
+        start = x0 + TM2_WIDE_SPACE + 1.0
+        x, placed = start + 0.6, []
+        for _ in range(pieces):
+            cap = self.cmim(element, x, piece_w, self.cap_height, tie=False)
+            placed.append(cap)
+            x = cap.box("MIM", 0)[2] + CAP_GAP
+        first, last = placed[0].box("M5", 0), placed[-1].box("M5", 0)
+
+        # Bottom plates joined on Metal5 between the pieces
+        c.rect("M5", first[0], first[1], last[2], first[1] + 2.0)
+        c.rect("M5", first[0], first[3] - 2.0, last[2], first[3])
+
+        # Top plates joined on TopMetal2 along the edge away from the line's pin
+        strip_y = first[3] - 0.6 - 2.0 - STACK if line_at_top else first[1] + 0.6 + 2.0
+        for cap in placed:
+            plate = cap.box("TM1", 0)
+            c.vias("TV2", plate[0] + 0.1, strip_y, plate[2] - 0.1, strip_y + STACK)
+        c.rect("TM2", first[0] + 0.6, strip_y, last[2] - 0.6, strip_y + STACK)
+
+        # Port pin at the far end, line pin at the end next to the cells
+        if line_at_top:
+            port_x, line_x = last[2] - 0.6 - TAP / 2, first[0] + TAP / 2
+            c.rect("TM2", port_x - TAP / 2, strip_y, port_x + TAP / 2, self.height)
+            c.label(port, "TM2", port_x, self.height - 1.0)
+            c.rect("M5", line_x - TAP / 2, first[3] - 1.0, line_x + TAP / 2, self.height)
+            c.stack("M5", "TM2", line_x - TAP / 2, self.height - STACK - 0.2, line_x + TAP / 2, self.height)
+            c.label(line_net, "TM2", line_x, self.height - 1.0)
+        else:
+            port_x, line_x = first[0] + 0.6 + TAP / 2, last[2] - TAP / 2
+            c.rect("TM2", port_x - TAP / 2, 0, port_x + TAP / 2, strip_y + STACK)
+            c.label(port, "TM2", port_x, 1.0)
+            c.rect("M5", line_x - TAP / 2, 0, line_x + TAP / 2, first[1] + 1.0)
+            c.stack("M5", "TM2", line_x - TAP / 2, 0.2, line_x + TAP / 2, 0.2 + STACK)
+            c.label(line_net, "TM2", line_x, 1.0)
+        end = snap(last[2] + TM2_WIDE_SPACE + 1.0)
+        self.open_band.append((x0, end))
+        # the bottom plates' substrate capacitance returns through the band's lower metals at the block
+        self.record.ground_return(f"port.{line_net}", first[0], last[2])
+        return end
+
+    def arm_cap(self, x0, end, at_top):
+        """An m-derived arm capacitor; its top plate goes to a Metal3 pin at the line's edge."""
+        c = self.c
+        element = self.port_plan.arms[end]
+        net = element.nodes[0]
+        w, l = element.um("w"), element.um("l")
+        cap_x = x0 + STACK + 0.21 + 0.6 + 0.3
+        if at_top:
+            cap_y = snap(self.height - 1.0 - STACK - 1.11 - l)
+            cap = self.cmim(element, cap_x, y=cap_y, tie=False)
+            stack_y = cap_y + l + 1.11 - STACK
+            self.top_plate_stack(cap, x0, stack_y, "M3")
+            c.rect("M3", x0, stack_y, x0 + STACK, self.height)
+            c.label(net, "M3", x0 + STACK / 2, self.height - 0.5)
+            stitch, _ = self.stitch_plate(cap, "bottom")
+            m5 = cap.box("M5", 0)
+            pin = (m5[0] + m5[2]) / 2, self.height - 1.0
+            self.record.ground_return(f"arm.{end}", m5[0], m5[2], [piece(("TM1", "TM2"), (m5[0], stitch[1], m5[2], stitch[3]), "z")], pin=pin)
+            self.pin_vss(*pin, on_band=False)
+        else:
+            cap = self.cmim(element, cap_x)
+            stack_y = snap(BAND - 0.3 + TM1_SPACE + 0.1)
+            self.top_plate_stack(cap, x0, stack_y, "M3")
+            c.rect("M3", x0, 0, x0 + STACK, stack_y + STACK)
+            self.crossings.append((x0, x0 + STACK))
+            c.label(net, "M3", x0 + STACK / 2, 0.5)
+            m5 = cap.box("M5", 0)
+            self.record.ground_return(f"arm.{end}", m5[0], m5[2])
+            self.pin_vss((m5[0] + m5[2]) / 2, BAND / 2)
+        return snap(cap.box("M5", 0)[2] + 1.5)
 
     def small_column(self, x0, rows):
         """Walls and substrate ties around one row of devices."""
@@ -841,6 +1130,7 @@ class Strip:
         c.rect("M3", first - 0.4, link_top, first + 0.4, self.vg2_y + 0.5)
         c.vias("V2", first - 0.4, self.vg2_y - 0.5, first + 0.4, self.vg2_y + 0.5)
         self.vg2_start = x0
+        self.record.ground_return("cascode", x0, right)
 
         # Pull-up from vdd at the gate edge to the vg2 line
         pullup = c.place(self.resistor(plan.pullup), right + 1.0, BAND + 0.6 + 0.43)
@@ -849,22 +1139,26 @@ class Strip:
         c.vias("V2", *vdd)
         centre = (vdd[0] + vdd[2]) / 2
         c.rect("M3", centre - 1.0, 0, centre + 1.0, vdd[3])
+        self.crossings.append((centre - 1.0, centre + 1.0))
         c.label("vdd", "M3", centre, 0.5)
         upper = self.contact_vias(pullup.box("M1", 1))
         c.rect("M2", upper[0], upper[1], upper[2], self.vg2_y)
+        self.pin_vss((x0 + right) / 2, BAND / 2)
         return snap(max(upper[2], vdd[2]) + 1.5)
 
     def mirror(self, x0):
         """Cascoded replica, its ibias bypass and the feed resistor to the gate line's end."""
-        c, plan = self.c, self.mirror_plan
+        c, plan, record = self.c, self.mirror_plan, self.record
         column = Column(c, self.kit, plan.m1, plan.m2, x0, self.a1, plan.source == "vss", gate_exit=True)
+        source_left = column.right + 1.0
         if plan.degeneration:
-            self.degeneration(column, plan.degeneration, column.right + 1.0)
+            self.degeneration(column, plan.degeneration, source_left, "replica")
         ibias = self.instances["xmirror"].nodes[0]
 
         # ibias on the gate edge
         g = column.g_centre
         c.rect("M3", g - 1.5, 0, g + 1.5, column.g_strap[3])
+        self.crossings.append((g - 1.5, g + 1.5))
         c.label(ibias, "M3", g, 0.5)
 
         # Replica gate to replica drain on Metal5
@@ -891,9 +1185,11 @@ class Strip:
         cap = self.cmim(plan.cap, stack_x + STACK + 0.21 + 0.6 + 0.3)
         line_mid = (line[0] + line[1]) / 2
         self.top_plate_stack(cap, stack_x, line_mid - STACK / 2, "M3")
+        plate = cap.box("M5", 0)
+        record.ground_return("replica", x0, plate[2])
 
         # Rfeed from the ibias line down toward the termination
-        feed_x = cap.box("M5", 0)[2] + 1.0
+        feed_x = plate[2] + 1.0
         feed = c.place(self.resistor(plan.feed), feed_x, BAND + 0.6 + 0.43)
         top = self.contact_vias(feed.box("M1", 1))
         c.rect("M3", *top)
@@ -901,13 +1197,101 @@ class Strip:
         c.rect("M3", d - 0.5, line[0], top[2], line[1])
         c.rect("M3", top[0], min(top[1], line[0]), top[2], max(top[3], line[1]))
         self.feed_bottom = self.contact_vias(feed.box("M1", 0))
+        self.pin_vss((source_left + plate[2]) / 2, BAND / 2)
         return snap(max(top[2], self.feed_bottom[2]) + 1.5)
 
+    def pin_vss(self, x, y, on_band=True):
+        """A vss pin on the TopMetal2 plane, where the level above joins the ground."""
+        self.pins.append((snap(x), snap(y)))
+        self.record.pins.append({"x": round(snap(x), 4), "y": round(snap(y), 4), "layer": "TopMetal2", "band": on_band})
+
+    # Ground
+
+    def band(self, left, right):
+        """The vss band on Metal1 to TopMetal2, open above Metal2 at the port blocks and on Metal3 at crossings."""
+        c, record = self.c, self.record
+        closed = spans_between(left, right, [(x0 - 0.5, x1 + 0.5) for x0, x1 in self.open_band])
+        tops = {"TM1": BAND - 0.3}
+        for metal in ("M1", "M2"):
+            record.band_rect(metal, c.rect(metal, left, 0, right, BAND))
+        record.band_cuts("V1", (left + 0.5, 0.4, right - 0.5, BAND - 0.4), c.vias("V1", left + 0.5, 0.4, right - 0.5, BAND - 0.4))
+        for x0, x1 in closed:
+            for metal in ("M4", "M5", "TM1"):
+                record.band_rect(metal, c.rect(metal, x0, 0, x1, tops.get(metal, BAND)))
+            for x2, x3 in spans_between(x0, x1, [(a - 0.5, b + 0.5) for a, b in self.crossings]):
+                if x3 - x2 < 1.5:
+                    continue
+                record.band_rect("M3", c.rect("M3", x2, 0, x3, BAND))
+                for cut in ("V2", "V3"):
+                    box = (x2 + 0.3, 0.4, x3 - 0.3, BAND - 0.4)
+                    record.band_cuts(cut, box, c.vias(cut, *box))
+            box = (x0 + 0.5, 0.4, x1 - 0.5, BAND - 0.4)
+            record.band_cuts("V4", box, c.vias("V4", *box))
+            for x2, x3 in spans_between(x0, x1, [cell["span"] for cell in self.cells.values()]):
+                self.stitch_band(x2, x3)
+        return closed
+
+    def stitch_band(self, x0, x1):
+        """TopVia1 and TopVia2 from the band's Metal5 through its TopMetal1 to the plane."""
+        if x1 - x0 < 3.0:
+            return
+        for cut in ("TV1", "TV2"):
+            box = (x0 + 0.5, 0.0, x1 - 0.5, BAND - 0.3)
+            self.record.band_cuts(cut, box, self.c.vias(cut, *box))
+
+    def stitch_cell(self, number):
+        """The plane over one gain cell, stitched to the band and to the top edge of the cell's local bypass."""
+        cell = self.cells[number]
+        x0, x1 = cell["span"]
+        self.stitch_band(x0, x1)
+
+        # the cell's current climbs the band's cut arrays over its span to the plane's pin
+        for cut in ("V1", "V2", "V3", "V4", "TV1", "TV2"):
+            count = sum(entry["count"] * max(0.0, min(x1, entry["box"][2]) - max(x0, entry["box"][0]))
+                        / (entry["box"][2] - entry["box"][0]) for entry in self.record.cuts if entry["layer"] == KIT_NAMES[cut])
+            self.record.wire_cut(f"cell{number} band {KIT_NAMES[cut]}", cut, int(count), f"cell{number}")
+        stitch, cuts = self.stitch_plate(cell["local"], "top", cell["avoid"])
+        column, d = cell["column"], cell["d"]
+        slot = DRAIN_RUN / 2 + TM2_WIDE_SPACE
+        # the plane beside the drain tap's slot carries the plate's current down to the band, half each side
+        half = {cut: count / 2 for cut, count in cuts.items()}
+        self.record.extend_return(f"cell{number}.local", [
+            piece(("TM2", "TM2"), (column.x0, BAND, d - slot, stitch[3]), "y", to="upper", cuts=half),
+            piece(("TM2", "TM2"), (d + slot, BAND, column.right, stitch[3]), "y", to="upper", cuts=half)])
+
+    def plane(self, closed):
+        """TopMetal2 over the band's closed spans, kept clear of every other TopMetal2 shape."""
+        c, record = self.c, self.record
+        number, datatype = LAYERS["TM2"]
+        keep = [gdstk.rectangle((x0 - TM2_WIDE_SPACE, y0 - TM2_WIDE_SPACE), (x1 + TM2_WIDE_SPACE, y1 + TM2_WIDE_SPACE))
+                for x0, y0, x1, y1 in c.drawn.get("TM2", [])]
+        # Slit the plane along its length, so no piece is wider than the slitting rule allows
+        slit_low, slit_high = snap(self.height / 2 - TM2_WIDE_SPACE / 2), snap(self.height / 2 + TM2_WIDE_SPACE / 2)
+        for x0, x1 in closed:
+            region = [gdstk.rectangle((x0, 0), (x1, self.height))]
+            slits = [gdstk.rectangle((a, slit_low), (min(a + PLANE_BRIDGE_PITCH - PLANE_BRIDGE, x1), slit_high))
+                     for a in [x0 + k * PLANE_BRIDGE_PITCH for k in range(int((x1 - x0) // PLANE_BRIDGE_PITCH) + 1)]
+                     if a < x1]
+            shapes = gdstk.boolean(region, keep + slits, "not", layer=number, datatype=datatype)
+            # Open the shapes by half the minimum width, so no neck is narrower than TM2.a allows
+            shapes = gdstk.offset(gdstk.offset(shapes, -1.05, join="miter"), 1.05, join="miter", layer=number, datatype=datatype)
+            for shape in shapes:
+                (bx0, by0), (bx1, by1) = shape.bounding_box()
+                if bx1 - bx0 < 2.5 or by1 - by0 < 2.5:
+                    continue
+                c.cell.add(shape)
+                record.plane.append({"layer": "TopMetal2", "polygon": [[round(float(x), 4), round(float(y), 4)] for x, y in shape.points]})
+        for x, y in self.pins:
+            c.label("vss", "TM2", x, y)
+
     def draw(self):
-        c = self.c
+        c, ports = self.c, self.port_plan
         dend, gend = self.core_net("xtermd"), self.core_net("xtermg")
-        x, _ = self.termination(0.5, dend, at_top=True)
-        progress(f"drain-line termination on {dend}, to x = {x:.1f} um")
+        x = self.arm_cap(0.5, "dend", at_top=True)
+        x, _ = self.termination(x, dend, at_top=True)
+        progress(f"drain-line termination on {dend} with its arm, to x = {x:.1f} um")
+        x = self.port_block(x, ports.port_in, line_at_top=False)
+        progress(f"input port block, to x = {x:.1f} um")
         x = self.cascode(x)
         progress(f"cascode bias, to x = {x:.1f} um")
         pitch = None
@@ -916,10 +1300,13 @@ class Strip:
             pitch = pitch or snap(right - x)
             progress(f"gain cell {number}, to x = {right:.1f} um")
             x = x + pitch
+        x = self.port_block(x, ports.port_out, line_at_top=True)
+        progress(f"output port block, to x = {x:.1f} um")
         x = self.mirror(x)
         progress(f"current mirror, to x = {x:.1f} um")
+        x = self.arm_cap(x, "gend", at_top=False)
         right, line = self.termination(x, gend, at_top=False)
-        progress(f"gate-line termination on {gend}, to x = {right:.1f} um")
+        progress(f"gate line's end arm and termination on {gend}, to x = {right:.1f} um")
 
         # Rfeed to the gate line's end
         f = self.feed_bottom
@@ -929,15 +1316,31 @@ class Strip:
         # vg2 line along the drain edge
         c.rect("M2", self.vg2_start, self.vg2_y - 0.5, self.vg2_end, self.vg2_y + 0.5)
 
-        # vss band along the gate edge, which returns every cell's current
-        for metal in ("M1", "M2"):
-            c.rect(metal, 0, 0, right, BAND)
-        c.vias("V1", 0.5, 0.4, right - 0.5, BAND - 0.4)
-        c.label("vss", "M2", right / 2, BAND / 2)
+        # vss band along the gate edge and the plane over it, which return every cell's current
+        closed = self.band(0, right)
+        for number in range(1, 5):
+            self.stitch_cell(number)
+        self.plane(closed)
+        progress(f"band and plane over {len(closed)} spans, {len(self.pins)} vss pins")
         self.pitch, self.right = pitch, right
 
     def core_net(self, instance):
         return self.instances[instance].nodes[0]
+
+
+def spans_between(low, high, avoid):
+    """The parts of (low, high) outside every interval of avoid."""
+    spans, start = [], low
+    for a, b in sorted(avoid):
+        if b <= start or a >= high:
+            continue
+        if a > start:
+            spans.append((start, a))
+        start = max(start, b)
+    if start < high:
+        spans.append((start, high))
+    return spans
+
 
 
 def main():
@@ -957,7 +1360,9 @@ def main():
     GDS.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(GDS)
     (x0, y0), (x1, y1) = top.bounding_box()
-    progress(f"{x1 - x0:.1f} x {y1 - y0:.1f} um, cell pitch {strip.pitch:.2f} um, wrote {GDS.relative_to(ROOT)}")
+    strip.record.write(GDS.parent, (x0, y0, x1, y1))
+    progress(f"{x1 - x0:.1f} x {y1 - y0:.1f} um, cell pitch {strip.pitch:.2f} um, wrote {GDS.relative_to(ROOT)} "
+             f"and its ground and wire records")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,9 @@ VG2_PORT = "vg2"
 M2_NAME = "XM2"
 M2_MODEL = "sg13_lv_nmos"
 
+# The extracted core with its drawn ground, which scripts/split_ground.py writes in the build
+GROUNDED_CORE = "da_core_grounded"
+
 
 class NetlistError(Exception):
     pass
@@ -183,11 +186,13 @@ def skin_line(name):
     return source, substituted(lines, {"inductor_q10": ("inductor_skin", [])})
 
 
-def amplifier(new, wired, skin):
+def amplifier(new, wired, skin, grounded=False):
     source, lines = read_subcircuit("pearl_ladder")
     parameters = [f"{CORE_VG2_PARAMETER}=0.3n", f"{CELL_GATE_PARAMETER}=0"] if wired else []
     lines = renamed(lines, "pearl_ladder", new, parameters)
     replacements = {}
+    if grounded:
+        replacements["da_core"] = (GROUNDED_CORE, [])
     if wired:
         replacements["da_core"] = ("da_core_wired", [
             f"{CORE_VG2_PARAMETER}={{{CORE_VG2_PARAMETER}}}",
@@ -210,6 +215,8 @@ VARIANTS = {
     "pearl_ladder_skin.sp": lambda: amplifier("pearl_ladder_skin", wired=False, skin=True),
     "pearl_ladder_wired.sp": lambda: amplifier("pearl_ladder_wired", wired=True, skin=False),
     "pearl_ladder_wired_skin.sp": lambda: amplifier("pearl_ladder_wired_skin", wired=True, skin=True),
+    "pearl_ladder_ground.sp": lambda: amplifier("pearl_ladder_ground", wired=False, skin=False, grounded=True),
+    "pearl_ladder_ground_skin.sp": lambda: amplifier("pearl_ladder_ground_skin", wired=False, skin=True, grounded=True),
 }
 
 

@@ -85,7 +85,8 @@ def test_skin_lines_hold_no_q10_inductor(written, name):
     folder, _ = written
     text = (folder / name).read_text()
     assert "inductor_q10" not in text
-    assert text.count("inductor_skin") >= 7
+    source = (ROOT / "circuits" / name.replace("_skin", "")).read_text()
+    assert text.count("inductor_skin") == source.count("inductor_q10") >= 6
 
 
 def with_m2_gate(text, node):

@@ -1,0 +1,36 @@
+S-parameters of pearl-ladder with the drawn ground
+.include circuits/gate_line.sp
+.include circuits/drain_line.sp
+.include benches/netlists/gate_line_skin.sp
+.include benches/netlists/drain_line_skin.sp
+.include build/extracted/da_core_split.spice
+.include benches/ground/da_core_ground.sp
+.include benches/netlists/pearl_ladder_ground.sp
+.include benches/netlists/pearl_ladder_ground_skin.sp
+
+* supply and the bench's bias current, one source for each amplifier
+Vdd vdd 0 {vdd}
+Ibias vdd ibias 0.5m
+Ibias_skin vdd ibias_skin 0.5m
+
+* 50 ohm ports, 1 and 2 on the product, 3 and 4 on the copy with skin-effect inductors;
+* every vss pin of the core joins the bench's ground
+V1 p1 0 dc 0 ac 1 portnum 1 z0 50
+V2 p2 0 dc 0 ac 0 portnum 2 z0 50
+V3 p3 0 dc 0 ac 0 portnum 3 z0 50
+V4 p4 0 dc 0 ac 0 portnum 4 z0 50
+
+Xdut p1 p2 ibias vdd 0 pearl_ladder_ground
+Xskin p3 p4 ibias_skin vdd 0 pearl_ladder_ground_skin
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+sp lin 400 0.1e9 40e9
+wrdata sp.dat S_1_1 S_2_1 S_1_2 S_2_2
+wrdata sp_skin.dat S_3_3 S_4_3 S_3_4 S_4_4
+.endc
+.end

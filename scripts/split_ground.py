@@ -1,0 +1,148 @@
+"""Extracted core with its ground split by return"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ladder.errors import MeasurementError  # noqa: E402
+from ladder.ground import port_name, read_ground  # noqa: E402
+
+SCRIPT = "scripts/split_ground.py"
+GROUND = "vss"
+
+# Magic names a net with no label after its lower-left corner, in um with _ for the point
+UNNAMED = re.compile(r"net_(\d+)_(\d+)_(\d+)_(\d+)$")
+
+
+def progress(text):
+    print(f"split_ground: {text}", flush=True)
+
+
+def owner(net):
+    """The block that a net belongs to, from the schematic's names."""
+    match = re.match(r"x(\d)\.", net) or re.fullmatch(r"[gd](\d)", net)
+    if match:
+        return f"cell{match.group(1)}"
+    for prefixes, block in ((("xmirror.", "ibias"), "replica"), (("xcascode.", "vdd", "vg2"), "cascode"),
+                            (("xtermg.", "gend"), "term.gend"), (("xtermd.", "dend"), "term.dend"),
+                            (("rfin", "gin"), "port.gin"), (("rfout", "dout"), "port.dout")):
+        if any(net == prefix or (prefix.endswith(".") and net.startswith(prefix)) for prefix in prefixes):
+            return block
+    if net in ("gend_arm", "dend_arm"):
+        return f"arm.{net[:-4]}"
+    return None
+
+
+class Splitter:
+    def __init__(self, record):
+        self.returns = {entry["name"]: entry["x"] for entry in record["returns"]}
+        self.vg2_bypasses = sorted(name for name in self.returns if name.endswith(".vg2"))
+        self.used_vg2 = 0
+
+    def at(self, x):
+        """The return whose extent holds x, or the nearest one."""
+        return min(self.returns, key=lambda name: 0.0 if self.returns[name][0] <= x <= self.returns[name][1]
+                   else min(abs(x - self.returns[name][0]), abs(x - self.returns[name][1])))
+
+    def block_return(self, block, role):
+        name = f"{block}.{role}" if block.startswith("cell") else block
+        if name not in self.returns:
+            raise MeasurementError(f"the ground record has no return {name}")
+        return name
+
+    def for_net(self, net, role):
+        """The return that a device or capacitance on net sends to ground."""
+        match = UNNAMED.match(net)
+        if match:
+            return self.at(float(f"{match.group(1)}.{match.group(2)}"))
+        block = owner(net)
+        if block is None:
+            raise MeasurementError(f"no block owns the net {net}")
+        return self.block_return(block, role)
+
+    def device(self, words):
+        """The line of one device or capacitor with each vss terminal on its return."""
+        name = words[0]
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes[-1] if name[0] in "xX" else None
+        terminals = nodes[:-1] if model else nodes[:2]
+        others = [node for node in terminals if node != GROUND]
+        if len(others) == len(terminals):
+            return words
+        if model == "cap_cmim" and others == ["vg2"]:
+            # the four vg2 bypasses are alike, so each takes the next cell's return in turn
+            if self.used_vg2 >= len(self.vg2_bypasses):
+                raise MeasurementError(f"{name}: more vg2 bypasses than cells")
+            target = self.vg2_bypasses[self.used_vg2]
+            self.used_vg2 += 1
+        elif not others:
+            # a dummy with every terminal on vss carries nothing; it stays on the first substrate return
+            target = next(name for name in self.returns if name.endswith(".substrate"))
+        elif model in ("cap_cmim", "rppd") and re.fullmatch(r"x\d\.s", others[0]):
+            target = self.for_net(others[0], "source")
+        elif model == "cap_cmim" and re.fullmatch(r"x\d\.gate2", others[0]):
+            target = self.for_net(others[0], "local")
+        elif model == "sg13_lv_nmos" and terminals[2] == GROUND:
+            target = self.for_net(others[0], "substrate")
+        elif re.fullmatch(r"x\d\.s", others[0]):
+            target = self.for_net(others[0], "source")
+        else:
+            target = self.for_net(others[0], "substrate")
+        port = port_name(target)
+        return [port if word == GROUND else word for word in words]
+
+
+def split(source, record):
+    lines = source.read_text().splitlines()
+    headers = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt da_core ")]
+    if len(headers) != 1:
+        raise MeasurementError(f"{source}: expected one .subckt da_core, found {len(headers)}")
+    header = lines[headers[0]].split()
+    ports = header[2:]
+    if GROUND not in ports:
+        raise MeasurementError(f"{source}: da_core has no {GROUND} port")
+    splitter = Splitter(record)
+    returns = [port_name(entry["name"]) for entry in record["returns"]]
+    body, moved = [], 0
+    for line in lines[headers[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0].startswith("+"):
+            raise MeasurementError(f"{source}: continuation lines are not read: {line!r}")
+        new = splitter.device(words)
+        moved += new != words
+        body.append(" ".join(new))
+    else:
+        raise MeasurementError(f"{source}: .subckt da_core has no .ends")
+    kept = [port for port in ports if port != GROUND]
+    text = [f"* Generated by {SCRIPT} from {source.name} and the layout's ground record, do not edit", "",
+            f".subckt da_core_split {' '.join(kept + returns)}", *body, ".ends da_core_split", "",
+            "* the core with its ground network between the returns and the vss pins",
+            f".subckt da_core_grounded {' '.join(ports)}",
+            f"Xsplit {' '.join(kept + returns)} da_core_split",
+            f"Xground {' '.join(returns)} {GROUND} da_core_ground",
+            ".ends da_core_grounded"]
+    return "\n".join(text) + "\n", moved
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit("usage: split_ground.py EXTRACTED GROUND_RECORD OUTPUT")
+    source, ground, output = map(Path, sys.argv[1:])
+    try:
+        record = read_ground(ground)
+        text, moved = split(source, record)
+    except MeasurementError as error:
+        sys.exit(f"split_ground: {error}")
+    output.write_text(text)
+    progress(f"moved {moved} devices and capacitances from vss onto {len(record['returns'])} returns, wrote {output}")
+
+
+if __name__ == "__main__":
+    main()
