@@ -40,7 +40,7 @@ set wr_vecnames
 option numdgt=9
 
 * sweep the wiring at M2's gate; the post step expects these three values
-foreach ph 0 50 100
+foreach ph 0 100 200
   alterparam lgate = {$ph}p
   reset
 

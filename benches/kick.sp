@@ -3,13 +3,10 @@ Transient kick of pearl-ladder with gate wiring
 .include circuits/drain_line.sp
 .include benches/netlists/gate_line_skin.sp
 .include benches/netlists/drain_line_skin.sp
-.include circuits/cascode_bias.sp
-.include circuits/mirror_bias.sp
-.include circuits/termination.sp
-.include benches/netlists/da_cell_wired.sp
-.include benches/netlists/da_core_wired.sp
-.include benches/netlists/pearl_ladder_wired.sp
-.include benches/netlists/pearl_ladder_wired_skin.sp
+.include build/extracted/da_core_split.spice
+.include benches/ground/da_core_ground.sp
+.include benches/netlists/pearl_ladder_ground_wired.sp
+.include benches/netlists/pearl_ladder_ground_wired_skin.sp
 
 * supply and the bench's bias current, one source for each amplifier
 Vdd vdd 0 {vdd}
@@ -25,10 +22,11 @@ Rs_skin kick p3 50
 Rload p2 0 50
 Rload_skin p4 0 50
 
-* 0.3 nH in each vg2 path and 100 pH at each M2's gate, the worst of cell_stab's sweep;
+* extracted core on its drawn ground, with 0.3 nH in each vg2 path and 200 pH at each M2's gate,
+* the worst of cell_stab's sweep;
 * one amplifier with the product's inductors, one with skin-effect inductors
-Xdut p1 p2 ibias vdd 0 pearl_ladder_wired lvg2=0.3n lgate=100p
-Xskin p3 p4 ibias_skin vdd 0 pearl_ladder_wired_skin lvg2=0.3n lgate=100p
+Xdut p1 p2 ibias vdd 0 pearl_ladder_ground_wired lvg2=0.3n lgate=200p
+Xskin p3 p4 ibias_skin vdd 0 pearl_ladder_ground_wired_skin lvg2=0.3n lgate=200p
 
 * lossless 50 GHz tank kicked by a current pulse; the post step rejects a run that damps it
 Itank 0 tank dc 0 pulse(0 1m 1n 5p 5p 20p 1)
@@ -43,7 +41,7 @@ option numdgt=9
 
 * keep the default trapezoidal integration, which does not damp ringing as gear does
 save v(p2) v(p4) v(tank)
-tran 0.5p 11.5n 0 0.5p
+tran 1p 11.5n 0 1p
 let out_q10 = v(p2)
 let out_skin = v(p4)
 let tank = v(tank)

@@ -3,13 +3,10 @@ Stability of pearl-ladder with gate wiring
 .include circuits/drain_line.sp
 .include benches/netlists/gate_line_skin.sp
 .include benches/netlists/drain_line_skin.sp
-.include circuits/cascode_bias.sp
-.include circuits/mirror_bias.sp
-.include circuits/termination.sp
-.include benches/netlists/da_cell_wired.sp
-.include benches/netlists/da_core_wired.sp
-.include benches/netlists/pearl_ladder_wired.sp
-.include benches/netlists/pearl_ladder_wired_skin.sp
+.include build/extracted/da_core_split.spice
+.include benches/ground/da_core_ground.sp
+.include benches/netlists/pearl_ladder_ground_wired.sp
+.include benches/netlists/pearl_ladder_ground_wired_skin.sp
 
 * supply and the bench's bias current, one source for each amplifier
 Vdd vdd 0 {vdd}
@@ -22,10 +19,11 @@ V2 p2 0 dc 0 ac 0 portnum 2 z0 50
 V3 p3 0 dc 0 ac 0 portnum 3 z0 50
 V4 p4 0 dc 0 ac 0 portnum 4 z0 50
 
-* 0.3 nH in each vg2 path and 100 pH at each M2's gate, the worst of cell_stab's sweep;
+* extracted core on its drawn ground, with 0.3 nH in each vg2 path and 200 pH at each M2's gate,
+* the worst of cell_stab's sweep;
 * apart from the sp bench because ngspice's sp slows sharply with more ports
-Xdut p1 p2 ibias vdd 0 pearl_ladder_wired lvg2=0.3n lgate=100p
-Xskin p3 p4 ibias_skin vdd 0 pearl_ladder_wired_skin lvg2=0.3n lgate=100p
+Xdut p1 p2 ibias vdd 0 pearl_ladder_ground_wired lvg2=0.3n lgate=200p
+Xskin p3 p4 ibias_skin vdd 0 pearl_ladder_ground_wired_skin lvg2=0.3n lgate=200p
 
 .control
 set num_threads=1

@@ -22,7 +22,14 @@ XRgx vg2 gate2 vss rsil w=2u l=15u
 * the wiring resonance needs Rgx near 56 ohm and Rgx with Cgs2 costs 0.35 dB at 12 GHz
 XCl gate2 vss cap_cmim w=36u l=36u
 
-* about 22 ohm right at M2's gate bus damps the loop of Cgs2 with up to
-* 100 pH of wiring from the local bypass, which Rgx no longer reaches
+* about 22 ohm right at M2's gate bus damps the loop of Cgs2 with the
+* wiring from the local bypass, which Rgx no longer reaches
 XRgd gate2 gate2m vss rsil w=2u l=5u
+
+* about 20 ohm and 300 fF from the gate bus to vss snub that loop as well: with
+* 200 pH between the bypass and Rgd the amplifier's K fell to 0.80 at 23 GHz
+* without them (skin-effect lines, fast_cold), and Rgd alone needed 36 ohm,
+* which cost 0.5 dB at 12 GHz; the snubber lifts S21 at 12 GHz by 0.1 dB
+XRsn gate2m snub vss rsil w=2u l=4.5u
+XCsn snub vss cap_cmim w=14.14u l=14.14u
 .ends da_cell

@@ -13,8 +13,9 @@ from ladder.errors import MeasurementError
 from ladder.touchstone import read_wrdata
 
 DECK = os.path.join("benches", "model_block.sp")
-PORTS = ("g1", "g2", "g3", "g4", "d1", "d2", "d3", "d4", "gend", "dend")
-PASSIVES = ("arm_gate", "arm_drain", "port", "degeneration", "gate_network")
+PORTS = ("g1", "g2", "g3", "g4", "d1", "d2", "d3", "d4", "gend", "dend",
+         "gin", "dout", "rfin", "rfout", "gend_arm", "dend_arm")
+PASSIVES = ("degeneration", "gate_network")
 CELLS = 4
 CAP_SERIES_OHM = 0.055
 MAX_PASSIVE_RESIDUAL = 0.02
@@ -47,6 +48,29 @@ class Capacitor:
 
 
 @dataclass
+class PortBlock:
+    """Port block as drawn: its capacitor between the port and the line, and the shunt capacitance
+    at each side, most of it the bottom plate's on the line side"""
+
+    series: Capacitor
+    c_port: float
+    c_line: float
+
+    def abcd(self, omega, line_first=False):
+        def shunt(c):
+            abcd = np.zeros(np.shape(omega) + (2, 2), dtype=complex)
+            abcd[..., 0, 0] = abcd[..., 1, 1] = 1.0
+            abcd[..., 1, 0] = 1j * omega * c
+            return abcd
+        series = np.zeros(np.shape(omega) + (2, 2), dtype=complex)
+        series[..., 0, 0] = series[..., 1, 1] = 1.0
+        series[..., 0, 1] = self.series.impedance(omega)
+        if line_first:
+            return shunt(self.c_line) @ series @ shunt(self.c_port)
+        return shunt(self.c_port) @ series @ shunt(self.c_line)
+
+
+@dataclass
 class Block:
     freq: np.ndarray
     cells: list
@@ -54,7 +78,8 @@ class Block:
     termination_drain: Termination
     arm_gate: Capacitor
     arm_drain: Capacitor
-    port: Capacitor
+    port_in: PortBlock
+    port_out: PortBlock
     degeneration: Degeneration
     gate_network: GateNetwork
     y: np.ndarray
@@ -67,16 +92,10 @@ def _spice_size(size):
 
 
 def passives_deck(plan):
-    """One-ports of the line arms, the port block and the cell's own passives."""
+    """One-ports of the cell's own passives."""
     degeneration, gate = plan.degeneration, plan.gate_network
     return "\n".join([
         "* Passive one-ports, written by ladder.block from circuits/",
-        "Varm_gate aarm_gate 0 dc 0 ac 1",
-        f"XCarm_gate aarm_gate 0 cap_cmim {_spice_size(plan.gate.arm_cap)}",
-        "Varm_drain aarm_drain 0 dc 0 ac 1",
-        f"XCarm_drain aarm_drain 0 cap_cmim {_spice_size(plan.drain.arm_cap)}",
-        "Vport aport 0 dc 0 ac 1",
-        f"XCport aport 0 cap_cmim {_spice_size(plan.port_cap)}",
         "Vdegeneration adegeneration 0 dc 0 ac 1",
         f"XRs adegeneration 0 0 rppd {_spice_size(degeneration['rs'])}",
         f"XCs adegeneration 0 cap_cmim {_spice_size(degeneration['cs'])}",
@@ -135,7 +154,7 @@ def run_ngspice(folder, deck, label):
 # Reading
 
 def read_admittance(folder):
-    """Y of the core between its ten taps and line ends, (n x 10 x 10), and the frequencies."""
+    """Y of the core between its taps, line ends, port nodes and arm nodes, and the frequencies."""
     names = [f"i(v{port})" for port in PORTS]
     freq, y = None, None
     for column, port in enumerate(PORTS):
@@ -183,6 +202,25 @@ def _capacitor(label, omega, y):
     return capacitor
 
 
+def _shunt(label, omega, y):
+    c = float(np.mean(y.imag / omega))
+    if c <= 0:
+        raise MeasurementError(f"{label}: capacitance {c:g} F is not positive")
+    worst = np.max(np.abs(1j * omega * c - y)) / np.max(np.abs(y))
+    if worst > MAX_PASSIVE_RESIDUAL:
+        raise MeasurementError(f"{label}: a capacitance misses its admittance by {worst:.3f}")
+    return c
+
+
+def _port_block(label, omega, y, port, line):
+    """The drawn port block from the block's Y between its port node and its line node."""
+    p, q = PORTS.index(port), PORTS.index(line)
+    y_series = -y[:, p, q]
+    series = _capacitor(f"{label} {port} block", omega, y_series)
+    return PortBlock(series, _shunt(f"{label} {port} side", omega, y[:, p, p] - y_series),
+                     _shunt(f"{label} {line} side", omega, y[:, q, q] - y_series))
+
+
 def read_block(folder):
     label = os.path.basename(os.path.normpath(folder))
     freq, y = read_admittance(folder)
@@ -194,9 +232,12 @@ def read_block(folder):
     if len(scale) != len(freq) or np.any(scale != freq):
         raise MeasurementError(f"{path}: its frequencies differ from the block's")
     one_port = {name: -vectors[f"i(v{name})"] for name in PASSIVES}
-    arm_gate = _capacitor(f"{label} gate-line arm", omega, one_port["arm_gate"])
-    arm_drain = _capacitor(f"{label} drain-line arm", omega, one_port["arm_drain"])
-    port = _capacitor(f"{label} port block", omega, one_port["port"])
+
+    # the drawn arm capacitors and port blocks, from the block itself
+    arm_gate = _capacitor(f"{label} gate-line arm", omega, y[:, PORTS.index("gend_arm"), PORTS.index("gend_arm")])
+    arm_drain = _capacitor(f"{label} drain-line arm", omega, y[:, PORTS.index("dend_arm"), PORTS.index("dend_arm")])
+    port_in = _port_block(label, omega, y, "rfin", "gin")
+    port_out = _port_block(label, omega, y, "rfout", "dout")
 
     # the cell's degeneration and M2's gate network
     low = one_port["degeneration"][0]
@@ -221,5 +262,5 @@ def read_block(folder):
     for k in range(CELLS):
         taps = [PORTS.index(f"g{k + 1}"), PORTS.index(f"d{k + 1}")]
         cells.append(y[:, taps][:, :, taps])
-    return Block(freq, cells, terminations[0], terminations[1], arm_gate, arm_drain, port,
+    return Block(freq, cells, terminations[0], terminations[1], arm_gate, arm_drain, port_in, port_out,
                  degeneration, gate_network, y)

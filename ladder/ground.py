@@ -29,8 +29,8 @@ UPPER = ("TopMetal1", "TopMetal2")
 STITCH = ("TopVia1", "TopVia2")
 
 # Bins along the band: no wider than this, and a mutual inductance is kept only between closer bars
-BIN_UM = 30.0
-COUPLING_UM = 120.0
+BIN_UM = 60.0
+COUPLING_UM = 60.0
 TINY_OHM = 1e-4
 
 

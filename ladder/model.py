@@ -115,18 +115,19 @@ def amplifier_s(omega, plan, block, cells):
     omega = np.asarray(omega, dtype=float)
     gate, drain = plan.gate, plan.drain
 
-    # m-derived arms, alike at both ends of each line
-    arms = diagonal(1 / (inductor_q10(gate.arm_inductance, omega) + block.arm_gate.impedance(omega)),
-                    1 / (inductor_q10(drain.arm_inductance, omega) + block.arm_drain.impedance(omega)))
+    # m-derived arms at the terminated ends: the drain line's next to cell 1, the gate line's past cell 4
+    arm_gate = 1 / (inductor_q10(gate.arm_inductance, omega) + block.arm_gate.impedance(omega))
+    arm_drain = 1 / (inductor_q10(drain.arm_inductance, omega) + block.arm_drain.impedance(omega))
+    none = np.zeros_like(arm_gate)
 
     # cascade the sections from the input end
-    chain = shunt(arms)
+    chain = shunt(diagonal(none, arm_drain))
     for k in range(CELLS):
         chain = chain @ series(inductor_q10(gate.series[k], omega), inductor_q10(drain.series[k], omega))
         y_cell = cell_admittance(cells[k], omega, block.degeneration, block.gate_network)
         chain = chain @ shunt(y_cell)
     chain = chain @ series(inductor_q10(gate.series[CELLS], omega), inductor_q10(drain.series[CELLS], omega))
-    chain = chain @ shunt(arms)
+    chain = chain @ shunt(diagonal(arm_gate, none))
 
     # close the drain line's reverse end and the gate line's far end
     y_ends = chain_to_admittance(chain)
@@ -134,9 +135,9 @@ def amplifier_s(omega, plan, block, cells):
     gate_end = block.termination_gate.admittance(omega)
     y_amplifier = reduce(y_ends, keep=[0, 3], loads=[drain_end, gate_end])
 
-    # add the port blocks
-    port = series_abcd(block.port.impedance(omega))
-    return abcd_to_s(port @ admittance_to_abcd(y_amplifier) @ port)
+    # add the port blocks, each bottom plate's capacitance on the line side
+    return abcd_to_s(block.port_in.abcd(omega) @ admittance_to_abcd(y_amplifier)
+                     @ block.port_out.abcd(omega, line_first=True))
 
 
 def db(value):

@@ -75,7 +75,8 @@ def parameter_figures(cells, block):
     figures["cl_pf"] = block.gate_network.cl * 1e12
     figures["rterm_gate_ohm"] = block.termination_gate.rt
     figures["rterm_drain_ohm"] = block.termination_drain.rt
-    figures["cport_pf"] = block.port.c * 1e12
+    figures["cport_pf"] = block.port_in.series.c * 1e12
+    figures["cport_plate_ff"] = block.port_in.c_line * 1e15
     return figures
 
 

@@ -11,7 +11,7 @@ NUMBER = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?)([a-z]*)$", re.IGNORECA
 SCALED = re.compile(r"^\{\s*(?:([\d.]+)\s*\*\s*)?(\w+)\s*\}$")
 WORD = re.compile(r"\S+=\{[^}]*\}|\S+")
 SECTIONS = ["XL0", "XL1", "XL2", "XL3", "XL4"]
-ARMS = [("XLa", "XCa"), ("XLb", "XCb")]
+ARM = "XLb"
 
 
 def spice_number(text):
@@ -39,7 +39,12 @@ def read_subcircuit(path, name):
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
     with open(path, encoding="utf-8") as stream:
-        lines = stream.read().splitlines()[1:]
+        lines = []
+        for raw in stream.read().splitlines()[1:]:
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            else:
+                lines.append(raw)
     ports, elements, parameters, inside = None, {}, {}, False
     for raw in lines:
         words = WORD.findall(raw)
@@ -89,11 +94,11 @@ def _size(element):
 
 @dataclass
 class Line:
-    """Inductances of one line from its port end to its far end, and its shunt arms"""
+    """Inductances of one line from the end nearest cell 1 to the far end, and its arm's inductor,
+    which stands at the line's terminated end; the arm's capacitor is in the core."""
 
     series: list
     arm_inductance: float
-    arm_cap: tuple
 
 
 @dataclass
@@ -101,22 +106,15 @@ class Plan:
     gate: Line
     drain: Line
     choke: float
-    port_cap: tuple
     degeneration: dict
     gate_network: dict
 
 
-def _line(path, name, order, arms):
+def _line(path, name):
     _, elements, parameters = read_subcircuit(path, name)
-    series = [_inductance(path, _element(path, elements, e, "inductor_q10"), parameters) for e in order]
-
-    # check that both m-derived arms are the same
-    sizes = [(_inductance(path, _element(path, elements, inductor, "inductor_q10"), parameters),
-              _size(_element(path, elements, cap, "cap_cmim"))) for inductor, cap in arms]
-    if sizes[0] != sizes[1]:
-        raise MeasurementError(f"{path}: the two m-derived arms differ, {sizes[0]} and {sizes[1]}")
-    arm, cap = sizes[0]
-    return Line(series, arm, cap), elements, parameters
+    series = [_inductance(path, _element(path, elements, e, "inductor_q10"), parameters) for e in SECTIONS]
+    arm = _inductance(path, _element(path, elements, ARM, "inductor_q10"), parameters)
+    return Line(series, arm), elements, parameters
 
 
 def read_plan(root):
@@ -125,17 +123,10 @@ def read_plan(root):
 
     # lines, both listed from the end nearest cell 1
     gate_path = os.path.join(circuits, "gate_line.sp")
-    gate, _, _ = _line(gate_path, "gate_line", SECTIONS, ARMS)
+    gate, _, _ = _line(gate_path, "gate_line")
     drain_path = os.path.join(circuits, "drain_line.sp")
-    drain, elements, parameters = _line(drain_path, "drain_line", SECTIONS, ARMS)
+    drain, elements, parameters = _line(drain_path, "drain_line")
     choke = _inductance(drain_path, _element(drain_path, elements, "XLchoke", "inductor_q10"), parameters)
-
-    # port blocks
-    top_path = os.path.join(circuits, "pearl_ladder.sp")
-    _, elements, _ = read_subcircuit(top_path, "pearl_ladder")
-    port_cap = _size(_element(top_path, elements, "XCin", "cap_cmim"))
-    if _size(_element(top_path, elements, "XCout", "cap_cmim")) != port_cap:
-        raise MeasurementError(f"{top_path}: XCin and XCout differ, and the model takes one port block")
 
     # the cell's own passives
     cell_path = os.path.join(circuits, "da_cell.sp")
@@ -145,4 +136,4 @@ def read_plan(root):
     gate_network = {"rgx": _size(_element(cell_path, elements, "XRgx", "rsil")),
                     "cl": _size(_element(cell_path, elements, "XCl", "cap_cmim")),
                     "rgd": _size(_element(cell_path, elements, "XRgd", "rsil"))}
-    return Plan(gate, drain, choke, port_cap, degeneration, gate_network)
+    return Plan(gate, drain, choke, degeneration, gate_network)

@@ -10,7 +10,7 @@ SCRIPT = "post_cell_stab"
 YOUT_BAND_HZ = (0.1e9, 100e9)
 
 # Wiring from the local bypass to M2's gate, as benches/cell_stab.sp sweeps it
-GATE_WIRING_PH = (0, 50, 100)
+GATE_WIRING_PH = (0, 100, 200)
 
 
 def read_impedance(folder, file_name, name):

@@ -52,6 +52,7 @@ TM1_SPACE = 1.64    # TopMetal1 space (TM1.b)
 TM2_WIDE_SPACE = 5.0    # TopMetal2 space beside wide metal on a long run (TM2.bR)
 PLANE_BRIDGE_PITCH = 40.0   # slit along the plane, bridged this often
 PLANE_BRIDGE = 6.0
+SNUBBER_OFFSET = 3.5    # from the middle of M2's gate bus to the snubber rsil's right edge
 
 
 class LayoutError(Exception):
@@ -155,10 +156,16 @@ class CellPlan:
         bypasses = between(elements, "cap_cmim", self.gate2, vss) + between(elements, "cap_cmim", vg2, vss)
         self.local_bypass = only(bypasses, "local bypass on gate2 or vg2")
         self.local_net = self.gate2 if self.gate2 in self.local_bypass.nodes[:2] else vg2
-        self.stopper = None
+        self.stopper = self.snubber = self.snubber_cap = None
         if self.m2.nodes[1] != self.gate2:
             self.stopper = only(between(elements, "rsil", self.gate2, self.m2.nodes[1]), "M2 gate resistor")
-        used = {id(e) for e in (self.m1, self.m2, self.degeneration, self.source_cap, self.rgx, self.local_bypass, self.stopper) if e}
+            snubbers = [e for e in elements if e.model == "rsil" and self.m2.nodes[1] in e.nodes[:2] and e is not self.stopper]
+            if snubbers:
+                self.snubber = only(snubbers, "snubber resistor on M2's gate")
+                node = [n for n in self.snubber.nodes[:2] if n != self.m2.nodes[1]][0]
+                self.snubber_cap = only(between(elements, "cap_cmim", node, vss), "snubber capacitor")
+        used = {id(e) for e in (self.m1, self.m2, self.degeneration, self.source_cap, self.rgx, self.local_bypass,
+                                self.stopper, self.snubber, self.snubber_cap) if e}
         rest = [e for e in elements if id(e) not in used]
         if rest:
             raise LayoutError(f"da_cell: no place for {rest}")
@@ -692,6 +699,17 @@ class Strip:
         self.column_width = snap(WALL + 1.4 + longest + DUMMY_GAP + 0.81 + 1.9 + WALL)
         self.strap_y = snap(self.stopper_centre(row_top))
         self.local_y = snap(self.strap_y - 0.5 + STACK + 1.11)
+
+        # M2's gate snubber: its rsil stands on the gate bus left of Rgd, its MIM over the row's left half
+        if plan.snubber:
+            d_offset = WALL + 1.4 + row_length(m2_fingers) / 2
+            self.snubber_x = snap(-SNUBBER_OFFSET - plan.snubber.um("w"))
+            right = d_offset + self.snubber_x - 0.1 - 1.11
+            self.snubber_w = snap(right - 0.6)
+            area = plan.snubber_cap.um("w") * plan.snubber_cap.um("l")
+            self.snubber_l = snap(area / self.snubber_w)
+            self.snubber_y = snap(row_top + 1.3)
+            self.local_y = max(self.local_y, snap(self.snubber_y + self.snubber_l + CAP_GAP))
         area = plan.local_bypass.um("w") * plan.local_bypass.um("l")
         self.local_w = snap(self.column_width - 1.2)
         self.local_l = snap(area / self.local_w)
@@ -859,6 +877,25 @@ class Strip:
             avoid.append((stack_x - TM1_SPACE - 0.3, stack_x + STACK + TM1_SPACE + 0.3))
         return cap, m5, avoid
 
+    def gate_snubber(self, column, d, row_top):
+        """M2's gate snubber: its rsil on the gate bus, the MIM over the row reaching the left wall."""
+        c, plan = self.c, self.cell_plan
+        if column.d_plane[3] + 0.6 + 0.6 > self.snubber_y:
+            raise LayoutError("the snubber's plate would reach the drain collector")
+        cell = self.resistor(plan.snubber)
+        head = min(box[1] for box in boxes(cell, "GatPoly"))
+        rsil = c.place(cell, d + self.snubber_x, row_top + 0.53 + 0.3 - head)
+        near = rsil.box("M1", 0)
+        c.rect("M1", near[0], row_top + 0.25, near[2], near[3])
+        far = self.contact_vias(rsil.box("M1", 1))
+        stack_x = snap((far[0] + far[2]) / 2 - STACK / 2)
+        cap = self.cmim(plan.snubber_cap, column.x0 + 0.6, self.snubber_w, self.snubber_l, y=self.snubber_y, tie=False)
+        plate = cap.box("TM1", 0)
+        if not plate[1] <= far[1] and far[1] + STACK <= plate[3]:
+            raise LayoutError("the snubber's top plate does not reach its resistor's contact")
+        self.top_plate_stack(cap, stack_x, far[1], "M2")
+        return cap
+
     def gain_cell(self, x0, number):
         c, plan, record = self.c, self.cell_plan, self.record
         load = f"cell{number}"
@@ -906,6 +943,8 @@ class Strip:
             c.vias("V1", *far)
         gate_end = far[0]
         y_lo, y_hi = (far[1] + far[3]) / 2 - 0.5, (far[1] + far[3]) / 2 + 0.5
+        if plan.snubber:
+            self.gate_snubber(column, d, row_top)
         if abs((y_lo + y_hi) / 2 - self.strap_y) > GRID:
             raise LayoutError(f"gain cell {number}: the gate2 strap is at {(y_lo + y_hi) / 2:.3f} um, {self.strap_y:.3f} um planned")
 

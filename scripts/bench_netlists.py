@@ -13,8 +13,10 @@ CORE_VG2_PARAMETER = "lvg2"
 VG2_PORT = "vg2"
 M2_NAME = "XM2"
 M2_MODEL = "sg13_lv_nmos"
+GATE_RESISTOR_MODEL = "rsil"
 
-# The extracted core with its drawn ground, which scripts/split_ground.py writes in the build
+# The extracted core with its drawn ground, which scripts/split_ground.py writes in the build;
+# its wired form takes the same wiring parameters as the wired cell
 GROUNDED_CORE = "da_core_grounded"
 
 
@@ -127,55 +129,40 @@ def wired_cell():
     found = [index for index, line in enumerate(lines) if line.split()[:1] == [M2_NAME]]
     if len(found) != 1:
         raise NetlistError(f"{source}: {len(found)} instances named {M2_NAME}, expected 1")
-    index = found[0]
-    words = split_words(lines[index])
+    words = split_words(lines[found[0]])
     if M2_MODEL not in words:
-        raise NetlistError(f"{source}: {M2_NAME} is not an {M2_MODEL}: {lines[index]!r}")
+        raise NetlistError(f"{source}: {M2_NAME} is not an {M2_MODEL}: {lines[found[0]]!r}")
     if len(words) < 6:
-        raise NetlistError(f"{source}: {M2_NAME} has no four terminals: {lines[index]!r}")
+        raise NetlistError(f"{source}: {M2_NAME} has no four terminals: {lines[found[0]]!r}")
     gate = words[2]
     if gate == VG2_PORT:
         raise NetlistError(f"{source}: {M2_NAME}'s gate is the {VG2_PORT} pin, with no bypass ahead of it")
 
-    # put the wiring between whatever drives M2's gate and the gate itself
-    words[2] = "m2_gate"
+    # find the resistor that feeds M2's gate bus from the local bypass, apart from the gate's snubber
+    resistors = [index for index, line in enumerate(lines) if is_instance(line)
+                 and instance_parts(line)[2] == GATE_RESISTOR_MODEL and gate in instance_parts(line)[1][:2]]
+    feeds = [index for index in resistors if not is_snubber(lines, lines[index], gate)]
+    if len(feeds) != 1:
+        raise NetlistError(f"{source}: {len(feeds)} resistors feed {M2_NAME}'s gate from the bypass, expected 1")
+    name, nodes, subcircuit, parameters = instance_parts(lines[feeds[0]])
+    bypass = [node for node in nodes[:2] if node != gate][0]
+
+    # put the strap between the local bypass and that resistor, as the layout draws it
+    nodes = ["gate2_strap" if node == bypass else node for node in nodes]
     wiring = [
         "",
-        "* wiring from the local bypass to M2's gate bus",
-        f"Lgate {gate} m2_gate {{{CELL_GATE_PARAMETER}}}",
+        "* strap from the local bypass to M2's gate resistor",
+        f"Lgate {bypass} gate2_strap {{{CELL_GATE_PARAMETER}}}",
     ]
-    return source, lines[:index] + [" ".join(words)] + wiring + lines[index + 1:]
+    index = feeds[0]
+    return source, lines[:index] + [instance_line(name, nodes, subcircuit, parameters)] + wiring + lines[index + 1:]
 
 
-def wired_core():
-    source, lines = read_subcircuit("da_core")
-    _, cell_lines = read_subcircuit("da_cell")
-    cell_ports = header_ports(cell_lines[0])
-    if VG2_PORT not in cell_ports:
-        raise NetlistError(f"da_cell has no {VG2_PORT} port: {cell_lines[0]!r}")
-    vg2_index = cell_ports.index(VG2_PORT)
-
-    lines = renamed(lines, "da_core", "da_core_wired", [f"{CORE_VG2_PARAMETER}=0.3n", f"{CELL_GATE_PARAMETER}=0"])
-
-    # reach each cell's vg2 pin through its own wiring
-    result = []
-    cells = 0
-    for line in lines:
-        if is_instance(line) and instance_parts(line)[2] == "da_cell":
-            name, nodes, _, parameters = instance_parts(line)
-            if len(nodes) != len(cell_ports):
-                raise NetlistError(f"{source}: {name} has {len(nodes)} nodes, da_cell has {len(cell_ports)} ports")
-            pin = f"{VG2_PORT}_{name.lower()}"
-            result.append(f"L{VG2_PORT}_{name.lower()} {nodes[vg2_index]} {pin} {{{CORE_VG2_PARAMETER}}}")
-            nodes[vg2_index] = pin
-            parameters = parameters + [f"{CELL_GATE_PARAMETER}={{{CELL_GATE_PARAMETER}}}"]
-            result.append(instance_line(name, nodes, "da_cell_wired", parameters))
-            cells += 1
-        else:
-            result.append(line)
-    if cells == 0:
-        raise NetlistError(f"{source}: no da_cell instance")
-    return source, result
+def is_snubber(lines, line, gate):
+    """A resistor from M2's gate to a node that nothing but one capacitor uses."""
+    far = [node for node in instance_parts(line)[1][:2] if node != gate][0]
+    users = [other for other in lines if is_instance(other) and far in instance_parts(other)[1][:2]]
+    return len(users) == 2 and any(instance_parts(other)[2] == "cap_cmim" for other in users)
 
 
 def skin_line(name):
@@ -186,18 +173,15 @@ def skin_line(name):
     return source, substituted(lines, {"inductor_q10": ("inductor_skin", [])})
 
 
-def amplifier(new, wired, skin, grounded=False):
+def amplifier(new, skin, core=None, wired=False):
+    """pearl_ladder renamed, with the skin-effect lines and another form of the core where asked."""
     source, lines = read_subcircuit("pearl_ladder")
     parameters = [f"{CORE_VG2_PARAMETER}=0.3n", f"{CELL_GATE_PARAMETER}=0"] if wired else []
     lines = renamed(lines, "pearl_ladder", new, parameters)
     replacements = {}
-    if grounded:
-        replacements["da_core"] = (GROUNDED_CORE, [])
-    if wired:
-        replacements["da_core"] = ("da_core_wired", [
-            f"{CORE_VG2_PARAMETER}={{{CORE_VG2_PARAMETER}}}",
-            f"{CELL_GATE_PARAMETER}={{{CELL_GATE_PARAMETER}}}",
-        ])
+    if core:
+        replacements["da_core"] = (core, [f"{CORE_VG2_PARAMETER}={{{CORE_VG2_PARAMETER}}}",
+                                          f"{CELL_GATE_PARAMETER}={{{CELL_GATE_PARAMETER}}}"] if wired else [])
     if skin:
         replacements["gate_line"] = ("gate_line_skin", [])
         replacements["drain_line"] = ("drain_line_skin", [])
@@ -209,14 +193,15 @@ def amplifier(new, wired, skin, grounded=False):
 
 VARIANTS = {
     "da_cell_wired.sp": wired_cell,
-    "da_core_wired.sp": wired_core,
     "gate_line_skin.sp": lambda: skin_line("gate_line"),
     "drain_line_skin.sp": lambda: skin_line("drain_line"),
-    "pearl_ladder_skin.sp": lambda: amplifier("pearl_ladder_skin", wired=False, skin=True),
-    "pearl_ladder_wired.sp": lambda: amplifier("pearl_ladder_wired", wired=True, skin=False),
-    "pearl_ladder_wired_skin.sp": lambda: amplifier("pearl_ladder_wired_skin", wired=True, skin=True),
-    "pearl_ladder_ground.sp": lambda: amplifier("pearl_ladder_ground", wired=False, skin=False, grounded=True),
-    "pearl_ladder_ground_skin.sp": lambda: amplifier("pearl_ladder_ground_skin", wired=False, skin=True, grounded=True),
+    "pearl_ladder_skin.sp": lambda: amplifier("pearl_ladder_skin", skin=True),
+    "pearl_ladder_ground.sp": lambda: amplifier("pearl_ladder_ground", skin=False, core=GROUNDED_CORE),
+    "pearl_ladder_ground_skin.sp": lambda: amplifier("pearl_ladder_ground_skin", skin=True, core=GROUNDED_CORE),
+    "pearl_ladder_ground_wired.sp": lambda: amplifier("pearl_ladder_ground_wired", skin=False,
+                                                      core=GROUNDED_CORE + "_wired", wired=True),
+    "pearl_ladder_ground_wired_skin.sp": lambda: amplifier("pearl_ladder_ground_wired_skin", skin=True,
+                                                           core=GROUNDED_CORE + "_wired", wired=True),
 }
 
 

@@ -57,27 +57,20 @@ def test_netlist_says_it_is_generated(name):
 
 # Variants
 
-def test_wired_cell_puts_the_wiring_at_m2_gate(written):
+def test_wired_cell_puts_the_strap_between_bypass_and_gate_resistor(written):
     folder, _ = written
     product = subcircuit_lines(ROOT / "circuits" / "da_cell.sp")
     lines = subcircuit_lines(folder / "da_cell_wired.sp")
-    product_m2 = next(line.split() for line in product if line.startswith("XM2 "))
-    m2 = next(line.split() for line in lines if line.startswith("XM2 "))
+    product_rgd = next(line.split() for line in product if line.startswith("XRgd "))
+    rgd = next(line.split() for line in lines if line.startswith("XRgd "))
     wiring = next(line.split() for line in lines if line.startswith("Lgate "))
-    assert wiring[1:] == [product_m2[2], m2[2], "{lgate}"]
-    assert m2[:2] + m2[3:] == product_m2[:2] + product_m2[3:]
+    assert wiring[1:] == [product_rgd[1], rgd[1], "{lgate}"]
+    assert rgd[2:] == product_rgd[2:]
+
+    # M2's gate and its snubber stay on the gate bus, past the strap
+    for name in ("XM2 ", "XRsn ", "XCsn "):
+        assert next(line for line in lines if line.startswith(name)) == next(line for line in product if line.startswith(name))
     assert lines[0].split()[1] == "da_cell_wired" and "lgate=0" in lines[0]
-
-
-def test_wired_core_reaches_each_cell_vg2_through_its_own_wiring(written):
-    folder, _ = written
-    lines = subcircuit_lines(folder / "da_core_wired.sp")
-    cells = [line.split() for line in lines if line.split()[-2:-1] == ["da_cell_wired"]]
-    wires = [line.split() for line in lines if line.startswith("Lvg2_")]
-    assert len(cells) == len(wires) == 4
-    for cell, wire in zip(cells, wires):
-        assert wire[1] == "vg2" and wire[2] == cell[3] and wire[3] == "{lvg2}"
-        assert cell[-1] == "lgate={lgate}"
 
 
 @pytest.mark.parametrize("name", ["gate_line_skin.sp", "drain_line_skin.sp"])

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ladder.block import CAP_SERIES_OHM, PASSIVES, PORTS, Capacitor, Termination, read_admittance, read_block
+from ladder.block import CAP_SERIES_OHM, PASSIVES, PORTS, Capacitor, PortBlock, Termination, read_admittance, read_block
 from ladder.cell import NAMES, Degeneration, GateNetwork, cell_admittance, fit_cell
 from ladder.errors import MeasurementError
 from ladder.model import (CELLS, Z0, abcd_to_s, admittance_to_abcd, chain_to_admittance, db, diagonal,
@@ -42,8 +42,9 @@ GATE_NETWORK = GateNetwork(22.0, 56.0, 1.95e-12)
 BLOCK_FREQ_HZ = np.linspace(0.5e9, 20e9, 40)
 GATE_TERMINATION = Termination(50.0, 20e-12, 9e-15, 0.27e-3)
 DRAIN_TERMINATION = Termination(49.9, 20.1e-12, 5e-15, 2.5e-6)
-ONE_PORTS = {"arm_gate": Capacitor(51.4e-15, 0.055), "arm_drain": Capacitor(58.7e-15, 0.055),
-             "port": Capacitor(10e-12, 0.055)}
+ARMS = {"gend_arm": Capacitor(51.4e-15, 0.055), "dend_arm": Capacitor(58.7e-15, 0.055)}
+PORT_BLOCKS = {("rfin", "gin"): PortBlock(Capacitor(10e-12, 0.055), 23e-15, 67e-15),
+               ("rfout", "dout"): PortBlock(Capacitor(10.2e-12, 0.06), 24e-15, 66e-15)}
 
 
 def two_port_s(chain, keep):
@@ -217,7 +218,7 @@ def test_fit_recovers_known_cell(label, known):
 # Block files
 
 def block_admittance(freq):
-    """Y of the block's ten taps and line ends: known cells and terminations, nothing between them."""
+    """Y of the block: known cells, terminations, arm capacitors and port blocks, nothing between them."""
     omega = 2 * np.pi * freq
     y = np.zeros((len(freq), len(PORTS), len(PORTS)), dtype=complex)
     for k in range(CELLS):
@@ -226,12 +227,20 @@ def block_admittance(freq):
         y[np.ix_(range(len(freq)), taps, taps)] = cell_admittance(cell, omega, DEGENERATION, GATE_NETWORK)
     y[:, PORTS.index("gend"), PORTS.index("gend")] = GATE_TERMINATION.admittance(omega)
     y[:, PORTS.index("dend"), PORTS.index("dend")] = DRAIN_TERMINATION.admittance(omega)
+    for node, arm in ARMS.items():
+        y[:, PORTS.index(node), PORTS.index(node)] = 1 / arm.impedance(omega)
+    for (port, line), block in PORT_BLOCKS.items():
+        p, q = PORTS.index(port), PORTS.index(line)
+        y_series = 1 / block.series.impedance(omega)
+        y[:, p, p] = y_series + 1j * omega * block.c_port
+        y[:, q, q] = y_series + 1j * omega * block.c_line
+        y[:, p, q] = y[:, q, p] = -y_series
     return y
 
 
 def passive_admittances(freq):
     omega = 2 * np.pi * freq
-    admittances = {name: 1 / capacitor.impedance(omega) for name, capacitor in ONE_PORTS.items()}
+    admittances = {}
     admittances["degeneration"] = 1 / DEGENERATION.rs + 1 / (CAP_SERIES_OHM + 1 / (1j * omega * DEGENERATION.cs))
     admittances["gate_network"] = 1 / GATE_NETWORK.impedance(omega)
     return admittances
@@ -267,16 +276,20 @@ def test_block_reader_returns_known_parts(tmp_path):
         "drain termination": (block.termination_drain.rt, block.termination_drain.ct, block.termination_drain.cp),
         "gate-line arm": (block.arm_gate.c,),
         "drain-line arm": (block.arm_drain.c,),
-        "port block": (block.port.c,),
+        "input port block": (block.port_in.series.c, block.port_in.c_port, block.port_in.c_line),
+        "output port block": (block.port_out.series.c, block.port_out.c_port, block.port_out.c_line),
         "degeneration": (block.degeneration.rs, block.degeneration.cs),
         "gate network": (block.gate_network.rgd, block.gate_network.rgx, block.gate_network.cl),
     }
     known = {
         "gate termination": (GATE_TERMINATION.rt, GATE_TERMINATION.ct, GATE_TERMINATION.cp),
         "drain termination": (DRAIN_TERMINATION.rt, DRAIN_TERMINATION.ct, DRAIN_TERMINATION.cp),
-        "gate-line arm": (ONE_PORTS["arm_gate"].c,),
-        "drain-line arm": (ONE_PORTS["arm_drain"].c,),
-        "port block": (ONE_PORTS["port"].c,),
+        "gate-line arm": (ARMS["gend_arm"].c,),
+        "drain-line arm": (ARMS["dend_arm"].c,),
+        "input port block": tuple(getattr(PORT_BLOCKS[("rfin", "gin")], name) if name != "series"
+                                  else PORT_BLOCKS[("rfin", "gin")].series.c for name in ("series", "c_port", "c_line")),
+        "output port block": tuple(getattr(PORT_BLOCKS[("rfout", "dout")], name) if name != "series"
+                                   else PORT_BLOCKS[("rfout", "dout")].series.c for name in ("series", "c_port", "c_line")),
         "degeneration": (DEGENERATION.rs, DEGENERATION.cs),
         "gate network": (GATE_NETWORK.rgd, GATE_NETWORK.rgx, GATE_NETWORK.cl),
     }
@@ -307,7 +320,7 @@ def put_word_in_row(path):
 
 @pytest.mark.parametrize("damage, name, message", [
     (Path.unlink, "drive_g1.dat", r"drive_g1\.dat: no such file"),
-    (truncate_last_row, "drive_g1.dat", r"drive_g1\.dat: line 41 has \d+ values, the header has 21 columns"),
+    (truncate_last_row, "drive_g1.dat", r"drive_g1\.dat: line 41 has \d+ values, the header has 33 columns"),
     (drop_last_rows, "drive_g1.dat", r"drive_g2\.dat: its frequencies differ from those of drive_g1\.dat"),
     (put_word_in_row, "drive_g1.dat", r"drive_g1\.dat: line 4 is not numeric"),
     (Path.unlink, "passives.dat", r"passives\.dat: no such file"),
@@ -323,8 +336,8 @@ def test_damaged_block_fails_naming_its_file(tmp_path, damage, name, message):
 
 def test_admittance_reader_needs_every_drive(tmp_path):
     write_block(tmp_path)
-    (tmp_path / "drive_dend.dat").unlink()
-    with pytest.raises(MeasurementError, match=r"drive_dend\.dat: no such file") as error:
+    (tmp_path / "drive_dend_arm.dat").unlink()
+    with pytest.raises(MeasurementError, match=r"drive_dend_arm\.dat: no such file") as error:
         read_admittance(tmp_path)
     print(f"last drive missing: {error.value}")
 
@@ -344,7 +357,7 @@ def test_plan_reads_the_planned_sizes():
                               ("drain", plan.drain, parameter(circuits / "drain_line.sp", "ld"))):
         ratios = [value / unit for value in line.series]
         print(f"{label} line: sections {', '.join(f'{ratio:.3g}' for ratio in ratios)} of {unit * 1e9:g} nH, "
-              f"arms {line.arm_inductance / unit:.3g} of it")
+              f"arm {line.arm_inductance / unit:.3g} of it")
         assert ratios == pytest.approx([0.8, 1, 1, 1, 0.8], rel=1e-12)
         assert line.arm_inductance / unit == pytest.approx(0.533, rel=1e-12)
     print(f"choke {plan.choke * 1e9:g} nH")
