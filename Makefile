@@ -39,7 +39,7 @@ $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION):
 	$(PYTHON_EXE) -m pip install -q --disable-pip-version-check --target $(LAYOUT_LIB) gdstk==$(GDSTK_VERSION)
 	touch $@
 
-$(CORE_GDS): layout/da_core.py circuits/da_core.sp circuits/da_cell.sp circuits/cascode_bias.sp circuits/mirror_bias.sp circuits/termination.sp $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION)
+$(CORE_GDS): layout/da_core.py circuits/da_core.sp circuits/da_cell.sp circuits/cascode_bias.sp circuits/mirror_bias.sp circuits/ibias_clamp.sp circuits/termination.sp $(LAYOUT_LIB)/.gdstk-$(GDSTK_VERSION)
 	mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp PYTHONPATH=$(LAYOUT_LIB) $(PYTHON_EXE) layout/da_core.py
 

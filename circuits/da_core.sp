@@ -11,6 +11,7 @@ X4 g4 d4 vg2 vss da_cell
 * bias
 Xcascode vdd vg2 vss cascode_bias
 Xmirror ibias vg2 gend vss mirror_bias
+Xclamp ibias vg2 vdd vss ibias_clamp
 
 * line ends
 Xtermg gend vss termination
