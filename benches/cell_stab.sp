@@ -11,6 +11,11 @@ Cascode-gate loop and output impedance of da_cell
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 0.5m
 
+* start the operating point with the bias net at 0.8 V: from 0 V its only
+* paths to ground are transistors that are off, and Newton throws it to
+* absurd voltages (doc/notes/operating-point.md)
+.nodeset v(ibias)=0.8
+
 * gate on 25 ohm, biased from the mirror
 Xmirror ibias vg2 gbias 0 mirror_bias
 Lgfeed gbias g 1u
@@ -38,6 +43,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* tighten the tolerance, because Newton from the nodeset stops up to 0.1%
+* of the cell current short of the bias point at the default 1e-3
+option reltol=1e-4
 
 * sweep the wiring at M2's gate; the post step expects these three values
 foreach ph 0 50 100

@@ -16,6 +16,11 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 0.5m
 Ibias_skin vdd ibias_skin 0.5m
 
+* start the operating point with the bias net at 0.8 V: from 0 V its only
+* paths to ground are transistors that are off, and Newton throws it to
+* absurd voltages (doc/notes/operating-point.md)
+.nodeset v(ibias)=0.8 v(ibias_skin)=0.8
+
 * 0.2 V pulse of 20 ps with 5 ps edges at 1 ns, behind 50 ohm
 Vkick kick 0 dc 0 pulse(0 0.2 1n 5p 5p 20p 1)
 Rs kick p1 50

@@ -7,6 +7,11 @@ Block simulation of da_core for the model
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 0.5m
 
+* start the operating point with the bias net at 0.8 V: from 0 V its only
+* paths to ground are transistors that are off, and Newton throws it to
+* absurd voltages (doc/notes/operating-point.md)
+.nodeset v(ibias)=0.8
+
 * DC paths of the lines, open from 0.5 GHz up
 Lg1 gend g1 1m
 Lg2 gend g2 1m
@@ -47,6 +52,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
+
+* tighten the tolerance, because Newton from the nodeset stops up to 0.1%
+* of the cell current short of the bias point at the default 1e-3
+option reltol=1e-4
 
 * one AC run for each driven source
 foreach port g1 g2 g3 g4 d1 d2 d3 d4 gend dend

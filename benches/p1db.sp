@@ -11,6 +11,11 @@ Output compression of pearl-ladder at 6 GHz
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 0.5m
 
+* start the operating point with the bias net at 0.8 V: from 0 V its only
+* paths to ground are transistors that are off, and Newton throws it to
+* absurd voltages (doc/notes/operating-point.md)
+.nodeset v(ibias)=0.8
+
 * 6 GHz source behind 50 ohm, 50 ohm load
 Vs src 0 dc 0 sin(0 {amp} 6e9)
 Rs src p1 50

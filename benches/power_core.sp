@@ -8,6 +8,11 @@ Supply power of pearl-ladder with the drawn core
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 0.5m
 
+* start the operating point with the bias net at 0.8 V: from 0 V its only
+* paths to ground are transistors that are off, and Newton throws it to
+* absurd voltages (doc/notes/operating-point.md)
+.nodeset v(ibias)=0.8
+
 * quiet 50 ohm ports
 Rsource p1 0 50
 Rload p2 0 50
