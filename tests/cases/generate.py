@@ -69,6 +69,33 @@ SKIN_S = {"S_3_3": 0.5, "S_4_3": 2.0, "S_3_4": 0.1, "S_4_4": 0.5}
 SP_POINTS = 400
 SP_SWEEP_HZ = (0.1e9, 40e9)
 
+# Start-up: five sequences on uneven 1, 2.5 and 1.5 ns steps to 500 ns; in each one gate bumps to its peak
+# at 100 ns and the others to 90% of it, the cells and the replica rise to their currents and vg2 to its
+# operating point plus an offset
+STARTUP_STEPS_S = (1.0e-9, 2.5e-9, 1.5e-9)
+STARTUP_STOP_S = 500e-9
+STARTUP_TAU_S = 10e-9
+STARTUP_UNSETTLED_TAU_S = 300e-9
+STARTUP_PEAK_S = 100e-9
+STARTUP_WIDTH_S = 20e-9
+STARTUP_VG2_V = 1.2
+STARTUP_GATES = ["gate_replica", "gate1", "gate2", "gate3", "gate4"]
+STARTUP_SEQUENCES = {
+    # name: gate that peaks, its peak in V, the four cell currents in mA, vg2 offset in mV,
+    # bias current in mA and the part of it that misses the replica in uA
+    "early": ("gate_replica", 1.25, (5.10, 4.90, 5.00, 4.80), 2.0, 0.5, 0.25),
+    "early_1us": ("gate2", 1.30, (5.15, 5.05, 4.95, 4.90), -3.0, 0.5, 0.5),
+    "late": ("gate3", 0.80, (4.85, 5.00, 5.00, 5.10), 1.0, 0.5, 0.75),
+    "early_1ma": ("gate4", 1.40, (10.2, 9.9, 10.0, 10.0), -1.0, 1.0, 1.5),
+    "early_1ma_1us": ("gate_replica", 1.35, (9.7, 10.1, 10.0, 10.0), 2.5, 1.0, 2.0),
+}
+
+# Start-up sweeps: supply 0 to 1.2 V in 5 mV steps, one gate peaking at a given supply
+STARTUP_SUPPLY_STEP_V = 5e-3
+STARTUP_SUPPLY_POINTS = 241
+STARTUP_SUPPLY_WIDTH_V = 0.1
+STARTUP_SWEEPS = {"sweep": ("gate_replica", 1.10, 0.60), "sweep_1ma": ("gate1", 1.45, 0.90)}
+
 # Broken files: two good rows, then each damaged one way
 GOOD_WRDATA = [[1e9, 0.5, 0.1], [2e9, 0.4, 0.2]]
 BROKEN_WRDATA = {
@@ -168,6 +195,39 @@ def power(folder):
     write_wrdata(folder, "power_unsettled.dat", "time", time, {"supply_current": current})
 
 
+def startup(folder):
+    # step unevenly, 1, 2.5 and 1.5 ns in turn, so every third point lands on a multiple of 5 ns
+    steps = np.resize(np.array(STARTUP_STEPS_S), int(round(STARTUP_STOP_S / sum(STARTUP_STEPS_S))) * 3)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    bump = np.exp(-(((time - STARTUP_PEAK_S) / STARTUP_WIDTH_S) ** 2))
+
+    def rise(final, tau=STARTUP_TAU_S):
+        return final * (1 - np.exp(-time / tau))
+
+    def sequence(peak_gate, peak_v, cells_ma, offset_mv, bias_ma, loss_ua, cell_tau):
+        vectors = {gate: (1.0 if gate == peak_gate else 0.9) * peak_v * bump for gate in STARTUP_GATES}
+        vectors["vg2"] = rise(STARTUP_VG2_V + offset_mv * 1e-3)
+        vectors["vg2_op"] = np.full_like(time, STARTUP_VG2_V)
+        for cell, current_ma in enumerate(cells_ma, start=1):
+            vectors[f"cell{cell}"] = rise(current_ma * 1e-3, cell_tau)
+        vectors["replica"] = rise(bias_ma * 1e-3 - loss_ua * 1e-6)
+        return vectors
+
+    for name, values in STARTUP_SEQUENCES.items():
+        write_wrdata(folder, f"startup_{name}.dat", "time", time, sequence(*values, STARTUP_TAU_S))
+
+    # the first sequence with the cells still rising at the end
+    vectors = sequence(*STARTUP_SEQUENCES["early"], STARTUP_UNSETTLED_TAU_S)
+    write_wrdata(folder, "startup_unsettled.dat", "time", time, vectors)
+
+    # supply sweeps
+    supply = np.arange(STARTUP_SUPPLY_POINTS) * STARTUP_SUPPLY_STEP_V
+    for name, (peak_gate, peak_v, at_v) in STARTUP_SWEEPS.items():
+        shape = np.exp(-(((supply - at_v) / STARTUP_SUPPLY_WIDTH_V) ** 2))
+        vectors = {gate: (1.0 if gate == peak_gate else 0.9) * peak_v * shape for gate in STARTUP_GATES}
+        write_wrdata(folder, f"startup_{name}.dat", "v-sweep", supply, vectors)
+
+
 def impedances(folder):
     # series RLC gate loop
     freq = np.arange(10, 601) * 0.1e9
@@ -240,7 +300,7 @@ def broken(folder):
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     folder.mkdir(parents=True, exist_ok=True)
-    for case in (noise, p1db, power, impedances, constant_two_port, kicks, datasheet, broken):
+    for case in (noise, p1db, power, startup, impedances, constant_two_port, kicks, datasheet, broken):
         case(folder)
 
 

@@ -23,6 +23,9 @@ change to the circuits or the layout.
 | `zout_dip_positive.dat`, `zout_dip_negative.dat` | 100 fF across 2 mS less a 5 GHz wide Gaussian dip, to +1 mS at 40 GHz or -1 mS at 60 GHz, 0.1 to 100 GHz | `generate.py` |
 | `datasheet_sp_*.s2p` | one Touchstone file for each locked corner, S21 of 6 to 9.25 dB by corner with a 100 ps delay, S11 = 0.3, S22 = 0.2, S12 = 0.05, at 0.1 GHz and 1 to 40 GHz | `generate.py` |
 | `sp_skin_constant.dat` | constant S33 = S44 = 0.5, S43 = 2, S34 = 0.1 (K = 1.25625, delta = 0.05), 0.1 to 40 GHz | `generate.py` |
+| `startup_early.dat`, `startup_early_1us.dat`, `startup_late.dat`, `startup_early_1ma.dat`, `startup_early_1ma_1us.dat` | five start-up sequences, 1, 2.5 and 1.5 ns steps to 500 ns: one M1 gate bumps to 0.80 to 1.40 V at 100 ns and the others to 90% of it, the four cells rise to currents up to 4% from 5 or 10 mA, the replica to its bias current less 0.25 to 2 uA and vg2 to 1.2 V plus an offset of -3 to +2.5 mV, with 10 ns time constants | `generate.py` |
+| `startup_unsettled.dat` | as `startup_early.dat` with the cells rising with 300 ns, still moving at the end | `generate.py` |
+| `startup_sweep.dat`, `startup_sweep_1ma.dat` | supply swept from 0 to 1.2 V in 5 mV steps, one M1 gate peaking at 1.10 V at 0.6 V or 1.45 V at 0.9 V, the others at 90% of it | `generate.py` |
 | `kick_damped.dat` | 10 GHz ringing from 1 ns on a drifting level, decaying with 2 ns (`out_q10`) and 2.5 ns (`out_skin`), undamped `tank`, 4 and 6 ps steps to 11.5 ns | `generate.py` |
 | `kick_undamped.dat` | as above with `out_q10` undamped and `out_skin` decaying with 2 ns | `generate.py` |
 | `kick_tank_damped.dat` | as `kick_damped.dat` with the `tank` decaying with 5 ns | `generate.py` |
