@@ -5,6 +5,7 @@ Stability of pearl-ladder with gate wiring
 .include benches/netlists/drain_line_skin.sp
 .include circuits/cascode_bias.sp
 .include circuits/mirror_bias.sp
+.include circuits/ibias_clamp.sp
 .include circuits/termination.sp
 .include benches/netlists/da_cell_wired.sp
 .include benches/netlists/da_core_wired.sp
