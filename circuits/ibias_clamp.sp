@@ -7,21 +7,21 @@
 XMf vdd ibias ref vss sg13_lv_nmos w=0.3u l=6u ng=1
 XRref ref vss vss rhigh w=0.5u l=60u
 
-* releases the clamp once vg2 is within about 0.2 V of ibias, which tracks the
-* replica cascode's own need; a vg2 threshold alone leaves the slow corners
-* unclamped between 0.5 and 0.85 V
+* releases the clamp as vg2 nears ibias, where the replica's cascode starts to
+* carry the bias current; a vg2 threshold alone lets go at 0.3 to 0.5 V, far
+* below the 0.86 V the replica needs at slow_cold and 1 mA
 XMrel gate vg2 ref vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * about 2 Mohm holds the clamp gate at ibias with no supply; 0.3 uA is all
 * the input loses in normal operation
 XRup ibias gate vss rhigh w=0.5u l=680u
 
-* 0.34 pF against the clamp's 50 fF of gate lets the gate follow a 1 ns
-* bias edge, which 0.5 mA slews at 0.8 V/ns
+* 0.34 pF lets the clamp gate follow a 1 ns bias edge, which 0.5 mA slews at
+* 0.8 V/ns; 37.5 fF let ibias overshoot to 1.8 V at 1 mA
 XCup ibias gate cap_cmim w=15u l=15u
 
-* stacked pair holds 1 mA at about 1.15 V, and leaks under 0.2 uA at the
-* 0.2 to 0.4 V the released gate sits at
+* stacked pair holds 1 mA at 1.07 V or less, and leaks at most 0.11 uA at the
+* 0.21 to 0.27 V its released gate rests at with 0.5 mA
 XMc1 ibias gate mid vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMc2 mid gate vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 .ends ibias_clamp

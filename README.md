@@ -14,7 +14,7 @@ pearl-ladder is a 1 to 12 GHz distributed amplifier on IHP SG13G2, the broadband
                 +-- Rterm_d --||-- vss
 ```
 
-Drain current enters through a 30 nH choke at the reverse end of the drain line, so no DC flows in either termination. The cell current is set by a cascoded replica of one cell at 1/10 width, with its own degeneration, fed with 0.5 mA from the testbench. The core (the four cells, both bias blocks and both terminations) is drawn by `layout/da_core.py` and extracted, and the inductors, lines and port blocks stay outside it as models.
+Drain current enters through a 30 nH choke at the reverse end of the drain line, so no DC flows in either termination. The cell current is set by a cascoded replica of one cell at 1/10 width, with its own degeneration, fed with 0.5 mA from the testbench. A clamp on the bias input holds every M1 gate near its normal level while the supply is absent or too low for the replica's cascode, and lets go once vg2 can carry the replica. The core (the four cells, both bias blocks, the clamp and both terminations) is drawn by `layout/da_core.py` and extracted, and the inductors, lines and port blocks stay outside it as models. The drawn core does not hold the clamp yet.
 
 ## Results
 
@@ -64,7 +64,7 @@ S21 at 1, 6 and 12 GHz from the sp bench of the same run:
 
 ![S-parameters at tt](doc/sparams_tt.png)
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. M1's headroom at the slow corners, under its 0.1 V budget, is the only open item. The crossings of the locked corners are recorded in `doc/crossings.md` (extracted core), and `make gate-resistance` shows the drawn gate resistance costing 0.05 dB at 12 GHz at slow_hot (`doc/notes/gate-resistance.md`).
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. M1's headroom at the slow corners, under its 0.1 V budget, is open, and so is the drawing of the bias clamp: until the core is redrawn, its extraction lacks the clamp, and the clamp's figures (`doc/notes/ibias-protection.md`) come from the schematic. The crossings of the locked corners are recorded in `doc/crossings.md` (extracted core), and `make gate-resistance` shows the drawn gate resistance costing 0.05 dB at 12 GHz at slow_hot (`doc/notes/gate-resistance.md`).
 
 ## Running it
 
@@ -112,8 +112,9 @@ Each block is one SPICE subcircuit in `circuits/`, and the reason for each size 
 | da_cell | g d vg2 vss | M1 (80 um) over about 5.5 ohm of rppd with 2.4 pF across it, M2 (160 um), Rgx (rsil, about 56 ohm), 2 pF local bypass, 22 ohm rsil at M2's gate |
 | cascode_bias | vdd vg2 vss | rppd pull-up, three-diode clamp, four 1.35 pF bypasses |
 | mirror_bias | ibias vg2 gbias vss | cascoded replica at 1/10 width in the cells' unit fingers, with ten times the degeneration, gate bypass, 4.7 kohm rppd feed to the gate line |
+| ibias_clamp | ibias vg2 vdd vss | stacked 8 um nMOS pair from ibias to vss, held on from ibias through 2 Mohm of rhigh with 0.34 pF across it, released by a comparator of vg2 against ibias whose reference follower is fed from vdd |
 | termination | t vss | 50 ohm rppd with a 20 pF cap_cmim DC block |
-| da_core | g1 to g4, d1 to d4, gend, dend, ibias, vdd, vss | the four cells, both bias blocks and both terminations; drawn by `layout/da_core.py` |
+| da_core | g1 to g4, d1 to d4, gend, dend, ibias, vdd, vss | the four cells, both bias blocks, the bias clamp and both terminations; drawn by `layout/da_core.py`, which does not draw the clamp yet |
 | gate_line | in t1 t2 t3 t4 end vss | 0.42 nH sections with m-derived ends |
 | drain_line | out t1 t2 t3 t4 end vdd vss | 0.48 nH sections with m-derived ends and the 30 nH choke |
 | inductor_q10 | p n (parameter l) | L with 0.07 ohm/nH of series resistance and a shunt resistor that sets Q to 10 at 10 GHz |
@@ -135,6 +136,7 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 | cell_stab | one cell with 0.3 nH in its vg2 path (parameter `lwire`) and 0, 50 and 100 pH between its local bypass and M2's gate: the cascode-gate loop resistance at resonance and the least real part of its output admittance to 100 GHz, each at the worst wiring |
 | sp_wired | K and delta of the amplifier with 0.3 nH in each vg2 path and 100 pH at each M2's gate, on the worse inductor model |
 | kick | a 20 ps pulse into the amplifier with the same wiring, on both inductor models: the ringing from 9 to 11 ns against that from 2 to 4 ns after the pulse |
+| startup | the highest voltage on any M1 gate, each cell's settled current, the bias current the replica does not get, and vg2 against its operating point, for 0.5 mA applied 100 ns before a 100 ns or 1 us supply ramp, 0.5 mA applied after the supply, 1 mA applied before either ramp, and the supply swept in DC at 0.5 and 1 mA |
 | ramp | each cell's current and vg2 after vdd and the bias current rise together over 100 ns, run by `make crossings` |
 | model | a command (`ladder/model_bench.py`): fits each cell to the extracted core's Y matrix (`model_block.sp`), runs the model and the transistors' S21 (`model_amp.sp`), and prints the largest error at 1, 6 and 12 GHz with the fitted parameters |
 | yield | a command (`ladder/yield_bench.py`) at slow_hot: 30 mismatch samples of the block, 2000 model samples, the share of them with S21 at 12 GHz of at least 5 dB |
@@ -145,6 +147,8 @@ The p1db bench runs each input power for 12 ns and measures over the last 3 ns (
 The wiring inductance and the skin-effect inductor stay out of the product's circuits. The benches reach them through copies in `benches/netlists/`, which `make netlists` writes from `circuits/` with `scripts/bench_netlists.py`. Run it after you change a circuit, because a test fails while a copy is stale.
 
 Four faults are planted by signoff in copies of the project, and each must fail its row. In `signoff/pearl_ladder.toml`, `mirror_ratio` leaves the replica at its old width (cell_current), `gate_bypass_side` moves each cell's local bypass to the vg2 side of Rgx (s21_min), and `drain_taps_reversed` wires the core's drain taps from the output end (model_s21, which the model cannot follow). In `signoff/da_core.toml`, `gate2_bypass_via` drops a via of the drawn bypass (LVS).
+
+Every bench that biases the whole amplifier starts its operating point with `.nodeset v(ibias)=0.8`, because from 0 V the bias net has no path to ground and Newton throws it to absurd voltages (`doc/notes/operating-point.md`). Give a new bench the same line.
 
 The design review and its fixes are in `doc/design_review.rst`, and each design failure met so far is in `doc/notes/`.
 
