@@ -79,6 +79,10 @@ The sp, noise and power rows move by at most 0.0024 dB, 0.0003 dB and 0.012 mW. 
 
 Without the clamp the startup bench reads, at tt, 4.77 V on the M1 gates in the 0.5 mA early sequence with a 100 ns ramp, 7.08 V with a 1 us ramp, 7.64 and 8.91 V at 1 mA, and 8.40 and 9.48 V in the DC sweeps; at slow_cold 5.05 to 9.72 V. Only the late sequence passes.
 
+## Start-up time
+
+The clamp lengthens the start-up. When the supply and 0.5 mA rise together over 100 ns (the ramp bench that `make crossings` runs), the cells reach 95% of their current 677 ns after the start at tt on the schematic, against 316 ns without the clamp. Without it, ibias overshoots to 1.93 V at 92 ns, past the 1.5 V limit, and that overshoot charges the gate line fast. With the clamp, ibias stays at 0.82 V or below, and the gate line, with the 20 pF of its termination and the 10 pF input block behind it, charges through Rfeed's 4.7 kohm from the normal bias level. The cells then read 5.014 mA at 1.0 to 1.1 us, 0.5% short of their settled 5.040 mA, where the bench takes them. The startup bench runs each sequence 1.5 us past its last source for that reason.
+
 ## Alternatives and failures
 
 Each figure in this section is from ngspice on the schematic at the corner named, with the power bench's circuit and the kit's corner models.
