@@ -50,7 +50,7 @@ Settled cell currents in mA, cell 1 after the first sequence of each bias curren
 | slow_cold | 5.0180 | +0.36% | 9.9437 | -0.58% |
 | fast_cold_rc_high | 5.0768 | +1.54% | 10.0476 | +0.48% |
 
-vg2 settles within 0.2 uV of its operating point after every sequence at every corner (1.198, 1.080, 1.308, 1.080 and 1.306 V).
+vg2 settles within 0.2 uV of its operating point after every sequence at every corner (1.198, 1.080, 1.308, 1.080 and 1.306 V). The startup_vg2 row allows 5 mV either way. Moving vg2 by 5 mV moves every M1's VDS by 4.4 mV at tt and 4.9 mV at slow_hot, a twentieth of the 0.1 V headroom budget, and the cell current by under 0.01%, while a vg2 left held down or clamped after start-up would sit far outside it.
 
 Bias current that does not reach the replica, in uA, from the startup bench's settled replica current:
 
