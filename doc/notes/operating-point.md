@@ -54,11 +54,12 @@ With the fix, on the schematic:
 
 | Bench | Corners | Singular matrix | Gmin stepping | r3_cmc warnings |
 |---|---|---|---|---|
-| sp, sp_wired, noise, power, cell_stab, kick, startup | all five | 0 | 0 | 0 |
+| sp, sp_wired, noise, power, p1db, cell_stab, kick, startup | all five | 0 | 0 | 0 |
 | model (block deck) | all five | 0 | 0 | 0 |
-| p1db | all five | 0 | 0 | 0 |
+| yield (block deck) | slow_hot | 0 | 0 | 0 |
+| power_core, in the core's own configuration | tt | 0 | 0 | 0 |
 
-One warning remains in the noise bench, `redefinition of .subckt termination, ignored`. The bench includes `circuits/termination.sp` for its own termination while signoff's cells already define the same subcircuit, so ngspice keeps the first of two identical definitions. It was there before the change and costs nothing. The model bench stops on the schematic before its amplifier deck runs, because its cell fit misses the schematic core's Y by 0.053 of its rms (limit 0.03). It does so with and without the change, and it is meant for the extracted core.
+One warning remains in the noise bench, `redefinition of .subckt termination, ignored`. The bench includes `circuits/termination.sp` for its own termination while signoff's cells already define the same subcircuit, so ngspice keeps the first of two identical definitions. It was there before the change and costs nothing. The model and yield benches stop on the schematic before their amplifier decks run, because the cell fit misses the schematic core's Y (by 0.053 of its rms at tt, limit 0.03). They do so with and without the change, and they are meant for the extracted core.
 
 ## A path in the circuit
 
