@@ -6,7 +6,7 @@ The block `ibias_clamp` (`circuits/ibias_clamp.sp`) keeps the bias input, and wi
 
 A stacked pair of nMOS (XMc1, XMc2) sinks the bias current to vss when its gate is high. With no supply, a 2 Mohm rhigh (XRup) holds that gate at ibias, so the pair clamps ibias at 0.80 to 1.07 V. A 0.34 pF MIM (XCup) carries a bias edge to the gate faster than XRup can.
 
-Once the supply is up, a comparator releases the clamp. XMf, a weak follower fed from vdd, sets a reference about 0.6 V below ibias across XRref. XMrel pulls the clamp gate down to that reference once vg2 comes within a few hundred mV of ibias. That is the point where the replica's M2 can carry the bias current, at every corner and at 0.5 and 1 mA, because both sides of the comparison are gate-source voltages of the same device type at the bias. In normal operation the clamp gate rests at 0.21 to 0.27 V, where the stacked pair leaks at most 0.11 uA, and at 0.29 to 0.39 V with 1 mA, where it leaks at most 1.5 uA.
+Once the supply is up, a comparator releases the clamp. XMf, a weak follower fed from vdd, sets a reference about 0.6 V below ibias across XRref. XMrel pulls the clamp gate down to that reference once vg2 comes within a few hundred mV of ibias. That is the point where the replica's M2 can carry the bias current, at every corner and at 0.5 and 1 mA, because both sides of the comparison are gate-source voltages of the same device type at the bias. At the operating point the clamp gate rests at 0.21 to 0.27 V, where the stacked pair leaks at most 0.11 uA, and at 0.29 to 0.39 V with 1 mA, where it leaks at most 1.5 uA (DC operating point of the power bench's circuit at each corner).
 
 | Device | Nodes | Model | Size | Role |
 |---|---|---|---|---|
