@@ -31,27 +31,25 @@ MODEL_PARAMETERS = (
 OWN_ROW_NETLISTS = {
     "cell_gate_loop": "schematic, wired cell",
     "cell_yout": "schematic, wired cell",
-    "k_min_wired": "schematic, wired cells",
-    "delta_max_wired": "schematic, wired cells",
-    "kick": "schematic, wired cells",
+    "k_min_wired": "extracted core, drawn ground, wired",
+    "delta_max_wired": "extracted core, drawn ground, wired",
+    "kick": "extracted core, drawn ground, wired",
     "cell_current": "extracted core",
     "cell_current_last": "extracted core",
-    "startup_gate_early": "extracted core",
-    "startup_gate_early_1us": "extracted core",
-    "startup_gate_late": "extracted core",
-    "startup_gate_early_1ma": "extracted core",
-    "startup_gate_early_1ma_1us": "extracted core",
-    "startup_gate_sweep": "extracted core",
-    "startup_gate_sweep_1ma": "extracted core",
-    "startup_cells_early": "extracted core",
-    "startup_cells_early_1us": "extracted core",
-    "startup_cells_late": "extracted core",
-    "startup_cells_early_1ma": "extracted core",
-    "startup_cells_early_1ma_1us": "extracted core",
-    "startup_vg2": "extracted core",
     "m1_headroom": "extracted core",
     "rppd_noise": "schematic termination",
+    "wire_current": "drawn wires, extracted core's currents",
 }
+OWN_ROW_NETLISTS.update({name: "extracted core" for name in (
+    "startup_gate_early", "startup_gate_early_1us", "startup_gate_late", "startup_gate_early_1ma",
+    "startup_gate_early_1ma_1us", "startup_gate_sweep", "startup_gate_sweep_1ma", "startup_cells_early",
+    "startup_cells_early_1us", "startup_cells_late", "startup_cells_early_1ma", "startup_cells_early_1ma_1us",
+    "startup_vg2")})
+OWN_ROW_NETLISTS.update({name: "extracted core, drawn ground" for name in (
+    "ground_s21_min", "ground_s21_max", "ground_s11", "ground_s12", "ground_k_min", "ground_delta_max", "ground_nf",
+    "ground_cell1_current", "ground_cell2_current", "ground_cell3_current", "ground_cell4_current", "ground_spread")})
+OWN_ROW_NETLISTS.update({name: "drawn ground network" for name in (
+    "ground_source_inductance", "ground_source_resistance", "ground_return_inductance", "ground_port_substrate")})
 YIELD_FIGURES = (
     ("yield_pct", "Share of samples with S21 at 12 GHz of at least 5 dB", "%"),
     ("s21_12g_nominal_db", "S21 at 12 GHz, nominal cells", "dB"),

@@ -28,11 +28,12 @@ ENVIRONMENT = {"SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.2"}
 DIP_SUSCEPTANCE_S = 2 * math.pi * 60e9 * 100e-15
 DIP_RESISTANCE_OHM = -1e-3 / (1e-6 + DIP_SUSCEPTANCE_S ** 2)
 
-# Cell sweep: the worst gate loop at 50 pH, the worst output at 50 pH
+# Cell sweep: the worst gate loop and the worst output at the middle wiring
+FIRST_PH, MIDDLE_PH, LAST_PH = (f"{wiring}ph" for wiring in GATE_WIRING_PH)
 CELL_STAB_FILES = {
-    "zloop_0ph.dat": "zloop_positive_r.dat", "zloop_50ph.dat": "zloop_negative_r.dat",
-    "zloop_100ph.dat": "zloop_positive_r.dat", "zout_0ph.dat": "zout_rc.dat",
-    "zout_50ph.dat": "zout_dip_negative.dat", "zout_100ph.dat": "zout_dip_positive.dat",
+    f"zloop_{FIRST_PH}.dat": "zloop_positive_r.dat", f"zloop_{MIDDLE_PH}.dat": "zloop_negative_r.dat",
+    f"zloop_{LAST_PH}.dat": "zloop_positive_r.dat", f"zout_{FIRST_PH}.dat": "zout_rc.dat",
+    f"zout_{MIDDLE_PH}.dat": "zout_dip_negative.dat", f"zout_{LAST_PH}.dat": "zout_dip_positive.dat",
 }
 
 # Round the input for 0 dBm output to the 0.25 dB sweep
@@ -69,8 +70,8 @@ POSTS = {
         "gate_loop_f_ghz": (20.0, 0.2),
         "yout_re_min_ms": (-1.0, 1e-4),
         "yout_re_min_ghz": (60.0, 1e-4),
-        "yout_re_min_ms_0ph": (20.0, 1e-4),
-        "yout_re_min_ms_100ph": (1.0, 1e-4),
+        f"yout_re_min_ms_{FIRST_PH}": (20.0, 1e-4),
+        f"yout_re_min_ms_{LAST_PH}": (1.0, 1e-4),
         "zout_re_min_ohm": (DIP_RESISTANCE_OHM, 3e-3),
         "zout_re_min_ghz": (60.0, 1.0),
     }),
@@ -90,7 +91,7 @@ FIGURE_NAMES = {
     "post_power": ["p_mw"],
     "post_p1db": ["op1db_dbm", "drain_drift_mv", "headroom_pout_dbm", "m1_margin_0dbm_v", "m2_margin_0dbm_v", "m2_vds_peak_0dbm_v"],
     "post_cell_stab": ["gate_loop_r_ohm", "gate_loop_f_ghz", "yout_re_min_ms", "yout_re_min_ghz",
-                       "yout_re_min_ms_0ph", "yout_re_min_ms_50ph", "yout_re_min_ms_100ph",
+                       f"yout_re_min_ms_{FIRST_PH}", f"yout_re_min_ms_{MIDDLE_PH}", f"yout_re_min_ms_{LAST_PH}",
                        "zout_re_min_ohm", "zout_re_min_ghz"],
     "post_kick": ["ring_ratio", "ring_ratio_q10", "ring_ratio_skin", "ring_late_mv", "tank_ratio"],
 }
@@ -161,7 +162,7 @@ def test_post_sp_writes_touchstone_with_ports(tmp_path, touchstone):
 @pytest.mark.parametrize("script, present", [
     ("post_sp", {"sp.dat": "sp_tt_first_cut.dat"}),
     ("post_sp_wired", {"sp_wired.dat": "sp_tt_first_cut.dat"}),
-    ("post_cell_stab", {name: case for name, case in CELL_STAB_FILES.items() if name != "zout_100ph.dat"}),
+    ("post_cell_stab", {name: case for name, case in CELL_STAB_FILES.items() if name != f"zout_{LAST_PH}.dat"}),
 ])
 def test_post_with_one_file_missing_fails_with_no_figure(tmp_path, script, present):
     copy_case(present, tmp_path)
@@ -216,11 +217,11 @@ def test_post_sp_on_garbled_data_fails(tmp_path):
 
 @pytest.mark.parametrize("order", ["first", "last"])
 def test_post_cell_stab_picks_the_worst_wiring_in_either_place(tmp_path, order):
-    worst, other = ("0ph", "100ph") if order == "first" else ("100ph", "0ph")
+    worst, other = (FIRST_PH, LAST_PH) if order == "first" else (LAST_PH, FIRST_PH)
     copy_case({
-        f"zloop_{worst}.dat": "zloop_negative_r.dat", "zloop_50ph.dat": "zloop_positive_r.dat",
+        f"zloop_{worst}.dat": "zloop_negative_r.dat", f"zloop_{MIDDLE_PH}.dat": "zloop_positive_r.dat",
         f"zloop_{other}.dat": "zloop_positive_r.dat", f"zout_{worst}.dat": "zout_dip_negative.dat",
-        "zout_50ph.dat": "zout_dip_positive.dat", f"zout_{other}.dat": "zout_rc.dat",
+        f"zout_{MIDDLE_PH}.dat": "zout_dip_positive.dat", f"zout_{other}.dat": "zout_rc.dat",
     }, tmp_path)
     result = run_post("post_cell_stab", tmp_path)
     assert result.returncode == 0, result.stderr
