@@ -4,12 +4,13 @@ Start-up of pearl-ladder from supply and bias sequences
 .include circuits/da_core.sp
 .include circuits/pearl_ladder.sp
 
-* sequence: bias current, when it starts, when the supply ramp starts, ramp time
-.param ib=0.5m t_ib=0 t_vdd=100n ramp=100n
+* sequence: bias current, when it starts, when the supply ramp starts, ramp time,
+* and whether the supply falls instead of rising
+.param ib=0.5m t_ib=0 t_vdd=100n ramp=100n fall=0
 
-* supply and bias current rise from zero; the bias has its own source so that
-* it can lead the supply, and a 10 ns edge
-Vdd vdd 0 dc {vdd} pwl(0 0 {t_vdd + 1p} 0 {t_vdd + ramp} {vdd})
+* supply and bias current rise from zero, or the supply falls with the bias held;
+* the bias has its own source so that it can lead the supply, and a 10 ns edge
+Vdd vdd 0 dc {vdd} pwl(0 {fall * vdd} {t_vdd + 1p} {fall * vdd} {t_vdd + ramp} {(1 - fall) * vdd})
 Ibias 0 ibias dc {ib} pwl(0 0 {t_ib + 1p} 0 {t_ib + 10n} {ib})
 
 * start the operating point with the bias net at 0.8 V: from 0 V its only
@@ -77,6 +78,32 @@ while k <= 5
   wrdata startup_{$name}.dat gate_replica gate1 gate2 gate3 gate4 vg2 vg2_op cell1 cell2 cell3 cell4 replica
   let k = k + 1
 end
+
+* the supply falls over 100 ns or 1 us with 0.5 or 1 mA held, 1 us after both came up;
+* the bias no longer finds the replica once vg2 sags, so only the gates are judged
+set names = ( fall fall_1us fall_1ma fall_1ma_1us )
+set currents = ( 0.5m 0.5m 1m 1m )
+set supply_ramps = ( 100n 1u 100n 1u )
+set stops = ( 2.6u 3.5u 2.6u 3.5u )
+alterparam fall = 1
+alterparam t_ib = 0
+alterparam t_vdd = 1u
+let k = 1
+while k <= 4
+  set name = $names[$&k]
+  alterparam ib = $currents[$&k]
+  alterparam ramp = $supply_ramps[$&k]
+  reset
+  tran 1n $stops[$&k] 0 1n
+  let gate_replica = v(ibias)
+  let gate1 = v(xdut.g1)
+  let gate2 = v(xdut.g2)
+  let gate3 = v(xdut.g3)
+  let gate4 = v(xdut.g4)
+  wrdata startup_{$name}.dat gate_replica gate1 gate2 gate3 gate4
+  let k = k + 1
+end
+alterparam fall = 0
 
 * the supply swept in DC, the limit of a ramp slow enough for every node to follow
 set names = ( sweep sweep_1ma )

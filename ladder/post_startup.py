@@ -16,6 +16,9 @@ SEQUENCES = {"early": (0.5, 5.0), "early_1us": (0.5, 5.0), "late": (0.5, 5.0), "
              "early_1ma_1us": (1.0, 10.0)}
 SWEEPS = ("sweep", "sweep_1ma")
 
+# Supply falls with the bias held, judged on the gates alone, since nothing is left to settle
+FALLS = ("fall", "fall_1us", "fall_1ma", "fall_1ma_1us")
+
 GATES = ["gate_replica", "gate1", "gate2", "gate3", "gate4"]
 CELLS = ["cell1", "cell2", "cell3", "cell4"]
 VG2 = "vg2"
@@ -90,6 +93,14 @@ def transient_figures(folder, sequence, bias_ma, nominal_ma):
     return figures
 
 
+def fall_figures(folder, fall):
+    time, vectors = read_sequence(folder, fall, GATES, "time")
+    progress(SCRIPT, f"{fall}: read {data_file(fall)}, {len(time)} points to {time[-1] * 1e9:g} ns")
+    peak, gate, at = highest_gate(time, vectors)
+    progress(SCRIPT, f"{fall}: highest M1 gate {peak:.4f} V on {gate} at {at * 1e9:.1f} ns")
+    return {f"gate_max_v_{fall}": peak}
+
+
 def sweep_figures(folder, sweep):
     supply, vectors = read_sequence(folder, sweep, GATES, "v-sweep")
     progress(SCRIPT, f"{sweep}: read {data_file(sweep)}, supply {supply[0]:g} to {supply[-1]:g} V")
@@ -104,11 +115,13 @@ def main():
     figures = {}
     for sequence, (bias_ma, nominal_ma) in SEQUENCES.items():
         figures.update(transient_figures(folder, sequence, bias_ma, nominal_ma))
+    for fall in FALLS:
+        figures.update(fall_figures(folder, fall))
     for sweep in SWEEPS:
         figures.update(sweep_figures(folder, sweep))
 
     # worst over every sequence
-    figures["gate_max_v"] = max(figures[f"gate_max_v_{name}"] for name in list(SEQUENCES) + list(SWEEPS))
+    figures["gate_max_v"] = max(figures[f"gate_max_v_{name}"] for name in list(SEQUENCES) + list(FALLS) + list(SWEEPS))
     figures["vg2_offset_mv"] = signed_worst(figures[f"vg2_offset_mv_{name}"] for name in SEQUENCES)
     print_figures(figures)
 

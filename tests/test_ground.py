@@ -78,7 +78,7 @@ def single_stitch(record):
 
 def test_return_reaches_the_plane_through_its_one_stitch():
     network, resistance, inductance = single_stitch(band_record())
-    table = ground.budget(network)
+    table = ground.budget(network, temp_c=ground.NOMINAL_C)
     row = table["ret_cell1_source"]
     print(f"one stitch: {row['plane_ohm'] * 1e3:.3f} mohm and {row['plane_ph']:.3f} pH to the plane, "
           f"hand {resistance * 1e3:.3f} mohm and {inductance * 1e12:.3f} pH")
@@ -90,7 +90,7 @@ def test_half_the_topvia2_doubles_its_share_of_the_resistance():
     found, hand = {}, {}
     for count in (20, 10):
         network, resistance, _ = single_stitch(band_record(tv2_count=count))
-        found[count] = ground.budget(network)["ret_cell1_source"]["plane_ohm"]
+        found[count] = ground.budget(network, temp_c=ground.NOMINAL_C)["ret_cell1_source"]["plane_ohm"]
         hand[count] = resistance
     print(f"TopVia2 20 -> 10: {found[20] * 1e3:.3f} -> {found[10] * 1e3:.3f} mohm, "
           f"hand {hand[20] * 1e3:.3f} -> {hand[10] * 1e3:.3f} mohm")
@@ -174,3 +174,11 @@ def test_coupled_bars_keep_the_inductance_matrix_positive():
     couplings = {(a, b): k for a, b, k in network.couplings}
     assert all(0 < abs(k) < 1 for k in couplings.values())
     assert math.isfinite(sum(branch[3] for branch in network.branches))
+
+
+def test_budget_is_taken_hot():
+    network = ground.build_network(band_record())
+    cold = ground.budget(network, temp_c=ground.NOMINAL_C)["ret_cell1_source"]["plane_ohm"]
+    hot = ground.budget(network)["ret_cell1_source"]["plane_ohm"]
+    print(f"source return at 27 C {cold * 1e3:.3f} mohm, at 85 C {hot * 1e3:.3f} mohm")
+    assert hot / cold == pytest.approx(1 + ground.TC1 * (ground.BUDGET_C - ground.NOMINAL_C), rel=1e-3)

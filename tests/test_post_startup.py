@@ -11,19 +11,20 @@ import numpy as np
 import pytest
 
 from ladder.errors import MeasurementError
-from ladder.post_startup import GATES, SEQUENCES, SWEEPS, highest_gate, signed_worst
+from ladder.post_startup import FALLS, GATES, SEQUENCES, SWEEPS, highest_gate, signed_worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+\.\d{4})$")
 ANY_FIGURE = re.compile(r"^\s*\w+\s*=\s*[-+0-9.eEinfa]+\s*$")
-NAMES = list(SEQUENCES) + list(SWEEPS)
+NAMES = list(SEQUENCES) + list(FALLS) + list(SWEEPS)
 
 # Known answers of the generated sequences: highest gate, worst cell error and vg2 offset
 EXPECTED = {
     "gate_max_v_early": 1.25, "gate_max_v_early_1us": 1.30, "gate_max_v_late": 0.80,
     "gate_max_v_early_1ma": 1.40, "gate_max_v_early_1ma_1us": 1.35,
     "gate_max_v_sweep": 1.10, "gate_max_v_sweep_1ma": 1.45, "gate_max_v": 1.45,
+    "gate_max_v_fall": 1.20, "gate_max_v_fall_1us": 1.05, "gate_max_v_fall_1ma": 1.42, "gate_max_v_fall_1ma_1us": 1.15,
     "cell_error_pct_early": -4.0, "cell_error_pct_early_1us": 3.0, "cell_error_pct_late": -3.0,
     "cell_error_pct_early_1ma": 2.0, "cell_error_pct_early_1ma_1us": -3.0,
     "cell1_ma_early": 5.10, "cell4_ma_early": 4.80, "cell1_ma_early_1ma_1us": 9.70,
@@ -39,6 +40,7 @@ def figure_names():
         names += [f"gate_max_v_{sequence}"] + [f"cell{cell}_ma_{sequence}" for cell in range(1, 5)]
         names += [f"cell_error_pct_{sequence}", f"bias_loss_ua_{sequence}", f"vg2_v_{sequence}",
                   f"vg2_offset_mv_{sequence}"]
+    names += [f"gate_max_v_{fall}" for fall in FALLS]
     return names + [f"gate_max_v_{sweep}" for sweep in SWEEPS] + ["gate_max_v", "vg2_offset_mv"]
 
 
@@ -78,6 +80,7 @@ def test_post_startup_prints_known_answers(tmp_path):
     assert not any(ANY_FIGURE.match(line) for line in progress)
     assert "post_startup: early_1ma: highest M1 gate 1.4000 V on gate4 at 100.0 ns" in progress
     assert "post_startup: sweep_1ma: highest M1 gate 1.4500 V on gate1 at a supply of 0.900 V" in progress
+    assert "post_startup: fall_1ma: highest M1 gate 1.4200 V on gate_replica at 200.0 ns" in progress
 
 
 @pytest.mark.parametrize("values, worst", [

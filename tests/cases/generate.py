@@ -95,6 +95,9 @@ STARTUP_SUPPLY_STEP_V = 5e-3
 STARTUP_SUPPLY_POINTS = 241
 STARTUP_SUPPLY_WIDTH_V = 0.1
 STARTUP_SWEEPS = {"sweep": ("gate_replica", 1.10, 0.60), "sweep_1ma": ("gate1", 1.45, 0.90)}
+# Supply falls with the bias held: gate with the peak, its height and when, in s
+STARTUP_FALLS = {"fall": ("gate_replica", 1.20, 150e-9), "fall_1us": ("gate2", 1.05, 300e-9),
+                 "fall_1ma": ("gate_replica", 1.42, 200e-9), "fall_1ma_1us": ("gate3", 1.15, 400e-9)}
 
 # Broken files: two good rows, then each damaged one way
 GOOD_WRDATA = [[1e9, 0.5, 0.1], [2e9, 0.4, 0.2]]
@@ -219,6 +222,12 @@ def startup(folder):
     # the first sequence with the cells still rising at the end
     vectors = sequence(*STARTUP_SEQUENCES["early"], STARTUP_UNSETTLED_TAU_S)
     write_wrdata(folder, "startup_unsettled.dat", "time", time, vectors)
+
+    # supply falls with the bias held, gates only
+    for name, (peak_gate, peak_v, at_s) in STARTUP_FALLS.items():
+        shape = np.exp(-(((time - at_s) / STARTUP_WIDTH_S) ** 2))
+        vectors = {gate: (1.0 if gate == peak_gate else 0.9) * peak_v * shape for gate in STARTUP_GATES}
+        write_wrdata(folder, f"startup_{name}.dat", "time", time, vectors)
 
     # supply sweeps
     supply = np.arange(STARTUP_SUPPLY_POINTS) * STARTUP_SUPPLY_STEP_V

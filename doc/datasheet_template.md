@@ -5,18 +5,18 @@ pearl-ladder is a 1 to 12 GHz distributed amplifier for IHP SG13G2, built as the
 ## Block diagram
 
 ```
-            Cin          gate line (Lg sections, m-derived ends)
-  rfin ---||---[m-half]--Lg--+--Lg--+--Lg--+--Lg--[m-half]--+-- Rterm_g --||-- vss
-                             |      |      |      |         |
-                            M1     M1     M1     M1         +-- Rfeed -- mirror_bias <- ibias
-                            M2     M2     M2     M2    (cascode gates <- Rgx <- vg2 <- cascode_bias)
-                             |      |      |      |
-  vdd --Lchoke--+--[m-half]--Ld--+--Ld--+--Ld--+--Ld--[m-half]-------||--- rfout
-                |                                        Cout
-                +-- Rterm_d --||-- vss
+            Cin     gate line (Lg sections, m-derived far end)
+  rfin ---||---+--0.8Lg--+--Lg--+--Lg--+--Lg--+--0.8Lg--[m-half]--+-- Rterm_g --||-- vss
+               =         |      |      |      |                   |
+            (plate)     M1     M1     M1     M1                   +-- Rfeed -- mirror_bias <- ibias (clamped)
+                        M2     M2     M2     M2    (cascode gates <- Rgx <- vg2 <- cascode_bias)
+                         |      |      |      |
+  vdd --Lchoke--+--[m-half]--0.8Ld--+--Ld--+--Ld--+--Ld--+--0.8Ld--+---||--- rfout
+                |                                                  =   Cout
+                +-- Rterm_d --||-- vss                          (plate)
 ```
 
-The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the current mirror and both 50 ohm terminations. Its area is {{core_area}}. The line inductors, the m-derived arms, the drain choke and the 10 pF port blocks stay outside it as models.
+The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the current mirror with its input clamp, both 50 ohm terminations, both 10 pF port blocks and the capacitors of the two m-derived arms. Its area is {{core_area}}. Each port block's bottom plate is on the line side, where its 67 fF to the substrate takes the place of that end's m-derived arm. The line inductors, the arms' inductors and the drain choke stay outside the core as models. A TopMetal2 ground plane covers the core, stitched to a band of Metal1 to TopMetal1 along the gate edge that returns every cell's current, with a vss pin on the plane at each cell.
 
 ## Ports
 
@@ -24,9 +24,9 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 |---|---|---|---|
 | rfin | input | blocked by 10 pF | RF input, 50 ohm |
 | rfout | output | blocked by 10 pF | RF output, 50 ohm |
-| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell |
-| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke and the cascode-gate bias |
-| vss | ground | 0 V | substrate and every return |
+| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped near 1 V while vdd is absent |
+| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and the clamp's comparator |
+| vss | ground | 0 V | substrate and every return, through the plane's pins, which the level above joins |
 
 ## Operating conditions
 
@@ -38,11 +38,11 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 | Current of each cell | 5 mA, held within 5% at every corner |
 | Supply power at tt | {{power}} |
 
-You must feed ibias from a current source, because the mirror sets the cells' current from it at a ratio of 1 to 10. No DC flows in either termination, so all the cells' current comes through the drain choke.
+You must feed ibias from a current source, because the mirror sets the cells' current from it at a ratio of 1 to 10. The bias may arrive before the supply, and up to 1 mA of it is safe: a clamp holds every M1 gate under 1.5 V in any order of supply and bias, and releases once vg2 can carry the replica. No DC flows in either termination, so all the cells' current comes through the drain choke. Join every vss pin of the core to the chip's ground, because each cell's current returns through the pin beside it.
 
 ## Results on the extracted core
 
-The core was drawn, checked (zero DRC errors and an LVS match in `signoff run signoff/da_core.toml`) and extracted by Magic with capacitance only. Its fingers were merged by `scripts/merge_fingers.py`, and the line models were attached. Every figure in this section comes from one run, {{run}}, on that extracted netlist, and the limits are the specification's. The corners are these:
+The core was drawn, checked (zero DRC errors and an LVS match in `signoff run signoff/da_core.toml`) and extracted by Magic with capacitance only, so the port blocks' bottom plates are in it. Its fingers were merged by `scripts/merge_fingers.py`, and the line models were attached. Every figure in this section comes from one run, {{run}}, on that extracted netlist, and the limits are the specification's. The corners are these:
 
 {{corners}}
 
@@ -52,15 +52,15 @@ S21 at the three frequencies at which the model is judged, from the sp bench of 
 
 {{s21_points}}
 
-The project's own rows, from the same run, guard the cells' stability with their wiring, the bias and the terminations:
+The project's own rows, from the same run, guard the cells' stability with their wiring, the bias, its start-up and the terminations, and repeat the specification's rows on the drawn ground. Magic extracts no inductance, so the drawn ground's resistance and inductance come from `scripts/ground_network.py`, which reads the layout's record of the band, the plane, their cuts and every return, and writes an R-L network with the partial self and mutual inductance of each drawn piece. The rows named "drawn ground" simulate the extracted core with each device's vss terminal on its own return and that network between the returns and the vss pins.
 
 {{own_rows}}
 
 ## Model
 
-The Python model in `ladder/` reads like the distributed-amplifier equations. Each line section is the 4x4 chain matrix of its two inductors (`inductor_q10`) and of the cell that loads both lines, so the gate and drain lines are cascaded together from the input end. The m-derived arms, the terminations, the drain choke and the port blocks close the chain, and the result is S with 50 ohm ports.
+The Python model in `ladder/` reads like the distributed-amplifier equations. Each line section is the 4x4 chain matrix of its two inductors (`inductor_q10`) and of the cell that loads both lines, so the gate and drain lines are cascaded together from the input end. The m-derived arms at the terminated ends, the terminations, the drain choke and the port blocks with their bottom plates close the chain, and the result is S with 50 ohm ports.
 
-Each cell is a small-signal two-port. M1 has gm behind ri and cgs, with cgd to the cascode node, and its source is Rs with Cs across it. M2 has gm2, cgs2 and cgd2, with its gate on the Rgd, Rgx and Cl network. The drain has gout and cout, and cf couples drain to gate. The model bench simulates the extracted core at the corner it runs at (`benches/model_block.sp`), reads the Y matrix between its ten taps and line ends, and fits each cell's twelve parameters. The degeneration, M2's gate network, the terminations, the arms and the port blocks are fitted from one-ports in the same run and are held in the cell fit. The same bench then simulates the whole amplifier's S21 on transistors (`benches/model_amp.sp`) and prints the largest error at 1, 6 and 12 GHz.
+Each cell is a small-signal two-port. M1 has gm behind ri and cgs, with cgd to the cascode node, and its source is Rs with Cs across it. M2 has gm2, cgs2 and cgd2, with its gate on the Rgd, Rgx and Cl network. The drain has gout and cout, and cf couples drain to gate. The model bench simulates the extracted core at the corner it runs at (`benches/model_block.sp`), reads the Y matrix between its taps, line ends, port nodes and arm nodes, and fits each cell's twelve parameters. The terminations, the arm capacitors and the port blocks (series capacitance and the shunt capacitance on each side) are read from the same matrix. The degeneration and M2's gate network are fitted from one-ports in the same run and are held in the cell fit. The same bench then simulates the whole amplifier's S21 on transistors (`benches/model_amp.sp`) and prints the largest error at 1, 6 and 12 GHz.
 
 The fitted parameters at each corner, the mean of the four cells, from {{run}}:
 
@@ -114,7 +114,7 @@ print(db(s[:, 1, 0]))
 
 ## Limits of the views
 
-The inductor model has no self-resonance, and its Q falls above 10 GHz. The stability benches therefore also run every inductor with skin-effect loss, and the worse result is judged. The extraction holds capacitance only. The gate resistance of the drawn fingers was worked out by hand and costs 0.05 dB at 12 GHz at slow_hot (`make gate-resistance`). The model is fitted from 0.5 to 20 GHz and holds S-parameters only. It has no noise, no compression and no coupling between cells through vg2 or the substrate, and it is not used for K above 20 GHz.
+The inductor model has no self-resonance, and its Q falls above 10 GHz. The stability benches therefore also run every inductor with skin-effect loss, and the worse result is judged. The extraction holds capacitance only. The drawn ground's resistance and inductance come from the geometry by `scripts/ground_network.py`, not from an extraction, and the signal wires inside the core carry no inductance in any bench. The gate resistance of the drawn fingers was worked out by hand and costs 0.05 dB at 12 GHz at slow_hot (`make gate-resistance`). The model is fitted from 0.5 to 20 GHz and holds S-parameters only. It has no noise, no compression and no coupling between cells through vg2 or the substrate, and it is not used for K above 20 GHz.
 
 These items are still open, as `signoff/pending` lists them:
 
