@@ -5,7 +5,13 @@
 * comparator reference: ibias less about 0.6 V, fed from the supply so the
 * bias input carries none of it
 XMf vdd ibias ref vss sg13_lv_nmos w=0.3u l=6u ng=1
-XRref ref vss vss rhigh w=0.5u l=60u
+
+* Both rhigh are written as the layout draws them, the kit's meander with l per
+* segment and b bends, because the strip is too low for a straight 60 or 680 um
+* body. The model adds each bend to the length, so the simulation sees the drawn
+* resistance: 201 kohm here and 2.24 Mohm for XRup at typical, 3.4% and 1.9%
+* above the straight bodies.
+XRref ref vss vss rhigh w=0.5u l=15u b=3
 
 * releases the clamp as vg2 nears ibias, where the replica's cascode starts to
 * carry the bias current; a vg2 threshold alone lets go at 0.3 to 0.5 V, far
@@ -14,7 +20,7 @@ XMrel gate vg2 ref vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * about 2 Mohm holds the clamp gate at ibias with no supply; 0.3 uA is all
 * the input loses in normal operation
-XRup ibias gate vss rhigh w=0.5u l=680u
+XRup ibias gate vss rhigh w=0.5u l=34u b=19
 
 * 0.34 pF lets the clamp gate follow a 1 ns bias edge, which 0.5 mA slews at
 * 0.8 V/ns; 37.5 fF let ibias overshoot to 1.8 V at 1 mA
