@@ -209,6 +209,37 @@ class CascodePlan:
             raise LayoutError("cascode_bias: devices left over")
 
 
+class ClampPlan:
+    """The bias input clamp: a stacked pair on ibias, its gate held up from ibias, and the comparator
+    that pulls the gate down to a reference below ibias."""
+
+    def __init__(self, ports, elements):
+        ibias, vg2, vdd, vss = ports
+        for element in elements:
+            if element.model not in ("sg13_lv_nmos", "rhigh", "cap_cmim"):
+                raise LayoutError(f"ibias_clamp: {element} has no layout")
+        mos = [e for e in elements if e.model == "sg13_lv_nmos"]
+        self.upper = only([e for e in mos if e.nodes[0] == ibias], "clamp transistor draining ibias")
+        self.gate, self.mid = self.upper.nodes[1], self.upper.nodes[2]
+        self.lower = only([e for e in mos if e.nodes[0] == self.mid], "clamp transistor under the upper one")
+        if self.lower.nodes[1:3] != [self.gate, vss]:
+            raise LayoutError("ibias_clamp: the clamp pair does not share its gate or does not end on vss")
+        self.follower = only([e for e in mos if e.nodes[:2] == [vdd, ibias]], "follower from vdd gated by ibias")
+        self.ref = self.follower.nodes[2]
+        self.release = only([e for e in mos if e.nodes[1] == vg2], "release transistor gated by vg2")
+        if self.release.nodes[0] != self.gate or self.release.nodes[2] != self.ref:
+            raise LayoutError("ibias_clamp: the release transistor does not pull the clamp gate to the reference")
+        self.reference = only(between(elements, "rhigh", self.ref, vss), "reference resistor")
+        self.pullup = only(between(elements, "rhigh", ibias, self.gate), "clamp gate pull-up")
+        self.speedup = only([e for e in elements if e.model == "cap_cmim" and e.nodes[:2] == [ibias, self.gate]],
+                            "capacitor with its top plate on ibias and its bottom plate on the clamp gate")
+        used = {id(e) for e in (self.upper, self.lower, self.follower, self.release, self.reference, self.pullup,
+                                self.speedup)}
+        rest = [e for e in elements if id(e) not in used]
+        if rest:
+            raise LayoutError(f"ibias_clamp: no place for {rest}")
+
+
 class TerminationPlan:
     def __init__(self, ports, elements):
         line, vss = ports
@@ -678,6 +709,7 @@ class Strip:
         self.cell_plan = CellPlan(*circuits["da_cell"])
         self.mirror_plan = MirrorPlan(*circuits["mirror_bias"])
         self.cascode_plan = CascodePlan(*circuits["cascode_bias"])
+        self.clamp_plan = ClampPlan(*circuits["ibias_clamp"])
         self.termination_plan = TerminationPlan(*circuits["termination"])
         self.core_ports, core = circuits["da_core"]
         self.port_plan = PortPlan(self.core_ports, core)
@@ -788,7 +820,8 @@ class Strip:
     # Blocks
 
     def resistor(self, element):
-        return self.kit.cell(element.model, w=f"{element.um('w'):g}u", l=f"{element.um('l'):g}u", b=0)
+        bends = int(number(element.params.get("b", "0")))
+        return self.kit.cell(element.model, w=f"{element.um('w'):g}u", l=f"{element.um('l'):g}u", b=bends)
 
     def contact_vias(self, box):
         """Via1 on a resistor contact strip, widening Metal1 to 0.5 um where it is thinner."""
@@ -1120,11 +1153,11 @@ class Strip:
     def small_column(self, x0, rows):
         """Walls and substrate ties around one row of devices."""
         c = self.c
-        top = max(r.out_bus[3] for r in rows) + 0.6
+        top = max(max(r.out_bus[3], r.gate_m1[3]) for r in rows) + 0.6
         right = rows[-1].dummies[1] + 0.81 + 0.48
         for row in rows:
             row.draw_dummies(x0 + WALL, right)
-        tie_bottom = min(r.gate_m1[1] for r in rows)
+        tie_bottom = min(min(r.gate_m1[1], r.out_bus[1]) for r in rows)
         for wall in (x0, right):
             ptap(c, self.kit, wall + 0.1, tie_bottom, wall + WALL - 0.1, top - 0.2)
             c.rect("M1", wall, 0, wall + WALL, top)
@@ -1235,9 +1268,174 @@ class Strip:
         c.vias("V2", *top)
         c.rect("M3", d - 0.5, line[0], top[2], line[1])
         c.rect("M3", top[0], min(top[1], line[0]), top[2], max(top[3], line[1]))
+        self.ibias_line = (top[2], line[0], line[1])
         self.feed_bottom = self.contact_vias(feed.box("M1", 0))
         self.pin_vss((source_left + plate[2]) / 2, BAND / 2)
         return snap(max(top[2], self.feed_bottom[2]) + 1.5)
+
+    def follower(self, element, x, y):
+        """A long-channel transistor of one finger from the PCell's own shapes, its gate on a poly head
+        under the middle; the gate's pad and each end's pad, left first, on Metal2 and Metal3."""
+        c = self.c
+        if int(number(element.params.get("ng", "1"))) != 1:
+            raise LayoutError(f"{element.name}: the follower is drawn with one finger")
+        cell = self.kit.cell("nmos", w=f"{element.um('w'):g}u", l=f"{element.um('l'):g}u", ng=1)
+        c.place(cell, x, y)
+        top = y + max(box[3] for box in boxes(cell, "Activ"))
+        poly = boxes(cell, "GatPoly")[0]
+        centre = x + (poly[0] + poly[2]) / 2
+
+        # Gate contact on a poly head below the middle of the channel
+        c.rect("GatPoly", centre - 0.15, y - 0.53, centre + 0.15, y - 0.18)
+        c.rect("Cont", centre - 0.08, y - 0.46, centre + 0.08, y - 0.30)
+        c.rect("M1", centre - 0.5, y - GATE_BUS, centre + 0.5, y - 0.25)
+        gate = (centre - 0.5, y - GATE_BUS, centre + 0.5, y - 0.6)
+        for metal in ("M2", "M3"):
+            c.rect(metal, *gate)
+        c.vias("V1", *gate)
+        c.vias("V2", *gate)
+
+        # Each end's strip out of the active area, away from the gate head
+        ends = []
+        for strip in sorted(boxes(cell, "M1")):
+            middle = x + (strip[0] + strip[2]) / 2
+            c.rect("M1", middle - 0.08, top - 0.1, middle + 0.08, top + 0.9)
+            c.rect("M1", middle - 0.105, top + 0.605, middle + 0.105, top + 0.895)
+            c.square("V1", middle - 0.095, top + 0.655, 0.19)
+            pad = (middle - 0.4, top + 0.4, middle + 0.4, top + 1.1)
+            for metal in ("M2", "M3"):
+                c.rect(metal, *pad)
+            c.vias("V2", *pad)
+            ends.append(pad)
+        if len(ends) != 2:
+            raise LayoutError(f"{element.name}: expected two diffusion strips in the PCell, found {len(ends)}")
+        return gate, ends
+
+    def clamp(self, x0):
+        """The bias input clamp: the stacked pair in its own walls, the gate riser, the release transistor in
+        its walls beside the follower, the pull-up meander over the pair, the speed-up MIM over the comparator
+        and the reference meander last."""
+        c, plan, kit = self.c, self.clamp_plan, self.kit
+        vdd = self.instances["xclamp"].nodes[2]
+        line_end, line_low, line_high = self.ibias_line
+
+        # Stacked pair, the lower device beside the left wall that takes its source
+        lower = Row(c, kit, plan.lower, x0 + WALL + 1.4, self.a1, "bottom", over=0, ends=(True, False))
+        upper = Row(c, kit, plan.upper, lower.x + lower.length + 2.6, self.a1, "bottom", over=0, ends=(False, True))
+        for row in (lower, upper):
+            row.draw_gate()
+            row.draw_over()
+            row.draw_out()
+        pair_right, _ = self.small_column(x0, [lower, upper])
+        c.rect("M2", lower.gate_strap[0], lower.gate_strap[1], upper.gate_strap[2], lower.gate_strap[3])
+        source = lower.over_strap
+        c.rect("M2", x0, source[1], source[2], source[3])
+
+        # mid: the lower drains and the upper sources meet on a bar in the gap
+        gap = lower.x + lower.length
+        bar = (gap + 0.8, upper.over_strap[1], gap + 1.8, lower.out_bus[3])
+        c.rect("M2", *bar)
+        c.rect("M2", lower.out_bus[0], lower.out_bus[1], bar[2], lower.out_bus[3])
+        c.rect("M2", bar[0], upper.over_strap[1], upper.over_strap[2], upper.over_strap[3])
+
+        # Upper drains up to the ibias line
+        c.rect("M2", *upper.out_bus)
+        drain = upper.x + upper.length / 2
+        c.rect("M3", drain - 0.4, upper.out_bus[1], drain + 0.4, line_high)
+        c.vias("V2", drain - 0.4, upper.out_bus[1], drain + 0.4, upper.out_bus[3])
+
+        # Pull-up meander over the pair, both contacts just above the ibias line
+        cell = self.resistor(plan.pullup)
+        contacts = sorted(boxes(cell, "M1"))
+        if len(contacts) != 2 or max(box[3] for box in contacts) > 0:
+            raise LayoutError(f"{plan.pullup.name}: a meander needs an odd b to end both contacts at its foot")
+        foot = min((box[1] + box[3]) / 2 for box in contacts)
+        reach = contacts[1][0] + contacts[1][2]
+        pullup_x = snap(max(x0 + 0.2, pair_right + 0.8 - reach / 2))
+        pullup_y = snap(line_high + 0.6 - foot)
+        pullup = c.place(cell, pullup_x, pullup_y)
+        pullup_top = pullup_y + cell.bounding_box()[1][1]
+        if pullup_top > self.vg2_y - 1.0:
+            raise LayoutError(f"{plan.pullup.name}: the meander reaches {pullup_top:.2f} um, over the vg2 line")
+        ibias_contact, gate_contact = (self.contact_vias((pullup.x + box[0], pullup.y + box[1], pullup.x + box[2], pullup.y + box[3]))
+                                       for box in contacts)
+        c.rect("M3", ibias_contact[0], line_low, ibias_contact[2], ibias_contact[3])
+        c.vias("V2", *ibias_contact)
+
+        # Clamp gate riser in the channel beside the pair, from its gate strap up to the meander's other contact
+        gate_y = (upper.gate_strap[1], upper.gate_strap[1] + 0.7)
+        middle = (gate_contact[0] + gate_contact[2]) / 2
+        riser = (middle - 0.5, gate_y[0], middle + 0.5, gate_contact[3])
+        if riser[0] < pair_right + 0.21:
+            raise LayoutError("the clamp gate riser touches the pair's wall")
+        c.rect("M2", *riser)
+        c.vias("V2", riser[0], gate_y[0], riser[2], gate_y[1])
+        c.vias("V2", upper.gate_strap[0], gate_y[0], upper.gate_strap[2], gate_y[1])
+        tab = (riser[0], line_low - 0.4 - 2.0, riser[2], line_low - 0.4)
+        c.stack("M2", "M5", *tab)
+
+        # Release transistor, its gate on top toward vg2 and its drains down onto the clamp gate's Metal3
+        xc = snap(riser[2] + 0.5)
+        release = Row(c, kit, plan.release, xc + WALL + 1.4, gate_y[1] + 0.4, "top", over=0)
+        release.draw_gate()
+        release.draw_over()
+        release.draw_out()
+        release_right, _ = self.small_column(xc, [release])
+        c.rect("M2", *release.out_bus)
+        c.vias("V2", *release.out_bus)
+        c.rect("M3", upper.gate_strap[0], gate_y[0], release.out_bus[2], gate_y[1])
+        c.rect("M2", *release.over_strap)
+        c.vias("V2", *release.over_strap)
+        strap = release.gate_strap
+        vg2_x = (strap[0] + strap[2]) / 2
+        c.rect("M2", vg2_x - 0.25, strap[1], vg2_x + 0.25, self.vg2_y + 0.5)
+        self.vg2_end = max(self.vg2_end, vg2_x + 0.25)
+
+        # Follower beside the release transistor's wall, its pads level with the release source
+        width = plan.follower.um("w")
+        follower_y = snap(release.over_strap[1] - 0.4 - width)
+        gate, (ref_pad, vdd_pad) = self.follower(plan.follower, release_right + 0.6, follower_y)
+        c.rect("M3", release.over_strap[0], ref_pad[1], ref_pad[2], ref_pad[3])
+        c.rect("M3", gate[0], gate[1], gate[2], line_high)
+
+        # vdd pin of its own on the gate edge
+        pin = (vdd_pad[0] + vdd_pad[2]) / 2
+        c.rect("M3", pin - 1.0, 0, pin + 1.0, vdd_pad[3])
+        self.crossings.append((pin - 1.0, pin + 1.0))
+        c.label(vdd, "M3", pin, 0.5)
+
+        # Speed-up MIM over the comparator, its top plate down to the ibias line over the follower's gate
+        line_middle = (line_low + line_high) / 2
+        cap = self.cmim(plan.speedup, xc + 0.6, y=snap(line_middle + STACK / 2 + 1.11), tie=False)
+        stack_x = snap((gate[0] + gate[2]) / 2 - STACK / 2)
+        self.top_plate_stack(cap, stack_x, line_middle - STACK / 2, "M3")
+        c.rect("M3", line_end - 0.5, line_low, stack_x + STACK, line_high)
+
+        # Bottom plate on the clamp gate through a Metal5 tab to the riser's stack
+        plate = cap.box("M5", 0)
+        c.rect("M5", tab[0], tab[1], tab[2], plate[1] + 0.6)
+        c.rect("M5", tab[0], plate[1], plate[0] + 0.6, plate[1] + 0.6)
+
+        # Reference meander last, its far contact on the band and its near one back to the follower's source
+        cell = self.resistor(plan.reference)
+        contacts = sorted(boxes(cell, "M1"))
+        if len(contacts) != 2 or max(box[3] for box in contacts) > 0:
+            raise LayoutError(f"{plan.reference.name}: a meander needs an odd b to end both contacts at its foot")
+        reference_x = snap(max(vdd_pad[2] + 1.5, plate[2] + 0.5))
+        reference = c.place(cell, reference_x, BAND + 0.6 + 0.43)
+        near = self.contact_vias(tuple(v + (reference.x, reference.y)[k % 2] for k, v in enumerate(contacts[0])))
+        far = tuple(v + (reference.x, reference.y)[k % 2] for k, v in enumerate(contacts[1]))
+        c.rect("M1", far[0], 0, far[2], far[3])
+        ref_y = (ref_pad[3] + 0.45, ref_pad[3] + 0.95)
+        c.rect("M2", reference_x - 1.0, near[1], near[2], near[3])
+        c.rect("M2", reference_x - 1.0, near[1], reference_x - 0.5, ref_y[1])
+        c.rect("M2", ref_pad[0], ref_y[0], reference_x - 0.5, ref_y[1])
+        c.rect("M2", ref_pad[0], ref_pad[1], ref_pad[2], ref_y[1])
+
+        right = snap(reference_x + cell.bounding_box()[1][0])
+        self.record.ground_return("clamp", x0, right)
+        self.pin_vss((x0 + right) / 2, BAND / 2)
+        return snap(right + 1.0)
 
     def pin_vss(self, x, y, on_band=True):
         """A vss pin on the TopMetal2 plane, where the level above joins the ground."""
@@ -1343,14 +1541,19 @@ class Strip:
         progress(f"output port block, to x = {x:.1f} um")
         x = self.mirror(x)
         progress(f"current mirror, to x = {x:.1f} um")
+        x = self.clamp(x)
+        progress(f"bias input clamp, to x = {x:.1f} um")
         x = self.arm_cap(x, "gend", at_top=False)
         right, line = self.termination(x, gend, at_top=False)
         progress(f"gate line's end arm and termination on {gend}, to x = {right:.1f} um")
 
-        # Rfeed to the gate line's end
+        # Rfeed to the gate line's end on Metal4, which passes under the clamp's walls and pins
         f = self.feed_bottom
-        c.rect("M2", f[0], line[1], f[2], f[3])
-        c.rect("M2", f[0], line[1], line[2], line[3])
+        start = (f[0], f[1], f[0] + 1.5, f[3])
+        c.stack("M2", "M4", *start)
+        c.rect("M4", *line)
+        c.vias("V3", *line)
+        c.rect("M4", start[0], start[1] - 0.1, line[2], start[3] + 0.1)
 
         # vg2 line along the drain edge
         c.rect("M2", self.vg2_start, self.vg2_y - 0.5, self.vg2_end, self.vg2_y + 0.5)
@@ -1384,7 +1587,7 @@ def spans_between(low, high, avoid):
 
 def main():
     circuits = read_circuits(ROOT / "circuits")
-    for name in ("da_core", "da_cell", "cascode_bias", "mirror_bias", "termination"):
+    for name in ("da_core", "da_cell", "cascode_bias", "mirror_bias", "ibias_clamp", "termination"):
         if name not in circuits:
             raise LayoutError(f"circuits/ has no .subckt {name}")
         for element in circuits[name][1]:
