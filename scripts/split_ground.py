@@ -31,7 +31,8 @@ def owner(net):
     match = re.match(r"x(\d)\.", net) or re.fullmatch(r"[gd](\d)", net)
     if match:
         return f"cell{match.group(1)}"
-    for prefixes, block in ((("xmirror.", "ibias"), "replica"), (("xcascode.", "vdd", "vg2"), "cascode"),
+    for prefixes, block in ((("xmirror.", "ibias"), "replica"), (("xclamp.",), "clamp"),
+                            (("xcascode.", "vdd", "vg2"), "cascode"),
                             (("xtermg.", "gend"), "term.gend"), (("xtermd.", "dend"), "term.dend"),
                             (("rfin", "gin"), "port.gin"), (("rfout", "dout"), "port.dout")):
         if any(net == prefix or (prefix.endswith(".") and net.startswith(prefix)) for prefix in prefixes):
@@ -95,8 +96,9 @@ class Splitter:
         elif re.fullmatch(r"x\d\.s", others[0]):
             target = self.for_net(others[0], "source")
         else:
-            # a device between a cell's net and a shared one, such as Rgx from vg2, sits in the cell
-            owned = [node for node in others if re.match(r"x\d\.", node)] or others
+            # a device between a block's own net and a shared one, such as Rgx from vg2 or the clamp's
+            # follower from vdd, sits in that block
+            owned = [node for node in others if re.match(r"x(\d|clamp)\.", node)] or others
             target = self.for_net(owned[0], "substrate")
         port = port_name(target)
         return [port if word == GROUND else word for word in words]
