@@ -11,9 +11,13 @@ make layout-png    # doc/da_core_layout.png, in the project's Python
 
 ## Floorplan
 
-The core is one strip. From left to right it holds the drain-line termination, the cascode bias, the four gain cells at an even pitch, the current mirror with its ibias bypass and Rfeed, and the gate-line termination. The gate taps of the cells sit along the bottom edge and the drain taps along the top edge, so the lines run along the two long edges. A 4 um vss band on Metal1 and Metal2 runs along the gate edge and returns the cells' current, and the vg2 line runs on Metal2 along the drain edge.
+The core is one strip. From left to right it holds the drain-line termination, the cascode bias, the four gain cells at an even pitch, the current mirror with its ibias bypass and Rfeed, the bias input clamp, and the gate-line termination. The gate taps of the cells sit along the bottom edge and the drain taps along the top edge, so the lines run along the two long edges. A 4 um vss band on Metal1 and Metal2 runs along the gate edge and returns the cells' current, and the vg2 line runs on Metal2 along the drain edge.
 
 In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. Each finger is contacted on its own poly head, because a poly bus along the row put about 1.5 fF more on each gate. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. The strap's Metal4 stops short of the x bus. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise in via stacks to a Metal5 collector over the row, and the drain tap goes up to TopMetal2 from the middle of that collector, so the drain never crosses a gate bus and has no lower-metal wire outside the row. M2's gate bus is 0.26 um of Metal1 along the row's top edge, and the 22 ohm rsil stands on its middle and feeds it there. From the rsil's far end the gate2 strap runs right on Metal2 above the cell's walls to Rgx, which runs up to the vg2 line, and to the 2 pF bypass beside it. The cell's vg2 bypass from the cascode bias is drawn next to the 2 pF bypass. If a schematic wires the 2 pF bypass to the cell's vg2 pin instead, ahead of Rgx, the script draws it in the same place with its top plate stacked up to the vg2 line, and the gate2 strap ends at Rgx. This keeps such a wiring fault drawable, so that it is simulated on the extracted core instead of stopping the build.
+
+The bias input clamp (`ibias_clamp`) is placed right of the mirror, and the mirror's ibias line on Metal3 continues through it. Its stacked pair stands in one column between substrate-tie walls, the lower device (XMc2) beside the left wall that takes its source, and the mid node joined on Metal2 in the gap between the two rows. The upper device's drains rise on Metal3 to the ibias line. The pull-up XRup is drawn as the kit's rhigh meander, twenty 34 um segments over the pair, with both contacts at its foot just above the ibias line. The clamp gate leaves the pair's gate strap on Metal3 along the bottom of the block, and rises on Metal2 in a channel right of the pair to XRup's other contact. Below the ibias line a via stack on that riser meets a Metal5 tab from the bottom plate of the 15 um MIM (XCup). The release transistor XMrel stands in walls of its own, its gate on top and its drains below on the clamp gate's Metal3, and its gate runs straight up on Metal2 to the vg2 line, which is extended from the mirror. The 6 um long follower XMf is drawn from the kit PCell's shapes beside XMrel's right wall, whose ties hold its body. Its gate is contacted on one poly head under the middle of the channel and rises on Metal3 to the ibias line. XCup lies over the comparator, its top plate stacked down to the ibias line above XMf's gate. The reference meander XRref (four 15 um segments) comes last, with one contact on the band and the other back to XMf's source on Metal2. Rfeed's link to the gate line's end runs on Metal4 under the block, clear of its walls and of the vdd pin.
+
+The clamp's follower draws 1 to 2 uA from vdd, which otherwise reaches the core only at the cascode bias, about 770 um to the left. A vdd wire along the strip would need a track of its own past the four gain cells, where the gate edge holds the band and the g taps and the drain edge the vg2 line and the drain taps. The clamp therefore has its own vdd pin on Metal3 at the gate edge, and vdd is declared as joined in both configurations (`joined = ["vdd"]` in their [library]), so that the level above connects the two pins. LVS takes the two pieces as joined, and the LEF lists one vdd PIN with a PORT for each.
 
 Each termination's 20 pF block is drawn as three equal MIM devices of the strip's capacitor height, because one MIM device may not exceed 5625 um2 (MIM.g). The total area equals the schematic's, which is what LVS compares.
 
@@ -27,9 +31,10 @@ Each termination's 20 pF block is drawn as three equal MIM devices of the strip'
 | dend | drain edge, left end | Metal3 |
 | ibias | gate edge, at the mirror | Metal3 |
 | vdd | gate edge, at the cascode bias | Metal3 |
+| vdd | gate edge, at the bias clamp | Metal3 |
 | vss | the band along the gate edge | Metal2 |
 
-The vss label sits in the middle of the band. Join vss along the band or at its middle, because the band carries about 10 mA each way from there.
+The two vdd pins are not connected inside the core, so you must join them at the level above. The vss label sits in the middle of the band. Join vss along the band or at its middle, because the band carries about 10 mA each way from there.
 
 ## Abstract
 
@@ -57,16 +62,16 @@ The writer stops with a message, and writes no LEF, when a label lies on a layer
 
 ## Results
 
-Every figure below comes from `signoff run signoff/da_core.toml` on the extracted layout, which ended SIGNOFF PASS, or from `signoff extract signoff/da_core.toml da_core` of the same layout.
+Every figure in the table below comes from `signoff run signoff/da_core.toml` on the layout with the bias clamp drawn, with `build/venv/bin` first on PATH for the power bench's post step. That run passed every check except the planted fault, whose patch no longer applies to the layout script.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck with its extra rules | no violation |
-| LVS | match |
-| LEF | true of the layout: 1440.93 x 48.61 um, 13 pins on their own nets, no metal outside a PIN or OBS |
-| Supply power at tt, core extracted, lines attached | 24.81 mW (20.67 mA from 1.2 V), limit 60 mW |
-| Core | 1440.9 x 48.6 um, 70 044 um2, cell pitch 170.0 um |
-| Planted fault (missing via under the gate2 bypass) | caught by LVS |
+| LVS | match, 64 devices and 19 ports, the two vdd pieces taken as joined |
+| LEF | true of the layout: 1700.45 x 62.07 um, 19 pins on their own nets, no metal outside a PIN or OBS |
+| Supply power at tt, core extracted, lines attached | 24.80 mW (20.66 mA from 1.2 V), limit 60 mW |
+| Core | 1700.5 x 62.1 um, 105 547 um2, cell pitch 129.7 um |
+| Planted fault (missing via under the gate2 bypass) | fails, the patch no longer applies to the layout script |
 
 The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over the coupling capacitors of `signoff extract` of the drawn core, is the same in all four cells:
 
