@@ -6,63 +6,81 @@ The block `ibias_clamp` (`circuits/ibias_clamp.sp`) keeps the bias input, and wi
 
 A stacked pair of nMOS (XMc1, XMc2) sinks the bias current to vss when its gate is high. With no supply, a 2 Mohm rhigh (XRup) holds that gate at ibias, so the pair clamps ibias at 0.80 to 1.07 V. A 0.34 pF MIM (XCup) carries a bias edge to the gate faster than XRup can.
 
-Once the supply is up, a comparator releases the clamp. XMf, a weak follower fed from vdd, sets a reference about 0.6 V below ibias across XRref. XMrel pulls the clamp gate down to that reference once vg2 comes within a few hundred mV of ibias. That is the point where the replica's M2 can carry the bias current, at every corner and at 0.5 and 1 mA, because both sides of the comparison are gate-source voltages of the same device type at the bias. At the operating point the clamp gate rests at 0.21 to 0.27 V, where the stacked pair leaks at most 0.11 uA, and at 0.29 to 0.39 V with 1 mA, where it leaks at most 1.5 uA (DC operating point of the power bench's circuit at each corner).
+Once the supply is up, a comparator releases the clamp. XMf, a weak follower fed from vdd, sets a reference about 0.6 V below ibias across XRref. XMrel pulls the clamp gate down to that reference once vg2 comes within a few hundred mV of ibias. That is the point where the replica's M2 can carry the bias current, at every corner and at 0.5 and 1 mA, because both sides of the comparison are gate-source voltages of the same device type at the bias. At the operating point the clamp gate rests at 0.21 to 0.27 V, where the stacked pair leaks at most 0.11 uA, and at 0.29 to 0.39 V with 1 mA, where it leaks at most 1.5 uA (DC operating point of the power bench's circuit at each corner, on the schematic with the straight rhigh).
 
 | Device | Nodes | Model | Size | Role |
 |---|---|---|---|---|
 | XMf | vdd ibias ref vss | sg13_lv_nmos | w=0.3u l=6u ng=1 | comparator reference, ibias less about 0.6 V, fed from vdd |
-| XRref | ref vss vss | rhigh | w=0.5u l=60u (about 180 kohm) | sets XMf's current, 1 to 2 uA from vdd |
+| XRref | ref vss vss | rhigh | w=0.5u l=15u b=3 (about 201 kohm) | sets XMf's current, 1 to 2 uA from vdd |
 | XMrel | gate vg2 ref vss | sg13_lv_nmos | w=1u l=0.13u ng=1 | releases the clamp once vg2 nears ibias |
-| XRup | ibias gate vss | rhigh | w=0.5u l=680u (about 2 Mohm) | holds the clamp on with no supply |
+| XRup | ibias gate vss | rhigh | w=0.5u l=34u b=19 (about 2.24 Mohm) | holds the clamp on with no supply |
 | XCup | ibias gate | cap_cmim | w=15u l=15u (about 0.34 pF) | carries bias edges to the clamp gate |
 | XMc1 | ibias gate mid vss | sg13_lv_nmos | w=8u l=0.13u ng=4 | clamp, upper half |
 | XMc2 | mid gate vss vss | sg13_lv_nmos | w=8u l=0.13u ng=4 | clamp, lower half |
 
 The clamp has no window, because it hands over continuously. If vg2 is too low for the replica, ibias rises, the reference rises with it, XMrel lets go and the clamp takes the difference. The supply swept in DC from 0 V to full, the limit of any slow ramp, keeps every M1 gate at 1.29 V or less, which shows this for every ramp time.
 
-In normal operation the block takes only XRup's current and the clamp's leakage from the bias, 0.21 to 0.33 uA at 0.5 mA (at most 0.07% of it). The comparator's 1 to 2 uA comes from vdd.
+In normal operation the block takes only XRup's current and the clamp's leakage from the bias, 0.20 to 0.32 uA at 0.5 mA on the extracted core (at most 0.07% of it). The comparator's 1 to 2 uA comes from vdd.
+
+Both rhigh are drawn as the kit's meander, because the strip is only about 62 um tall. XRref is four segments of 15 um (b=3) and XRup twenty segments of 34 um (b=19). The schematic gives them exactly in that form, with l per segment and b bends, because the kit's model adds about 0.68 um of length for each bend (twice the effective width over kappa, plus the poly space), so the simulation sees the drawn resistance. Against the straight 60 um and 680 um bodies that the schematic held before, XRref moved from 194.6 to 201.2 kohm (+3.4%) and XRup from 2.202 to 2.244 Mohm (+1.9%), each with 1 V across it in ngspice with the kit's typical resistor corner at 27 C. Magic extracts both with the same l and b.
 
 ## Figures
 
-Every figure is from `signoff sim` of the startup bench (`benches/startup.sp`, `ladder/post_startup.py`) on the schematic, one run at each locked corner, unless the row says otherwise. In the early sequences the bias current rises in 10 ns at 0 ns and the supply ramps from 100 ns. In the late sequence the supply ramps over 100 ns from 0 ns and 0.5 mA follows at 300 ns. Each transient runs until the gate line has settled for 1.5 us after the last source.
+Every figure in this section is from `signoff sim` of the startup bench (`benches/startup.sp`, `ladder/post_startup.py`) on the extracted core with the clamp drawn (`build/extracted/da_core_merged.spice`, which `make extracted` builds from the layout), one run at each locked corner, unless the text names the schematic. In the early sequences the bias current rises in 10 ns at 0 ns and the supply ramps from 100 ns. In the late sequence the supply ramps over 100 ns from 0 ns and 0.5 mA follows at 300 ns. Each transient runs until the gate line has settled for 1.5 us after the last source. The figures are given as the bench prints them.
 
-Highest voltage on any M1 gate (the four cells' and the replica's), in volts. The rows allow 1.5 V, under the NMOS VGS of 1.65 V that the SG13G2 Process Specification allows (section 2.1).
+Highest voltage on any M1 gate (the four cells' and the replica's), in volts. The rows allow 1.5 V, under the NMOS VGS of 1.65 V that the SG13G2 Process Specification allows (section 2.1). The no-supply figures are the first point of each DC sweep.
 
 | Sequence | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high |
 |---|---|---|---|---|---|
-| 0.5 mA, then a 100 ns supply ramp | 0.908 | 0.947 | 0.861 | 0.968 | 0.851 |
-| 0.5 mA, then a 1 us supply ramp | 0.912 | 0.954 | 0.863 | 0.974 | 0.858 |
-| supply, then 0.5 mA | 0.789 | 0.849 | 0.726 | 0.872 | 0.732 |
-| 1 mA, then a 100 ns supply ramp | 1.087 | 1.146 | 1.034 | 1.145 | 1.023 |
-| 1 mA, then a 1 us supply ramp | 1.088 | 1.148 | 1.034 | 1.147 | 1.025 |
-| 0.5 mA, supply swept in DC | 0.979 | 1.064 | 0.924 | 0.999 | 0.889 |
-| 1 mA, supply swept in DC | 1.182 | 1.293 | 1.121 | 1.194 | 1.075 |
-| 0.5 mA, no supply (DC) | 0.846 | 0.892 | 0.795 | 0.905 | 0.796 |
-| 1 mA, no supply (DC) | 1.002 | 1.068 | 0.945 | 1.060 | 0.946 |
+| 0.5 mA, then a 100 ns supply ramp | 0.9285 | 0.9670 | 0.8810 | 0.9896 | 0.8693 |
+| 0.5 mA, then a 1 us supply ramp | 0.9314 | 0.9721 | 0.8823 | 0.9941 | 0.8746 |
+| supply, then 0.5 mA | 0.7891 | 0.8490 | 0.7264 | 0.8721 | 0.7315 |
+| 1 mA, then a 100 ns supply ramp | 1.1114 | 1.1696 | 1.0585 | 1.1700 | 1.0444 |
+| 1 mA, then a 1 us supply ramp | 1.1121 | 1.1712 | 1.0586 | 1.1715 | 1.0461 |
+| 0.5 mA, supply swept in DC | 0.9752 | 1.0590 | 0.9205 | 0.9957 | 0.8857 |
+| 1 mA, supply swept in DC | 1.1768 | 1.2866 | 1.1163 | 1.1905 | 1.0714 |
+| 0.5 mA, no supply (DC) | 0.8455 | 0.8921 | 0.7954 | 0.9046 | 0.7956 |
+| 1 mA, no supply (DC) | 1.0018 | 1.0678 | 0.9455 | 1.0599 | 0.9457 |
 
-Settled cell currents in mA, cell 1 after the first sequence of each bias current, and the worst cell of any sequence against its nominal. The four cells and the sequences of one bias current agree within 0.5 uA at 0.5 mA and within 1.5 uA at 1 mA.
+The clamp was designed on the schematic with straight rhigh, which read 0.908, 0.947, 0.861, 0.968 and 0.851 V in the first sequence and 1.182, 1.293, 1.121, 1.194 and 1.075 V in the 1 mA DC sweep, corner by corner in the order of the table. On the extracted core the four early sequences read 16 to 25 mV higher than there, and the late sequence agrees within 0.5 mV. The meanders account for under 2 mV of that rise, because the schematic with the meanders reads 0.9098 V at tt and 0.9485 V at slow_hot in the first sequence. The rest is the extracted capacitance of the core, which the schematic does not have. The DC sweeps read 3 to 7 mV lower, from the meanders alone, because extraction adds only capacitance and the schematic with the meanders gives the same DC figures as the extracted core. The no-supply points agree with the schematic within 1 mV. The highest figure is still the 1 mA DC sweep at slow_hot, 1.287 V.
+
+Settled cell currents in mA, cell 1 after the first sequence of each bias current, and the worst cell of any sequence against its nominal. The four cells and the sequences of one bias current agree within 0.5 uA at 0.5 mA and within 1.6 uA at 1 mA. Each figure is within 1.4 uA of the schematic's.
 
 | Corner | 0.5 mA | worst against 5 mA | 1 mA | worst against 10 mA |
 |---|---|---|---|---|
-| tt | 5.0405 | +0.81% | 10.0325 | +0.33% |
-| slow_hot | 5.0258 | +0.52% | 9.9356 | -0.66% |
-| fast_cold | 5.0817 | +1.63% | 10.0631 | +0.63% |
-| slow_cold | 5.0180 | +0.36% | 9.9437 | -0.58% |
-| fast_cold_rc_high | 5.0768 | +1.54% | 10.0476 | +0.48% |
+| tt | 5.0405 | +0.81% | 10.0323 | +0.32% |
+| slow_hot | 5.0259 | +0.52% | 9.9352 | -0.66% |
+| fast_cold | 5.0818 | +1.64% | 10.0629 | +0.63% |
+| slow_cold | 5.0180 | +0.36% | 9.9435 | -0.58% |
+| fast_cold_rc_high | 5.0767 | +1.54% | 10.0462 | +0.46% |
 
-vg2 settles within 0.2 uV of its operating point after every sequence at every corner (1.198, 1.080, 1.308, 1.080 and 1.306 V). The startup_vg2 row allows 5 mV either way. Moving vg2 by 5 mV moves every M1's VDS by 4.4 mV at tt and 4.9 mV at slow_hot, a twentieth of the 0.1 V headroom budget, and the cell current by under 0.01%, while a vg2 left held down or clamped after start-up would sit far outside it.
+vg2 settles within 0.3 uV of its operating point after every sequence at every corner (1.198, 1.080, 1.308, 1.080 and 1.306 V). The startup_vg2 row allows 5 mV either way. On the schematic, moving vg2 by 5 mV moves every M1's VDS by 4.4 mV at tt and 4.9 mV at slow_hot, a twentieth of the 0.1 V headroom budget, and the cell current by under 0.01%, while a vg2 left held down or clamped after start-up would sit far outside it.
 
-Bias current that does not reach the replica, in uA, from the startup bench's settled replica current:
+Bias current that does not reach the replica, in uA, from the settled replica current after the first sequence of each bias current. At 0.5 mA it stays under the 0.33 uA that the clamp may take in normal operation.
 
 | Corner | 0.5 mA | 1 mA |
 |---|---|---|
-| tt | 0.277 | 0.575 |
-| slow_hot | 0.279 | 0.753 |
-| fast_cold | 0.326 | 0.658 |
-| slow_cold | 0.209 | 0.379 |
-| fast_cold_rc_high | 0.271 | 1.720 |
+| tt | 0.2730 | 0.5978 |
+| slow_hot | 0.2749 | 0.7969 |
+| fast_cold | 0.3211 | 0.6841 |
+| slow_cold | 0.2048 | 0.3925 |
+| fast_cold_rc_high | 0.2755 | 1.8656 |
 
-Against the same schematic without the clamp, with the same benches, the clamp lowers each cell by 2.8 uA (0.055%) at tt and 2.7 uA at slow_hot, and changes:
+The amplifier's rows on the extracted core with the clamp drawn, from the sp and power benches (`signoff sim` at each corner named). Every row is met except M1's headroom at slow_hot, which stands on the pending list for the extracted core.
+
+| Row | tt | slow_hot |
+|---|---|---|
+| S21 at 6 GHz | 8.4913 dB | 7.0569 dB |
+| Least S21, 1 to 12 GHz (at 12 GHz) | 7.6478 dB | 5.9116 dB |
+| Greatest S21, 1 to 12 GHz | 8.5040 dB | 7.2021 dB |
+| S11, 1 to 12 GHz | -13.127 dB | -13.668 dB |
+| S12, 1 to 12 GHz | -27.290 dB | -27.134 dB |
+| Rollett K | 2.3998 | 2.9350 |
+| Greatest \|delta\| | 0.8953 | 0.8676 |
+| M1 VDS - VDSAT | 0.20624 V | 0.05390 V |
+| Supply power | 24.796 mW | not run |
+
+On the schematic with the straight rhigh, and against the same schematic without the clamp, with the same benches, the clamp lowers each cell by 2.8 uA (0.055%) at tt and 2.7 uA at slow_hot, and changes:
 
 | Row | tt, without | tt, with | slow_hot, without | slow_hot, with |
 |---|---|---|---|---|
@@ -77,7 +95,7 @@ Against the same schematic without the clamp, with the same benches, the clamp l
 
 The sp, noise and power rows move by at most 0.0024 dB, 0.0003 dB and 0.012 mW. The noise figures without the clamp are from the benches before the nodeset. With the clamp, the nodeset changes neither noise figure at the fourth decimal.
 
-Without the clamp the startup bench reads, at tt, 4.77 V on the M1 gates in the 0.5 mA early sequence with a 100 ns ramp, 7.08 V with a 1 us ramp, 7.64 and 8.91 V at 1 mA, and 8.40 and 9.48 V in the DC sweeps; at slow_cold 5.05 to 9.72 V. Only the late sequence passes.
+Without the clamp the startup bench reads on the schematic, at tt, 4.77 V on the M1 gates in the 0.5 mA early sequence with a 100 ns ramp, 7.08 V with a 1 us ramp, 7.64 and 8.91 V at 1 mA, and 8.40 and 9.48 V in the DC sweeps; at slow_cold 5.05 to 9.72 V. Only the late sequence passes.
 
 ## Start-up time
 
@@ -103,4 +121,4 @@ A delay that holds the clamp on for a fixed time after the supply rises was not 
 
 ## Layout
 
-The drawn core does not hold the clamp yet. `layout/da_core.py` still draws the core without it, and `signoff extract` then refuses the layout (13 of the schematic's 17 nMOS, no rhigh, ibias and vdd short of the clamp's pins), so `make extracted`, and with it `make sim` and `make signoff`, stop until the clamp is drawn. Every figure here is from the schematic. The drawn clamp needs about 740 um of 0.5 um rhigh, best folded, and a 15 by 15 um MIM.
+The drawn core holds the clamp between the current mirror and the gate line's end, with a vdd pin of its own on the gate edge and both rhigh as meanders. Its floorplan is described in the drawn core's documentation (Drawn core, Floorplan). The clamp's vss connections form one ground return, `clamp`, in the layout's ground record, and the split-ground netlist puts the vss terminal of every clamp device on it.
