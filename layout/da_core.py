@@ -316,6 +316,10 @@ class Placed:
         (ax, ay), (bx, by) = corners
         return (self.x + min(ax, bx), self.y + min(ay, by), self.x + max(ax, bx), self.y + max(ay, by))
 
+    def moved(self, box):
+        """A box of the cell, unturned, where this placement puts it."""
+        return (self.x + box[0], self.y + box[1], self.x + box[2], self.y + box[3])
+
 
 # Drawing
 
@@ -1285,7 +1289,7 @@ class Strip:
         poly = boxes(cell, "GatPoly")[0]
         centre = x + (poly[0] + poly[2]) / 2
 
-        # Gate contact on a poly head below the middle of the channel
+        # Contact the gate on a poly head below the middle of the channel
         c.rect("GatPoly", centre - 0.15, y - 0.53, centre + 0.15, y - 0.18)
         c.rect("Cont", centre - 0.08, y - 0.46, centre + 0.08, y - 0.30)
         c.rect("M1", centre - 0.5, y - GATE_BUS, centre + 0.5, y - 0.25)
@@ -1295,7 +1299,7 @@ class Strip:
         c.vias("V1", *gate)
         c.vias("V2", *gate)
 
-        # Each end's strip out of the active area, away from the gate head
+        # Run each end's strip out of the active area, away from the gate head
         ends = []
         for strip in sorted(boxes(cell, "M1")):
             middle = x + (strip[0] + strip[2]) / 2
@@ -1319,7 +1323,7 @@ class Strip:
         vdd = self.instances["xclamp"].nodes[2]
         line_end, line_low, line_high = self.ibias_line
 
-        # Stacked pair, the lower device beside the left wall that takes its source
+        # Place the stacked pair, the lower device beside the wall that takes its source
         lower = Row(c, kit, plan.lower, x0 + WALL + 1.4, self.a1, "bottom", over=0, ends=(True, False))
         upper = Row(c, kit, plan.upper, lower.x + lower.length + 2.6, self.a1, "bottom", over=0, ends=(False, True))
         for row in (lower, upper):
@@ -1331,20 +1335,20 @@ class Strip:
         source = lower.over_strap
         c.rect("M2", x0, source[1], source[2], source[3])
 
-        # mid: the lower drains and the upper sources meet on a bar in the gap
+        # Join the lower drains and the upper sources on a bar in the gap
         gap = lower.x + lower.length
         bar = (gap + 0.8, upper.over_strap[1], gap + 1.8, lower.out_bus[3])
         c.rect("M2", *bar)
         c.rect("M2", lower.out_bus[0], lower.out_bus[1], bar[2], lower.out_bus[3])
         c.rect("M2", bar[0], upper.over_strap[1], upper.over_strap[2], upper.over_strap[3])
 
-        # Upper drains up to the ibias line
+        # Lift the upper drains to the ibias line
         c.rect("M2", *upper.out_bus)
         drain = upper.x + upper.length / 2
         c.rect("M3", drain - 0.4, upper.out_bus[1], drain + 0.4, line_high)
         c.vias("V2", drain - 0.4, upper.out_bus[1], drain + 0.4, upper.out_bus[3])
 
-        # Pull-up meander over the pair, both contacts just above the ibias line
+        # Stand the pull-up meander over the pair, its contacts just above the ibias line
         cell = self.resistor(plan.pullup)
         contacts = sorted(boxes(cell, "M1"))
         if len(contacts) != 2 or max(box[3] for box in contacts) > 0:
@@ -1357,12 +1361,11 @@ class Strip:
         pullup_top = pullup_y + cell.bounding_box()[1][1]
         if pullup_top > self.vg2_y - 1.0:
             raise LayoutError(f"{plan.pullup.name}: the meander reaches {pullup_top:.2f} um, over the vg2 line")
-        ibias_contact, gate_contact = (self.contact_vias((pullup.x + box[0], pullup.y + box[1], pullup.x + box[2], pullup.y + box[3]))
-                                       for box in contacts)
+        ibias_contact, gate_contact = (self.contact_vias(pullup.moved(box)) for box in contacts)
         c.rect("M3", ibias_contact[0], line_low, ibias_contact[2], ibias_contact[3])
         c.vias("V2", *ibias_contact)
 
-        # Clamp gate riser in the channel beside the pair, from its gate strap up to the meander's other contact
+        # Raise the clamp gate in the channel right of the pair to the meander's other contact
         gate_y = (upper.gate_strap[1], upper.gate_strap[1] + 0.7)
         middle = (gate_contact[0] + gate_contact[2]) / 2
         riser = (middle - 0.5, gate_y[0], middle + 0.5, gate_contact[3])
@@ -1371,10 +1374,10 @@ class Strip:
         c.rect("M2", *riser)
         c.vias("V2", riser[0], gate_y[0], riser[2], gate_y[1])
         c.vias("V2", upper.gate_strap[0], gate_y[0], upper.gate_strap[2], gate_y[1])
-        tab = (riser[0], line_low - 0.4 - 2.0, riser[2], line_low - 0.4)
-        c.stack("M2", "M5", *tab)
+        plate_stack = (riser[0], line_low - 0.4 - 2.0, riser[2], line_low - 0.4)
+        c.stack("M2", "M5", *plate_stack)
 
-        # Release transistor, its gate on top toward vg2 and its drains down onto the clamp gate's Metal3
+        # Place the release transistor with its gate up toward vg2 and its drains down on the clamp gate
         xc = snap(riser[2] + 0.5)
         release = Row(c, kit, plan.release, xc + WALL + 1.4, gate_y[1] + 0.4, "top", over=0)
         release.draw_gate()
@@ -1391,40 +1394,40 @@ class Strip:
         c.rect("M2", vg2_x - 0.25, strap[1], vg2_x + 0.25, self.vg2_y + 0.5)
         self.vg2_end = max(self.vg2_end, vg2_x + 0.25)
 
-        # Follower beside the release transistor's wall, its pads level with the release source
+        # Place the follower beside that wall, its pads level with the release transistor's source
         width = plan.follower.um("w")
         follower_y = snap(release.over_strap[1] - 0.4 - width)
         gate, (ref_pad, vdd_pad) = self.follower(plan.follower, release_right + 0.6, follower_y)
         c.rect("M3", release.over_strap[0], ref_pad[1], ref_pad[2], ref_pad[3])
         c.rect("M3", gate[0], gate[1], gate[2], line_high)
 
-        # vdd pin of its own on the gate edge
+        # Give vdd a pin of its own on the gate edge
         pin = (vdd_pad[0] + vdd_pad[2]) / 2
         c.rect("M3", pin - 1.0, 0, pin + 1.0, vdd_pad[3])
         self.crossings.append((pin - 1.0, pin + 1.0))
         c.label(vdd, "M3", pin, 0.5)
 
-        # Speed-up MIM over the comparator, its top plate down to the ibias line over the follower's gate
+        # Lay the speed-up MIM over the comparator, its top plate down to the ibias line
         line_middle = (line_low + line_high) / 2
         cap = self.cmim(plan.speedup, xc + 0.6, y=snap(line_middle + STACK / 2 + 1.11), tie=False)
         stack_x = snap((gate[0] + gate[2]) / 2 - STACK / 2)
         self.top_plate_stack(cap, stack_x, line_middle - STACK / 2, "M3")
         c.rect("M3", line_end - 0.5, line_low, stack_x + STACK, line_high)
 
-        # Bottom plate on the clamp gate through a Metal5 tab to the riser's stack
+        # Tie its bottom plate to the riser's stack through a Metal5 tab
         plate = cap.box("M5", 0)
-        c.rect("M5", tab[0], tab[1], tab[2], plate[1] + 0.6)
-        c.rect("M5", tab[0], plate[1], plate[0] + 0.6, plate[1] + 0.6)
+        c.rect("M5", plate_stack[0], plate_stack[1], plate_stack[2], plate[1] + 0.6)
+        c.rect("M5", plate_stack[0], plate[1], plate[0] + 0.6, plate[1] + 0.6)
 
-        # Reference meander last, its far contact on the band and its near one back to the follower's source
+        # End with the reference meander, one contact on the band and one back to the follower's source
         cell = self.resistor(plan.reference)
         contacts = sorted(boxes(cell, "M1"))
         if len(contacts) != 2 or max(box[3] for box in contacts) > 0:
             raise LayoutError(f"{plan.reference.name}: a meander needs an odd b to end both contacts at its foot")
         reference_x = snap(max(vdd_pad[2] + 1.5, plate[2] + 0.5))
         reference = c.place(cell, reference_x, BAND + 0.6 + 0.43)
-        near = self.contact_vias(tuple(v + (reference.x, reference.y)[k % 2] for k, v in enumerate(contacts[0])))
-        far = tuple(v + (reference.x, reference.y)[k % 2] for k, v in enumerate(contacts[1]))
+        near = self.contact_vias(reference.moved(contacts[0]))
+        far = reference.moved(contacts[1])
         c.rect("M1", far[0], 0, far[2], far[3])
         ref_y = (ref_pad[3] + 0.45, ref_pad[3] + 0.95)
         c.rect("M2", reference_x - 1.0, near[1], near[2], near[3])
