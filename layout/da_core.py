@@ -227,14 +227,16 @@ class ClampPlan:
         self.follower = only([e for e in mos if e.nodes[:2] == [vdd, ibias]], "follower from vdd gated by ibias")
         self.ref = self.follower.nodes[2]
         self.release = only([e for e in mos if e.nodes[1] == vg2], "release transistor gated by vg2")
-        if self.release.nodes[0] != self.gate or self.release.nodes[2] != self.ref:
-            raise LayoutError("ibias_clamp: the release transistor does not pull the clamp gate to the reference")
+        self.series = only([e for e in mos if e.nodes[1] == vdd and e.nodes[0] == self.release.nodes[2]],
+                           "transistor gated by vdd under the release transistor")
+        if self.release.nodes[0] != self.gate or self.series.nodes[2] != self.ref:
+            raise LayoutError("ibias_clamp: the release path does not pull the clamp gate to the reference")
         self.reference = only(between(elements, "rhigh", self.ref, vss), "reference resistor")
         self.pullup = only(between(elements, "rhigh", ibias, self.gate), "clamp gate pull-up")
         self.speedup = only([e for e in elements if e.model == "cap_cmim" and e.nodes[:2] == [ibias, self.gate]],
                             "capacitor with its top plate on ibias and its bottom plate on the clamp gate")
-        used = {id(e) for e in (self.upper, self.lower, self.follower, self.release, self.reference, self.pullup,
-                                self.speedup)}
+        used = {id(e) for e in (self.upper, self.lower, self.follower, self.release, self.series, self.reference,
+                                self.pullup, self.speedup)}
         rest = [e for e in elements if id(e) not in used]
         if rest:
             raise LayoutError(f"ibias_clamp: no place for {rest}")
@@ -1377,18 +1379,27 @@ class Strip:
         plate_stack = (riser[0], line_low - 0.4 - 2.0, riser[2], line_low - 0.4)
         c.stack("M2", "M5", *plate_stack)
 
-        # Place the release transistor with its gate up toward vg2 and its drains down on the clamp gate
+        # Place the release transistor and the one under it, gates up toward vg2 and vdd, the release's
+        # drains down on the clamp gate and its source across the gap to the lower one's drains
         xc = snap(riser[2] + 0.5)
-        release = Row(c, kit, plan.release, xc + WALL + 1.4, gate_y[1] + 0.4, "top", over=0)
-        release.draw_gate()
-        release.draw_over()
-        release.draw_out()
-        release_right, _ = self.small_column(xc, [release])
+        release = Row(c, kit, plan.release, xc + WALL + 1.4, gate_y[1] + 0.4, "top", over=0, ends=(True, False))
+        series = Row(c, kit, plan.series, release.x + release.length + 2.6, gate_y[1] + 0.4, "top", over=0,
+                     ends=(False, True))
+        for row in (release, series):
+            row.draw_gate()
+            row.draw_over()
+            row.draw_out()
+        release_right, _ = self.small_column(xc, [release, series])
         c.rect("M2", *release.out_bus)
         c.vias("V2", *release.out_bus)
         c.rect("M3", upper.gate_strap[0], gate_y[0], release.out_bus[2], gate_y[1])
+        link = snap(release.x + release.length + 1.0)
         c.rect("M2", *release.over_strap)
-        c.vias("V2", *release.over_strap)
+        c.rect("M2", release.over_strap[2] - 0.2, release.over_strap[1], link + 0.6, release.over_strap[3])
+        c.rect("M2", link, series.out_bus[1], link + 0.6, release.over_strap[3])
+        c.rect("M2", link, series.out_bus[1], series.out_bus[2], series.out_bus[3])
+        c.rect("M2", *series.over_strap)
+        c.vias("V2", *series.over_strap)
         strap = release.gate_strap
         vg2_x = (strap[0] + strap[2]) / 2
         c.rect("M2", vg2_x - 0.25, strap[1], vg2_x + 0.25, self.vg2_y + 0.5)
@@ -1398,8 +1409,16 @@ class Strip:
         width = plan.follower.um("w")
         follower_y = snap(release.over_strap[1] - 0.4 - width)
         gate, (ref_pad, vdd_pad) = self.follower(plan.follower, release_right + 0.6, follower_y)
-        c.rect("M3", release.over_strap[0], ref_pad[1], ref_pad[2], ref_pad[3])
+        c.rect("M3", series.over_strap[0], ref_pad[1], ref_pad[2], ref_pad[3])
         c.rect("M3", gate[0], gate[1], gate[2], line_high)
+
+        # Bring vdd to the lower release transistor's gate on Metal4, over the wall and the follower
+        supply = series.gate_strap
+        hop = (supply[0], supply[1], supply[0] + 0.8, supply[1] + 0.8)
+        c.stack("M2", "M4", *hop)
+        c.rect("M4", hop[0], hop[1], vdd_pad[2], hop[3])
+        c.stack("M3", "M4", vdd_pad[0], hop[1], vdd_pad[2], hop[3])
+        c.rect("M3", vdd_pad[0], vdd_pad[1], vdd_pad[2], hop[3])
 
         # Give vdd a pin of its own on the gate edge
         pin = (vdd_pad[0] + vdd_pad[2]) / 2
