@@ -41,11 +41,20 @@ TINY_OHM = 1e-4
 
 @dataclass
 class Network:
-    """Branches of the ground network (name, node, node, resistance in ohm, inductance in H) and their couplings."""
+    """Branches of the ground network (name, node, node, resistance in ohm, inductance in H), their couplings,
+    and the substrate under plates with no metal below them (name, node, node, resistance, capacitance in F)."""
 
     ports: list
     branches: list
     couplings: list
+    substrates: list = None
+
+    def metal_node(self, port):
+        """Where a return's drawn metal path starts, past any substrate element."""
+        for _, a, b, _, _ in self.substrates or []:
+            if a == port:
+                return b
+        return port
 
 
 def read_ground(path):
@@ -96,6 +105,9 @@ def read_ground(path):
             for cut, count in piece.get("cuts", {}).items():
                 if cut not in CUT or not count > 0:
                     raise MeasurementError(f"{path}: return {name} has {count} of {cut!r}")
+        for plate in entry.get("substrate", []):
+            if not (plate.get("w", 0) > 0 and plate.get("l", 0) > 0):
+                raise MeasurementError(f"{path}: return {name} has a substrate plate {plate} with no size")
     if not any(pin.get("band") for pin in record["pins"]):
         raise MeasurementError(f"{path}: no vss pin on the band")
     if not record["returns"]:
@@ -247,11 +259,16 @@ def build_network(record):
             index = nearest(centres, pin["x"])
             branches.append((f"pin{index}", f"up{index}", "vss", TINY_OHM, None))
 
-    # returns: each lands on the lower track at its middle, or on a pin of its own
-    ports = []
+    # returns: each lands on the lower track at its middle, or on a pin of its own; a plate over bare
+    # substrate reaches its metal through the substrate's resistance and capacitance
+    ports, substrates = [], []
     for entry in record["returns"]:
         node = port_name(entry["name"])
         ports.append(node)
+        if entry.get("substrate"):
+            resistance, capacitance = substrate(entry["substrate"])
+            substrates.append((f"{node}_sub", node, f"{node}_tie", resistance, capacitance))
+            node = f"{node}_tie"
         index = nearest(centres, sum(entry["x"]) / 2)
         if not entry["path"]:
             branches.append((node, node, "vss" if "pin" in entry else f"lo{index}", TINY_OHM, None))
@@ -263,7 +280,18 @@ def build_network(record):
     selfs = {bar.name: self_inductance(bar) for bar in bars}
     branches = [(name, a, b, resistance, selfs[bar.name] if bar is not None else 0.0)
                 for name, a, b, resistance, bar in branches]
-    return Network(ports, branches, couple(bars, selfs))
+    return Network(ports, branches, couple(bars, selfs), substrates)
+
+
+def substrate(plates):
+    """Resistance and capacitance of the substrate under MIM plates in parallel, from the kit's cap_rfcmim
+    model (its Csub and Rsub), w and l in um."""
+    conductance, capacitance = 0.0, 0.0
+    for plate in plates:
+        w, l = plate["w"], plate["l"]
+        capacitance += (50.1021 + 0.277881 * (w + l) + 1.25023e-5 * w * l) * 1e-15
+        conductance += 1 / (610.132 - 1.11685 * (w + l) + 0.00434371 * w * l)
+    return 1 / conductance, capacitance
 
 
 def nearest(centres, x):
@@ -349,11 +377,13 @@ def budget(network, frequency=10e9, temp_c=BUDGET_C):
     plane = [node for branch in network.branches for node in branch[1:3] if node.startswith("up")] + ["vss"]
     scale = 1 + TC1 * (temp_c - NOMINAL_C)
     network = Network(network.ports, [(name, a, b, resistance * scale, inductance)
-                                      for name, a, b, resistance, inductance in network.branches], network.couplings)
+                                      for name, a, b, resistance, inductance in network.branches], network.couplings,
+                      network.substrates)
     figures = {}
     for port in network.ports:
-        to_plane = impedance(network, port, set(plane), frequency)
-        to_pin = impedance(network, port, {"vss"}, frequency)
+        node = network.metal_node(port)
+        to_plane = impedance(network, node, set(plane), frequency)
+        to_pin = impedance(network, node, {"vss"}, frequency)
         figures[port] = {"plane_ohm": to_plane.real, "plane_ph": to_plane.imag / (2 * math.pi * frequency) * 1e12,
                          "pin_ohm": to_pin.real, "pin_ph": to_pin.imag / (2 * math.pi * frequency) * 1e12}
     return figures
@@ -368,6 +398,9 @@ def subcircuit(network, name, source):
             continue
         lines.append(f"R{branch_name} {a} {branch_name}_i {max(resistance, TINY_OHM):.6g} tc1={TC1}")
         lines.append(f"L{branch_name} {branch_name}_i {b} {inductance:.6g}")
+    for name, a, b, resistance, capacitance in network.substrates or []:
+        lines.append(f"R{name} {a} {b} {resistance:.6g}")
+        lines.append(f"C{name} {a} {b} {capacitance:.6g}")
     lines += [f"K{index} L{a} L{b} {k:.6f}" for index, (a, b, k) in enumerate(network.couplings)]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -676,11 +676,14 @@ class Record:
         if count:
             self.cuts.append({"layer": KIT_NAMES[layer], "box": [round(v, 4) for v in box], "count": count})
 
-    def ground_return(self, name, x0, x1, path=(), pin=None):
-        """A return reaching the band between x0 and x1 through the pieces of path, or a pin of its own."""
+    def ground_return(self, name, x0, x1, path=(), pin=None, substrate=()):
+        """A return reaching the band between x0 and x1 through the pieces of path, or a pin of its own;
+        substrate lists the MIM plates (w, l in um) whose capacitance reaches it through the substrate."""
         entry = {"name": name, "x": [round(x0, 4), round(x1, 4)], "path": list(path)}
         if pin is not None:
             entry["pin"] = [round(v, 4) for v in pin]
+        if substrate:
+            entry["substrate"] = [{"w": round(w, 4), "l": round(l, 4)} for w, l in substrate]
         self.returns.append(entry)
 
     def extend_return(self, name, path):
@@ -1122,7 +1125,8 @@ class Strip:
         end = snap(last[2] + TM2_WIDE_SPACE + 1.0)
         self.open_band.append((x0, end))
         # the bottom plates' substrate capacitance returns through the band's lower metals at the block
-        self.record.ground_return(f"port.{line_net}", first[0], last[2])
+        plates = [(cap.box("MIM", 0)[2] - cap.box("MIM", 0)[0], cap.box("MIM", 0)[3] - cap.box("MIM", 0)[1]) for cap in placed]
+        self.record.ground_return(f"port.{line_net}", first[0], last[2], substrate=plates)
         return end
 
     def arm_cap(self, x0, end, at_top):

@@ -182,3 +182,23 @@ def test_budget_is_taken_hot():
     hot = ground.budget(network)["ret_cell1_source"]["plane_ohm"]
     print(f"source return at 27 C {cold * 1e3:.3f} mohm, at 85 C {hot * 1e3:.3f} mohm")
     assert hot / cold == pytest.approx(1 + ground.TC1 * (ground.BUDGET_C - ground.NOMINAL_C), rel=1e-3)
+
+
+def test_substrate_under_two_plates_is_the_kits_rfcmim_network_in_parallel():
+    # the kit's cap_rfcmim gives 82.2 fF and 495.7 ohm under one 57.7 um square plate
+    resistance, capacitance = ground.substrate([{"w": 57.7, "l": 57.7}] * 2)
+    print(f"two 57.7 um plates: {resistance:.1f} ohm, {capacitance * 1e15:.1f} fF")
+    assert capacitance == pytest.approx(2 * 82.22e-15, rel=1e-3)
+    assert resistance == pytest.approx(495.71 / 2, rel=1e-3)
+
+
+def test_substrate_return_is_written_and_its_metal_path_is_judged():
+    returns = [{"name": "cell1.source", "x": [45.0, 55.0], "path": []},
+               {"name": "port.gin", "x": [20.0, 30.0], "path": [], "substrate": [{"w": 57.7, "l": 57.7}]}]
+    network = ground.build_network(band_record(returns=returns))
+    text = ground.subcircuit(network, "test_ground", "tests/test_ground.py")
+    assert "Rret_port_gin_sub ret_port_gin ret_port_gin_tie" in text
+    assert "Cret_port_gin_sub ret_port_gin ret_port_gin_tie" in text
+    assert network.metal_node("ret_port_gin") == "ret_port_gin_tie"
+    table = ground.budget(network)
+    assert table["ret_port_gin"]["pin_ph"] > 0
