@@ -550,7 +550,7 @@ class Column:
     With gate_exit the upper gate bus runs out to the right; otherwise the caller feeds it.
     """
 
-    def __init__(self, canvas, kit, lower, upper, x0, a1, source_is_vss, gate_exit=False):
+    def __init__(self, canvas, kit, lower, upper, x0, a1, source_is_vss, gate_exit=False, wide_source=False):
         c = self.canvas = canvas
         self.x0 = x0
         x = x0 + WALL + 1.4
@@ -609,6 +609,10 @@ class Column:
             c.rect(metal, start, s[1], end, s[3])
         c.rect("M4", *self.source_m4)
         self.source_cuts = {cut: c.vias(cut, x, s[1], x + self.lower.length, s[3]) for cut in ("V2", "V3")}
+        if wide_source and not source_is_vss:
+            # a Metal5 layer over Metal4 keeps the strap's DC current density at two thirds of its limit
+            c.rect("M5", *self.source_m4)
+            self.source_cuts["V4"] = c.vias("V4", x, self.source_m4[1], x + self.lower.length, self.source_m4[3])
         self.source_strap = (start, s[1], end, s[3])
 
         # Walls on Metal1 to Metal4, open on the right where straps leave
@@ -884,7 +888,7 @@ class Strip:
             record.wire_cut(f"{load} {name} strip contacts", "Cont", contacts, load, 1 / strips)
         record.wire_cut(f"{load} source strips Via1", "V1", lower.over_vias * lower.over_strips, load)
         strap, m4 = column.source_strap, column.source_m4
-        widths = {"M2": strap[3] - strap[1], "M3": strap[3] - strap[1], "M4": m4[3] - m4[1]}
+        widths = {"M2": strap[3] - strap[1], "M3": strap[3] - strap[1], "M4": m4[3] - m4[1], "M5": m4[3] - m4[1]}
         for metal, width in widths.items():
             record.wire(f"{load} source strap {KIT_NAMES[metal]}", metal, width, load, round(width / sum(widths.values()), 4))
         for cut, count in column.source_cuts.items():
@@ -893,8 +897,11 @@ class Strip:
     def column_walls(self, column, top):
         """Carry both substrate-tie walls up to top on Metal3 to Metal5, so the plate over the rows meets them."""
         c = self.c
+        m4 = column.source_m4
         for wall in (column.x0, column.wall_right):
-            c.rect("M5", wall, BAND - 0.5, wall + WALL, top)
+            # leave the source strap's Metal5 its way out through the right wall
+            for low, high in ([(BAND - 0.5, m4[1] - 0.3), (m4[3] + 0.3, top)] if wall == column.wall_right else [(BAND - 0.5, top)]):
+                c.rect("M5", wall, low, wall + WALL, high)
             for metal in ("M3", "M4"):
                 c.rect(metal, wall, column.top - 1.0, wall + WALL, top)
             c.vias("V3", wall, column.top + 0.3, wall + WALL, top)
@@ -941,7 +948,7 @@ class Strip:
     def gain_cell(self, x0, number):
         c, plan, record = self.c, self.cell_plan, self.record
         load = f"cell{number}"
-        column = Column(c, self.kit, plan.m1, plan.m2, x0, self.a1, plan.source == "vss")
+        column = Column(c, self.kit, plan.m1, plan.m2, x0, self.a1, plan.source == "vss", wide_source=True)
         if abs(column.right - x0 - self.column_width) > GRID:
             raise LayoutError(f"gain cell {number}: column is {column.right - x0:.3f} um wide, {self.column_width:.3f} um planned")
         instance = self.instances[f"x{number}"]
