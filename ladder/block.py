@@ -103,6 +103,8 @@ def passives_deck(plan):
         f"XRgd agate_network bgate_network 0 rsil {_spice_size(gate['rgd'])}",
         f"XCl bgate_network 0 cap_cmim {_spice_size(gate['cl'])}",
         f"XRgx 0 bgate_network 0 rsil {_spice_size(gate['rgx'])}",
+        f"XRsn agate_network cgate_network 0 rsil {_spice_size(gate['rsn'])}",
+        f"XCsn cgate_network 0 cap_cmim {_spice_size(gate['csn'])}",
         "",
     ])
 
@@ -245,10 +247,9 @@ def read_block(folder):
                   lambda v, w: 1 / v[0] + 1 / (CAP_SERIES_OHM + 1 / (1j * w * v[1])),
                   [1 / low.real, low.imag / omega[0]], omega, one_port["degeneration"])
     degeneration = Degeneration(rs, cs)
-    rgd, rgx, cl = _fit(f"{label} gate network",
-                        lambda v, w: 1 / GateNetwork(*v).impedance(w),
-                        [20.0, 50.0, 2e-12], omega, one_port["gate_network"])
-    gate_network = GateNetwork(rgd, rgx, cl)
+    gate_network = GateNetwork(*_fit(f"{label} gate network",
+                                     lambda v, w: 1 / GateNetwork(*v).impedance(w),
+                                     [20.0, 50.0, 2e-12, 20.0, 0.3e-12], omega, one_port["gate_network"]))
 
     # terminations at the line ends
     terminations = []

@@ -42,14 +42,19 @@ class Degeneration:
 
 @dataclass
 class GateNetwork:
-    """Rgd into M2's gate from the local bypass Cl, fed through Rgx from an AC-grounded vg2"""
+    """Rgd into M2's gate from the local bypass Cl, fed through Rgx from an AC-grounded vg2,
+    with the snubber Rsn and Csn from M2's gate to ground"""
 
     rgd: float
     rgx: float
     cl: float
+    rsn: float
+    csn: float
 
     def impedance(self, omega):
-        return self.rgd + self.rgx / (1 + 1j * omega * self.rgx * self.cl)
+        bias = self.rgd + self.rgx / (1 + 1j * omega * self.rgx * self.cl)
+        snubber = self.rsn + 1 / (1j * omega * self.csn)
+        return 1 / (1 / bias + 1 / snubber)
 
 
 def _stamp(y, a, b, value):
@@ -72,7 +77,8 @@ def cell_admittance(parameters, omega, degeneration, gate_network):
 
     M1 is gm behind ri and cgs, with cgd to the cascode node x and Rs with Cs in its
     source. M2 takes the current from x with gm2, cgs2 and cgd2, its gate on the
-    Rgd, Rgx and Cl network. The drain sees gout and cout, and cf couples drain
+    Rgd, Rgx and Cl network with
+    the Rsn and Csn snubber across it. The drain sees gout and cout, and cf couples drain
     to gate.
     """
     omega = np.asarray(omega, dtype=float)

@@ -73,6 +73,8 @@ def parameter_figures(cells, block):
     figures["rgd_ohm"] = block.gate_network.rgd
     figures["rgx_ohm"] = block.gate_network.rgx
     figures["cl_pf"] = block.gate_network.cl * 1e12
+    figures["rsn_ohm"] = block.gate_network.rsn
+    figures["csn_pf"] = block.gate_network.csn * 1e12
     figures["rterm_gate_ohm"] = block.termination_gate.rt
     figures["rterm_drain_ohm"] = block.termination_drain.rt
     figures["cport_pf"] = block.port_in.series.c * 1e12

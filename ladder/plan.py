@@ -135,5 +135,7 @@ def read_plan(root):
                     "cs": _size(_element(cell_path, elements, "XCs", "cap_cmim"))}
     gate_network = {"rgx": _size(_element(cell_path, elements, "XRgx", "rsil")),
                     "cl": _size(_element(cell_path, elements, "XCl", "cap_cmim")),
-                    "rgd": _size(_element(cell_path, elements, "XRgd", "rsil"))}
+                    "rgd": _size(_element(cell_path, elements, "XRgd", "rsil")),
+                    "rsn": _size(_element(cell_path, elements, "XRsn", "rsil")),
+                    "csn": _size(_element(cell_path, elements, "XCsn", "cap_cmim"))}
     return Plan(gate, drain, choke, degeneration, gate_network)

@@ -26,7 +26,7 @@ MODEL_PARAMETERS = (
     ("cx_ff", "cx", "fF"), ("gm2_ms", "gm2", "mS"), ("cgs2_ff", "cgs2", "fF"), ("cgd2_ff", "cgd2", "fF"),
     ("gout_ms", "gout", "mS"), ("cout_ff", "cout", "fF"), ("cf_ff", "cf", "fF"), ("rs_ohm", "Rs", "ohm"),
     ("cs_pf", "Cs", "pF"), ("rgd_ohm", "Rgd", "ohm"), ("rgx_ohm", "Rgx", "ohm"), ("cl_pf", "Cl", "pF"),
-    ("rterm_gate_ohm", "gate termination", "ohm"), ("rterm_drain_ohm", "drain termination", "ohm"),
+    ("rsn_ohm", "Rsn", "ohm"), ("csn_pf", "Csn", "pF"), ("rterm_gate_ohm", "gate termination", "ohm"), ("rterm_drain_ohm", "drain termination", "ohm"),
 )
 OWN_ROW_NETLISTS = {
     "cell_gate_loop": "schematic, wired cell",

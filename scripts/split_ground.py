@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from ladder.errors import MeasurementError  # noqa: E402
 from ladder.ground import port_name, read_ground  # noqa: E402
+from ladder.plan import read_subcircuit, spice_number  # noqa: E402
 
 SCRIPT = "scripts/split_ground.py"
 GROUND = "vss"
@@ -19,6 +20,8 @@ UNNAMED = re.compile(r"net_(\d+)_(\d+)_(\d+)_(\d+)$")
 # Wiring that the stability benches sweep: in each cell's vg2 path, and between M2's gate resistor and its gate
 CELLS = 4
 VG2 = "vg2"
+CELL = ROOT / "circuits" / "da_cell.sp"
+SAME_AREA = 0.01
 WIRING = ("lvg2=0.3n", "lgate=0")
 
 
@@ -42,11 +45,30 @@ def owner(net):
     return None
 
 
+def area(words):
+    """Plate area in um2 of a capacitor line's w and l."""
+    sizes = dict(word.split("=", 1) for word in words if "=" in word)
+    if "w" not in sizes or "l" not in sizes:
+        raise MeasurementError(f"{words[0]}: no w and l")
+    return spice_number(sizes["w"]) * spice_number(sizes["l"]) * 1e12
+
+
+def local_bypass_area():
+    """Plate area of the cell's local bypass Cl, which the layout draws beside M2's gate whichever net it is on."""
+    _, elements, _ = read_subcircuit(str(CELL), "da_cell")
+    element = elements.get("xcl")
+    if element is None or element.model != "cap_cmim":
+        raise MeasurementError(f"{CELL}: no cap_cmim named XCl")
+    return spice_number(element.params["w"]) * spice_number(element.params["l"]) * 1e12
+
+
 class Splitter:
-    def __init__(self, record):
+    def __init__(self, record, local_area):
         self.returns = {entry["name"]: entry["x"] for entry in record["returns"]}
-        self.vg2_bypasses = sorted(name for name in self.returns if name.endswith(".vg2"))
-        self.used_vg2 = 0
+        self.local_area = local_area
+        self.turns = {role: sorted(name for name in self.returns if name.endswith(f".{role}"))
+                      for role in ("vg2", "local")}
+        self.used = {role: 0 for role in self.turns}
 
     def at(self, x):
         """The return whose extent holds x, or the nearest one."""
@@ -79,11 +101,13 @@ class Splitter:
         if len(others) == len(terminals):
             return words
         if model == "cap_cmim" and others == ["vg2"]:
-            # the four vg2 bypasses are alike, so each takes the next cell's return in turn
-            if self.used_vg2 >= len(self.vg2_bypasses):
-                raise MeasurementError(f"{name}: more vg2 bypasses than cells")
-            target = self.vg2_bypasses[self.used_vg2]
-            self.used_vg2 += 1
+            # the four vg2 bypasses are alike, so each takes the next cell's return in turn; a capacitor
+            # on vg2 of the local bypass's area is drawn where the local bypass is, on that return
+            role = "local" if abs(area(words) / self.local_area - 1) < SAME_AREA else "vg2"
+            if self.used[role] >= len(self.turns[role]):
+                raise MeasurementError(f"{name}: more {role} bypasses on vg2 than cells")
+            target = self.turns[role][self.used[role]]
+            self.used[role] += 1
         elif not others:
             # a dummy with every terminal on vss carries nothing; it stays on the first substrate return
             target = next(name for name in self.returns if name.endswith(".substrate"))
@@ -98,7 +122,7 @@ class Splitter:
         else:
             # a device between a block's own net and a shared one, such as Rgx from vg2 or the clamp's
             # follower from vdd, sits in that block
-            owned = [node for node in others if re.match(r"x(\d|clamp)\.", node)] or others
+            owned = [node for node in others if re.match(r"x(\d|clamp)\.", node) or UNNAMED.match(node)] or others
             target = self.for_net(owned[0], "substrate")
         port = port_name(target)
         return [port if word == GROUND else word for word in words]
@@ -106,27 +130,41 @@ class Splitter:
 
 def wired(body):
     """The split core's lines with an inductor in each cell's vg2 path, and a strap between each cell's
-    local bypass and M2's gate resistor, as the layout draws it."""
-    result, found = [], {"vg2": 0, "strap": 0}
-    for line in body:
-        words = line.split()
-        nodes = [word for word in words if "=" not in word]
-        for number in range(1, CELLS + 1):
-            bypass, bus = f"x{number}.gate2", f"x{number}.gate2m"
-            if nodes[-1] == "rsil" and set(nodes[1:3]) == {bypass, bus}:
-                strap = f"x{number}.gate2_strap"
-                words = [strap if word == bypass else word for word in words]
-                found["strap"] += 1
-                result.append(f"Lgate_x{number} {bypass} {strap} {{lgate}}")
-            elif nodes[-1] == "rsil" and set(nodes[1:3]) == {VG2, bypass}:
-                pin = f"x{number}.vg2_wire"
-                words = [pin if word == VG2 else word for word in words]
+    local bypass and M2's gate resistor, as the layout draws it.
+
+    M2's gate resistor is the rsil on x<n>.gate2m that is not the snubber's, and its other end is the
+    bypass node, which Magic names x<n>.gate2 from its label or by its place when no label reaches it.
+    Rgx is the rsil between vg2 and that node."""
+    resistors = []
+    for index, line in enumerate(body):
+        nodes = [word for word in line.split() if "=" not in word]
+        if nodes[-1] == "rsil":
+            resistors.append((index, nodes[1:3]))
+    changes, found = {}, {"vg2": 0, "strap": 0}
+    for number in range(1, CELLS + 1):
+        bus, snubber = f"x{number}.gate2m", f"x{number}.snub"
+        gate = [(index, ends) for index, ends in resistors if bus in ends and snubber not in ends]
+        if len(gate) != 1:
+            continue
+        index, ends = gate[0]
+        bypass = next(node for node in ends if node != bus)
+        strap = f"x{number}.gate2_strap"
+        changes[index] = (f"Lgate_x{number} {bypass} {strap} {{lgate}}", bypass, strap)
+        found["strap"] += 1
+        for index, ends in resistors:
+            if set(ends) == {VG2, bypass}:
+                changes[index] = (f"Lvg2_x{number} {VG2} x{number}.vg2_wire {{lvg2}}", VG2, f"x{number}.vg2_wire")
                 found["vg2"] += 1
-                result.append(f"Lvg2_x{number} {VG2} {pin} {{lvg2}}")
-        result.append(" ".join(words))
     if found != {"vg2": CELLS, "strap": CELLS}:
         raise MeasurementError(f"found {found['vg2']} vg2 resistors and {found['strap']} M2 gate resistors, "
                                f"expected {CELLS} of each")
+    result = []
+    for index, line in enumerate(body):
+        if index in changes:
+            inductor, old, new = changes[index]
+            result.append(inductor)
+            line = " ".join(new if word == old else word for word in line.split())
+        result.append(line)
     return result
 
 
@@ -139,7 +177,7 @@ def split(source, record):
     ports = header[2:]
     if GROUND not in ports:
         raise MeasurementError(f"{source}: da_core has no {GROUND} port")
-    splitter = Splitter(record)
+    splitter = Splitter(record, local_bypass_area())
     returns = [port_name(entry["name"]) for entry in record["returns"]]
     body, moved = [], 0
     for line in lines[headers[0] + 1:]:

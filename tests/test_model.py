@@ -36,7 +36,7 @@ TYPICAL_CELL = {"ri": 1.2, "cgs": 82e-15, "cgd": 39e-15, "gm": 30e-3, "cx": 61e-
                 "cgd2": 91e-15, "gm2": 45e-3, "gout": 0.15e-3, "cout": 36e-15, "cf": 2.2e-15}
 MOVED_CELL = {name: value * (0.7 if index % 2 else 1.3) for index, (name, value) in enumerate(TYPICAL_CELL.items())}
 DEGENERATION = Degeneration(5.5, 2.4e-12)
-GATE_NETWORK = GateNetwork(22.0, 56.0, 1.95e-12)
+GATE_NETWORK = GateNetwork(22.0, 56.0, 1.95e-12, 18.0, 0.3e-12)
 
 # Block passives near those fitted at tt
 BLOCK_FREQ_HZ = np.linspace(0.5e9, 20e9, 40)
@@ -279,7 +279,8 @@ def test_block_reader_returns_known_parts(tmp_path):
         "input port block": (block.port_in.series.c, block.port_in.c_port, block.port_in.c_line),
         "output port block": (block.port_out.series.c, block.port_out.c_port, block.port_out.c_line),
         "degeneration": (block.degeneration.rs, block.degeneration.cs),
-        "gate network": (block.gate_network.rgd, block.gate_network.rgx, block.gate_network.cl),
+        "gate network": (block.gate_network.rgd, block.gate_network.rgx, block.gate_network.cl,
+                         block.gate_network.rsn, block.gate_network.csn),
     }
     known = {
         "gate termination": (GATE_TERMINATION.rt, GATE_TERMINATION.ct, GATE_TERMINATION.cp),
@@ -291,7 +292,7 @@ def test_block_reader_returns_known_parts(tmp_path):
         "output port block": tuple(getattr(PORT_BLOCKS[("rfout", "dout")], name) if name != "series"
                                    else PORT_BLOCKS[("rfout", "dout")].series.c for name in ("series", "c_port", "c_line")),
         "degeneration": (DEGENERATION.rs, DEGENERATION.cs),
-        "gate network": (GATE_NETWORK.rgd, GATE_NETWORK.rgx, GATE_NETWORK.cl),
+        "gate network": (GATE_NETWORK.rgd, GATE_NETWORK.rgx, GATE_NETWORK.cl, GATE_NETWORK.rsn, GATE_NETWORK.csn),
     }
     errors = {name: max(abs(value / target - 1) for value, target in zip(found[name], known[name])) for name in known}
     print(f"block of {len(block.freq)} points read back, largest error of each fitted part: "

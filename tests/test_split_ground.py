@@ -76,6 +76,34 @@ def test_wired_form_puts_a_strap_before_each_gate_resistor(tmp_path):
         assert f"X{k}1 x{k}.vg2_wire x{k}.gate2" in wired
 
 
+def test_wired_form_finds_an_unlabelled_bypass_node_by_its_resistors(tmp_path):
+    # with the local bypass moved onto vg2, no label reaches M2's bypass node and Magic names it by its place
+    text, _ = split(tmp_path, netlist().replace("x2.gate2 ", "net_214_18_17_68 "))
+    wired = text[text.index(".subckt da_core_split_wired"):text.index(".ends da_core_split_wired")]
+    assert "Lgate_x2 net_214_18_17_68 x2.gate2_strap {lgate}" in wired
+    assert "X20 x2.gate2_strap x2.gate2m" in wired
+    assert "Lvg2_x2 vg2 x2.vg2_wire {lvg2}" in wired
+    assert "X21 x2.vg2_wire net_214_18_17_68" in wired
+    # Rgx's substrate goes to a return of the cell that its unlabelled end lies in
+    assert line_of(text, "X21")[3].startswith("ret_cell2_")
+
+
+def test_local_bypass_on_vg2_stays_on_its_local_return(tmp_path):
+    # the layout draws Cl beside M2's gate whichever net it is on, so a capacitor on vg2 of its area
+    # lands on the local return, and the 30 um bypasses still on the vg2 returns
+    text = netlist()
+    for k in range(1, 5):
+        text = text.replace(f"X{k}4 x{k}.gate2 vss cap_cmim", f"X{k}4 vg2 vss cap_cmim")
+    text, _ = split(tmp_path, text)
+    assert [line_of(text, f"X{k}4")[1:3] for k in range(1, 5)] == [["vg2", f"ret_cell{k}_local"] for k in range(1, 5)]
+    assert [line_of(text, f"X{k}5")[2] for k in range(1, 5)] == [f"ret_cell{k}_vg2" for k in range(1, 5)]
+
+
+def test_more_vg2_bypasses_than_cells_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="more vg2 bypasses on vg2 than cells"):
+        split(tmp_path, netlist(extra=["X99 vg2 vss cap_cmim l=30u w=30u"]))
+
+
 def test_net_of_no_block_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no block owns the net stray"):
         split(tmp_path, netlist(extra=["Cw11 stray vss 1e-15"]))

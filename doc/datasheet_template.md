@@ -60,7 +60,7 @@ The project's own rows, from the same run, guard the cells' stability with their
 
 The Python model in `ladder/` reads like the distributed-amplifier equations. Each line section is the 4x4 chain matrix of its two inductors (`inductor_q10`) and of the cell that loads both lines, so the gate and drain lines are cascaded together from the input end. The m-derived arms at the terminated ends, the terminations, the drain choke and the port blocks with their bottom plates close the chain, and the result is S with 50 ohm ports.
 
-Each cell is a small-signal two-port. M1 has gm behind ri and cgs, with cgd to the cascode node, and its source is Rs with Cs across it. M2 has gm2, cgs2 and cgd2, with its gate on the Rgd, Rgx and Cl network. The drain has gout and cout, and cf couples drain to gate. The model bench simulates the extracted core at the corner it runs at (`benches/model_block.sp`), reads the Y matrix between its taps, line ends, port nodes and arm nodes, and fits each cell's twelve parameters. The terminations, the arm capacitors and the port blocks (series capacitance and the shunt capacitance on each side) are read from the same matrix. The degeneration and M2's gate network are fitted from one-ports in the same run and are held in the cell fit. The same bench then simulates the whole amplifier's S21 on transistors (`benches/model_amp.sp`) and prints the largest error at 1, 6 and 12 GHz.
+Each cell is a small-signal two-port. M1 has gm behind ri and cgs, with cgd to the cascode node, and its source is Rs with Cs across it. M2 has gm2, cgs2 and cgd2, with its gate on the Rgd, Rgx and Cl network and the Rsn and Csn snubber across it. The drain has gout and cout, and cf couples drain to gate. The model bench simulates the extracted core at the corner it runs at (`benches/model_block.sp`), reads the Y matrix between its taps, line ends, port nodes and arm nodes, and fits each cell's eleven parameters. The terminations, the arm capacitors and the port blocks (series capacitance and the shunt capacitance on each side) are read from the same matrix. The degeneration and M2's gate network are fitted from one-ports in the same run and are held in the cell fit. The same bench then simulates the whole amplifier's S21 on transistors (`benches/model_amp.sp`) and prints the largest error at 1, 6 and 12 GHz.
 
 The fitted parameters at each corner, the mean of the four cells, from {{run}}:
 
