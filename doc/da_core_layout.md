@@ -11,9 +11,11 @@ make layout-png    # doc/da_core_layout.png, in the project's Python
 
 ## Floorplan
 
-The core is one strip. From left to right it holds the drain-line termination, the cascode bias, the four gain cells at an even pitch, the current mirror with its ibias bypass and Rfeed, the bias input clamp, and the gate-line termination. The gate taps of the cells sit along the bottom edge and the drain taps along the top edge, so the lines run along the two long edges. A 4 um vss band on Metal1 and Metal2 runs along the gate edge and returns the cells' current, and the vg2 line runs on Metal2 along the drain edge.
+The core is one strip, 1708.4 x 62.1 um. From left to right it holds the drain line's end arm and termination, the input port block, the cascode bias, the four gain cells at a pitch of 129.71 um, the output port block, the current mirror with its ibias bypass and Rfeed, the bias input clamp, and the gate line's end arm and termination. The gate taps of the cells sit along the bottom edge and the drain taps along the top edge, so the lines run along the two long edges. The vss band runs along the gate edge under a TopMetal2 ground plane (see Ground below), and the vg2 line runs on Metal2 along the drain edge.
 
-In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. Each finger is contacted on its own poly head, because a poly bus along the row put about 1.5 fF more on each gate. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. The strap's Metal4 stops short of the x bus. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise in via stacks to a Metal5 collector over the row, and the drain tap goes up to TopMetal2 from the middle of that collector, so the drain never crosses a gate bus and has no lower-metal wire outside the row. M2's gate bus is 0.26 um of Metal1 along the row's top edge, and the 22 ohm rsil stands on its middle and feeds it there. From the rsil's far end the gate2 strap runs right on Metal2 above the cell's walls to Rgx, which runs up to the vg2 line, and to the 2 pF bypass beside it. The cell's vg2 bypass from the cascode bias is drawn next to the 2 pF bypass. If a schematic wires the 2 pF bypass to the cell's vg2 pin instead, ahead of Rgx, the script draws it in the same place with its top plate stacked up to the vg2 line, and the gate2 strap ends at Rgx. This keeps such a wiring fault drawable, so that it is simulated on the extracted core instead of stopping the build.
+In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. Each finger is contacted on its own poly head, because a poly bus along the row put about 1.5 fF more on each gate. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. The strap's Metal4 stops short of the x bus. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise in via stacks to a Metal5 collector over the row, and the drain tap goes up to TopMetal2 from the middle of that collector, so the drain never crosses a gate bus and has no lower-metal wire outside the row. M2's gate bus is 0.26 um of Metal1 along the row's top edge, and the 22 ohm rsil stands on its middle and feeds it there. The snubber's 4.5 um rsil stands on the same bus to its left, and its 0.3 pF MIM lies just above M2's row over the column's left half. From the 22 ohm rsil's far end the gate2 strap runs right on Metal2 above the cell's walls to Rgx, which runs up to the vg2 line. The 2 pF local bypass spans the column's width above the snubber, its bottom plate on the substrate-tie walls, which are carried up to Metal5, and its top plate stacks straight down onto the gate2 strap at the rsil, so no wire stands between the bypass and M2's gate resistor. M1's source strap adds Metal5 over Metal4 and leaves the column through a gap in its right wall's Metal5. The cell's vg2 bypass from the cascode bias is drawn to the right of Rgx. If a schematic wires the local bypass to the cell's vg2 pin instead, ahead of Rgx, the script draws it in the same place with its top plate stacked up to the vg2 line beside the drain tap, and the gate2 strap ends at Rgx. This keeps such a wiring fault drawable, so that it is simulated on the extracted core instead of stopping the build.
+
+Each 10 pF port block is drawn as MIM pieces under the area limit, their bottom plates joined on Metal5 and taken to the line's pin (gin at the gate edge, dout at the drain edge), and their top plates joined on TopMetal2 and taken to the port's pin (rfin, rfout). The bottom plate is on the line side, where its capacitance to the substrate takes the place of the line end's m-derived arm (`doc/notes/port-blocks.md`). The band is open above Metal2 under each block. The two arm capacitors of the terminated ends stand at the strip's ends, each with a Metal3 pin for its top plate (gend_arm, dend_arm) and its bottom plate on vss.
 
 The bias input clamp (`ibias_clamp`) is placed right of the mirror, and the mirror's ibias line on Metal3 continues through it. Its stacked pair stands in one column between substrate-tie walls, the lower device (XMc2) beside the left wall that takes its source, and the mid node joined on Metal2 in the gap between the two rows. The upper device's drains rise on Metal3 to the ibias line. The pull-up XRup is drawn as the kit's rhigh meander, twenty 34 um segments over the pair, with both contacts at its foot just above the ibias line. The clamp gate leaves the pair's gate strap on Metal3 along the bottom of the block, and rises on Metal2 in a channel right of the pair to XRup's other contact. Below the ibias line a via stack on that riser meets a Metal5 tab from the bottom plate of the 15 um MIM (XCup). The release transistor XMrel stands in walls of its own, its gate on top and its drains below on the clamp gate's Metal3, and its gate runs straight up on Metal2 to the vg2 line, which is extended from the mirror. The 6 um long follower XMf is drawn from the kit PCell's shapes beside XMrel's right wall, whose ties hold its body. Its gate is contacted on one poly head under the middle of the channel and rises on Metal3 to the ibias line. XCup lies over the comparator, its top plate stacked down to the ibias line above XMf's gate. The reference meander XRref (four 15 um segments) comes last, with one contact on the band and the other back to XMf's source on Metal2. Rfeed's link to the gate line's end runs on Metal4 under the block, clear of its walls and of the vdd pin.
 
@@ -21,20 +23,30 @@ The clamp's follower draws 1 to 2 uA from vdd, which otherwise reaches the core 
 
 Each termination's 20 pF block is drawn as three equal MIM devices of the strip's capacitor height, because one MIM device may not exceed 5625 um2 (MIM.g). The total area equals the schematic's, which is what LVS compares.
 
+### Ground
+
+The vss band is 4 um of Metal1 to TopMetal1 along the gate edge, stitched through its whole stack. Above Metal2 it is opened at the port blocks and on Metal3 where a gate tap crosses it. A TopMetal2 plane covers the strip over the band's closed spans. It is slit along its length and bridged every 40 um, so that no piece is wider than the slitting rule allows, and it keeps 5 um from every other TopMetal2 shape, such as the drain taps and the port blocks' straps. TopVia1 and TopVia2 stitch it to the band over every block, and over each gain cell it is stitched to the top edge of the local bypass's bottom plate too. Eleven vss pins sit on the plane, at each cell's source return, at each termination and arm, at the bias blocks and at the clamp.
+
+`layout/da_core.py` writes two records beside the GDS. `build/layout/da_core.ground.json` holds the band's metals and cuts, the plane and every return (where each block's vss current enters the band, and through which pieces). `scripts/ground_network.py` turns it into the R-L network that the _ground benches use (`doc/notes/drawn-ground.md`). `build/layout/da_core.wires.json` lists every wire and cut array that carries a cell's or the replica's DC current, with its width or cut count and its share of that current, for the wire_current row.
+
 ## Ports
 
 | Port | Edge | Metal |
 |---|---|---|
+| rfin | gate edge, left of the cascode bias | TopMetal2 |
+| gin | gate edge, at the input port block's cell end | TopMetal2 |
+| rfout | drain edge, right of the cells | TopMetal2 |
+| dout | drain edge, at the output port block's cell end | TopMetal2 |
 | g1 to g4 | gate edge, one tap a cell | Metal3 |
 | d1 to d4 | drain edge, one tap a cell | TopMetal2 |
-| gend | gate edge, right end | Metal3 |
-| dend | drain edge, left end | Metal3 |
+| gend, gend_arm | gate edge, right end | Metal3 |
+| dend, dend_arm | drain edge, left end | Metal3 |
 | ibias | gate edge, at the mirror | Metal3 |
 | vdd | gate edge, at the cascode bias | Metal3 |
 | vdd | gate edge, at the bias clamp | Metal3 |
-| vss | the band along the gate edge | Metal2 |
+| vss | the plane, eleven labelled points over three pieces | TopMetal2 |
 
-The two vdd pins are not connected inside the core, so you must join them at the level above. The vss label sits in the middle of the band. Join vss along the band or at its middle, because the band carries about 10 mA each way from there.
+The two vdd pins are not connected inside the core, so you must join them at the level above. The plane is in three pieces, because the port blocks' straps cut it. Join every vss pin at the level above, with the least inductance you can, because the ground figures (`doc/notes/drawn-ground.md`) take the pins as one node.
 
 ## Abstract
 
@@ -50,7 +62,7 @@ Cut layers are left out of OBS, as in the kit's own SRAM abstracts. Every cut li
 
 | Pin | DIRECTION | USE |
 |---|---|---|
-| g1 to g4, d1 to d4, gend, dend, ibias | INOUT | ANALOG |
+| rfin, rfout, gin, dout, g1 to g4, d1 to d4, gend, dend, gend_arm, dend_arm, ibias | INOUT | ANALOG |
 | vdd | INOUT | POWER |
 | vss | INOUT | GROUND |
 

@@ -4,25 +4,26 @@ The block `ibias_clamp` (`circuits/ibias_clamp.sp`) keeps the bias input, and wi
 
 ## Design
 
-A stacked pair of nMOS (XMc1, XMc2) sinks the bias current to vss when its gate is high. With no supply, a 2 Mohm rhigh (XRup) holds that gate at ibias, so the pair clamps ibias at 0.80 to 1.07 V. A 0.34 pF MIM (XCup) carries a bias edge to the gate faster than XRup can.
+A stacked pair of nMOS (XMc1, XMc2, 20 um each) sinks the bias current to vss when its gate is high. With no supply, a 1.1 Mohm rhigh (XRup) holds that gate at ibias, so the pair clamps ibias near 1 V. A 0.34 pF MIM (XCup) carries a bias edge to the gate faster than XRup can.
 
-Once the supply is up, a comparator releases the clamp. XMf, a weak follower fed from vdd, sets a reference about 0.6 V below ibias across XRref. XMrel pulls the clamp gate down to that reference once vg2 comes within a few hundred mV of ibias. That is the point where the replica's M2 can carry the bias current, at every corner and at 0.5 and 1 mA, because both sides of the comparison are gate-source voltages of the same device type at the bias. At the operating point the clamp gate rests at 0.21 to 0.27 V, where the stacked pair leaks at most 0.11 uA, and at 0.29 to 0.39 V with 1 mA, where it leaks at most 1.5 uA (DC operating point of the power bench's circuit at each corner, on the schematic with the straight rhigh).
+Once the supply is up, a comparator releases the clamp. XMf, a weak follower fed from vdd, sets a reference about 0.6 V below ibias across XRref. XMrel pulls the clamp gate down to that reference, through XMs, once vg2 comes within a few hundred mV of ibias. XMs is gated by vdd, so the release path opens as the supply falls. That is the point where the replica's M2 can carry the bias current, at every corner and at 0.5 and 1 mA, because both sides of the comparison are gate-source voltages of the same device type at the bias. At the operating point the clamp gate rests at 0.21 to 0.27 V, where the stacked pair leaks at most 0.11 uA, and at 0.29 to 0.39 V with 1 mA, where it leaks at most 1.5 uA (DC operating point of the power bench's circuit at each corner, on the schematic with the straight rhigh).
 
 | Device | Nodes | Model | Size | Role |
 |---|---|---|---|---|
 | XMf | vdd ibias ref vss | sg13_lv_nmos | w=0.3u l=6u ng=1 | comparator reference, ibias less about 0.6 V, fed from vdd |
 | XRref | ref vss vss | rhigh | w=0.5u l=15u b=3 (about 201 kohm) | sets XMf's current, 1 to 2 uA from vdd |
-| XMrel | gate vg2 ref vss | sg13_lv_nmos | w=1u l=0.13u ng=1 | releases the clamp once vg2 nears ibias |
-| XRup | ibias gate vss | rhigh | w=0.5u l=34u b=19 (about 2.24 Mohm) | holds the clamp on with no supply |
+| XMrel | gate vg2 rel vss | sg13_lv_nmos | w=1u l=0.13u ng=1 | releases the clamp once vg2 nears ibias |
+| XMs | rel vdd ref vss | sg13_lv_nmos | w=1u l=0.13u ng=1 | opens the release path when the supply falls |
+| XRup | ibias gate vss | rhigh | w=0.5u l=34u b=9 (about 1.1 Mohm) | holds the clamp on with no supply |
 | XCup | ibias gate | cap_cmim | w=15u l=15u (about 0.34 pF) | carries bias edges to the clamp gate |
-| XMc1 | ibias gate mid vss | sg13_lv_nmos | w=8u l=0.13u ng=4 | clamp, upper half |
-| XMc2 | mid gate vss vss | sg13_lv_nmos | w=8u l=0.13u ng=4 | clamp, lower half |
+| XMc1 | ibias gate mid vss | sg13_lv_nmos | w=20u l=0.13u ng=10 | clamp, upper half |
+| XMc2 | mid gate vss vss | sg13_lv_nmos | w=20u l=0.13u ng=10 | clamp, lower half |
 
 The clamp has no window, because it hands over continuously. If vg2 is too low for the replica, ibias rises, the reference rises with it, XMrel lets go and the clamp takes the difference. The supply swept in DC from 0 V to full, the limit of any slow ramp, keeps every M1 gate at 1.29 V or less, which shows this for every ramp time.
 
 In normal operation the block takes only XRup's current and the clamp's leakage from the bias, 0.20 to 0.32 uA at 0.5 mA on the extracted core (at most 0.07% of it). The comparator's 1 to 2 uA comes from vdd.
 
-Both rhigh are drawn as the kit's meander, because the strip is only about 62 um tall. XRref is four segments of 15 um (b=3) and XRup twenty segments of 34 um (b=19). The schematic gives them exactly in that form, with l per segment and b bends, because the kit's model adds about 0.68 um of length for each bend (twice the effective width over kappa, plus the poly space), so the simulation sees the drawn resistance. Against the straight 60 um and 680 um bodies that the schematic held before, XRref moved from 194.6 to 201.2 kohm (+3.4%) and XRup from 2.202 to 2.244 Mohm (+1.9%), each with 1 V across it in ngspice with the kit's typical resistor corner at 27 C. Magic extracts both with the same l and b.
+Both rhigh are drawn as the kit's meander, because the strip is only about 62 um tall. XRref is four segments of 15 um (b=3) and XRup ten segments of 34 um (b=9). The schematic gives them exactly in that form, with l per segment and b bends, because the kit's model adds about 0.68 um of length for each bend (twice the effective width over kappa, plus the poly space), so the simulation sees the drawn resistance. Against the straight 60 um and 680 um bodies that the schematic held before, XRref moved from 194.6 to 201.2 kohm (+3.4%) and XRup from 2.202 to 2.244 Mohm (+1.9%), each with 1 V across it in ngspice with the kit's typical resistor corner at 27 C. Magic extracts both with the same l and b.
 
 ## Figures
 
@@ -118,6 +119,21 @@ The first comparator took its reference from ibias through a diode-connected fol
 With a 37.5 fF speed-up capacitor the clamp gate followed only about half of a 10 ns bias edge. With no supply, ibias overshot to 1.42 V at 0.5 mA and 1.80 V at 1 mA at tt (1.51 and 1.87 V at slow_cold), at 11 to 12 ns, as the edge ended and before XRup could lift the gate. 0.15 pF brought this to 0.98 to 1.26 V and 0.34 pF to 0.91 to 1.15 V, the same with a 1 ns edge.
 
 A delay that holds the clamp on for a fixed time after the supply rises was not pursued: any delay leaves a window for a supply ramp slower than itself.
+
+### The supply falling with the bias held
+
+A review of the changed plan asked what happens when the supply falls while the bias source stays on. The first clamp (release transistor straight to the reference, 2 Mohm pull-up, 8 um pair) let every sequence of that kind past 1.5 V. Once the supply is gone the follower's reference falls to 0 V, while vg2 lingers on its 15 pF of bypasses through the 4.7 kohm pull-up, so the release transistor holds the clamp gate down after vg2 is already too low for the replica's cascode. The table gives the highest M1 gate (the replica's, in V) with the supply falling over 100 ns from full, 1 us after both came up, on the schematic (a copy of the startup bench with the fall sequences).
+
+| Clamp | tt, 0.5 mA | tt, 1 mA | slow_hot, 1 mA | slow_cold, 1 mA | fast_cold, 1 mA |
+|---|---|---|---|---|---|
+| first clamp | 1.60 | 1.96 | 2.05 | 1.90 | 1.91 |
+| a transistor gated by vdd under the release transistor | 1.37 | 1.61 | 1.75 | 1.72 | 1.51 |
+| follower fed from ibias instead of vdd | 1.40 | 1.65 | 1.78 | 1.74 | 1.55 |
+| first clamp with a diode-connected 8 um pair beside it | 1.39 | 1.64 | 1.72 | 1.69 | 1.55 |
+| vdd-gated release path, 1.1 Mohm pull-up | | | 1.63 | 1.62 | 1.39 |
+| vdd-gated release path, 1.1 Mohm pull-up, 20 um pair | 1.16 | 1.33 | 1.44 | 1.45 | 1.23 |
+
+The last row is the clamp as drawn. The diode pair also took 3.4 uA from the bias at fast_cold in normal operation. The startup bench now runs the supply falling over 100 ns and over 1 us with 0.5 mA and with 1 mA held, and judges only the gates there, since the cells have nothing left to settle to.
 
 ## Layout
 
