@@ -74,28 +74,29 @@ The writer stops with a message, and writes no LEF, when a label lies on a layer
 
 ## Results
 
-Every figure in the table below comes from `signoff run signoff/da_core.toml` on the layout with the bias clamp drawn, with `build/venv/bin` first on PATH for the power bench's post step. That run passed every check except the planted fault, whose patch no longer applies to the layout script.
+Every figure in the first table comes from `signoff run signoff/da_core.toml` (run by `make signoff`) on the layout as described here, with `build/venv/bin` first on PATH for the power bench's post step. That run ended SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, kit deck with its extra rules | no violation |
-| LVS | match, 64 devices and 19 ports, the two vdd pieces taken as joined |
-| LEF | true of the layout: 1700.45 x 62.07 um, 19 pins on their own nets, no metal outside a PIN or OBS |
-| Supply power at tt, core extracted, lines attached | 24.80 mW (20.66 mA from 1.2 V), limit 60 mW |
-| Core | 1700.5 x 62.1 um, 105 547 um2, cell pitch 129.7 um |
-| Planted fault (missing via under the gate2 bypass) | fails, the patch no longer applies to the layout script |
+| LVS | match, 65 devices and 19 ports, the two vdd pieces taken as joined |
+| LEF | true of the layout: 1708.42 x 62.07 um, 19 pins on their own nets, no metal outside a PIN or OBS |
+| Supply power at tt, core extracted, lines attached | 24.78 mW, limit 60 mW |
+| Wiring capacitance extracted | 2006 fF, no resistors |
+| Core | 1708.4 x 62.1 um, 106 042 um2, cell pitch 129.71 um |
+| Planted fault (missing via under the local bypass's stack) | caught by LVS |
 
-The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over the coupling capacitors of `signoff extract` of the drawn core, is the same in all four cells:
+The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over the coupling capacitors of `build/extracted/da_core.spice` from the same run, is the same in all four cells within 0.2 fF:
 
-| Node | Total | To vss | To s | To x | To d | To M2's gate |
-|---|---|---|---|---|---|---|
-| g | 17.3 fF | 10.5 fF | 4.2 fF | 1.9 fF | 0.3 fF | 0.3 fF |
-| x | 44.5 fF | 3.8 fF | 15.0 fF |  | 21.1 fF | 2.6 fF |
-| d | 33.0 fF | 6.4 fF | 1.6 fF | 21.1 fF |  | 3.4 fF |
-| s | 74.4 fF | 49.9 fF |  | 15.0 fF | 1.6 fF | 0.3 fF |
-| M2's gate | 15.2 fF | 8.5 fF | 0.3 fF | 2.6 fF | 3.4 fF |  |
+| Node | Total | To vss | To s | To x | To d | To M2's gate | Other |
+|---|---|---|---|---|---|---|---|
+| g | 19.6 fF | 12.7 fF | 4.4 fF | 1.9 fF | 0.1 fF | 0.3 fF | |
+| x | 45.1 fF | 4.2 fF | 15.2 fF |  | 21.1 fF | 2.6 fF | |
+| d | 38.7 fF | 7.8 fF | 3.0 fF | 21.1 fF |  | 3.4 fF | 2.8 fF to the local bypass node, 0.3 fF to the snubber |
+| s | 104.1 fF | 76.8 fF |  | 15.2 fF | 3.0 fF | 0.3 fF | 3.0 fF to the degeneration's far contact, 0.8 fF to vg2 |
+| M2's gate | 15.7 fF | 8.9 fF | 0.3 fF | 2.6 fF | 3.4 fF |  | |
 
-About 19 fF of x to d and 10 fF of x to s is the sidewall coupling of the interleaved Metal1 source and drain strips inside the 80-finger rows, which the transistor model leaves out, and about 3 fF of d to M2's gate is the same strips beside the poly fingers. Most of what is left on g and M2's gate is the poly heads and finger ends and the Metal1 gate buses over the substrate, and about 2.3 fF of d to vss is the TopMetal2 run to the drain edge. The kit's model also drops part of its overlap capacitance when it is given an extracted device (pre_layout = 0).
+About 19 fF of x to d and 10 fF of x to s is the sidewall coupling of the interleaved Metal1 source and drain strips inside the 80-finger rows, which the transistor model leaves out, and about 3 fF of d to M2's gate is the same strips beside the poly fingers. Most of what is left on g and M2's gate is the poly heads and finger ends and the Metal1 gate buses over the substrate. Against the core before the plane (49.9 fF from s to vss and 10.5 fF from g to vss), the source node has about 27 fF more to vss and g about 2 fF more. The source strap's new Metal5 under the plane and the band's thicker stack beside the gate tap are the likely causes; the extraction was not split to show which. The kit's model also drops part of its overlap capacitance when it is given an extracted device (pre_layout = 0).
 
 ## Gate resistance
 
@@ -114,13 +115,15 @@ The extraction gives no resistance, so the gate resistance of the drawn devices 
 
 ## Current density
 
-The process specification allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5 and 0.4 mA a Via1 to Via4 (11 years at 105 C).
+The process specification allows 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 16 mA/um on TopMetal2, 1.2 mA/um on rppd and 0.4 mA a Via1 to Via4 (11 years at 105 C; the full list is in `ladder/wire_current.py`). The layout script records every wire and cut array that carries a cell's or the replica's DC current in `build/layout/da_core.wires.json`, and the wire_current row divides each one's share of its load's current, taken from the power_ground bench, by its limit. The largest ratios of the first cell, at 5.08 mA (the highest cell current of that bench, fast_cold), from the record of the same run:
 
-| Path | Drawn | Load |
-|---|---|---|
-| M1's source strap to the degeneration | Metal2 0.7 um, Metal3 0.7 um, Metal4 1.25 um: 5.3 mA | 5 mA |
-| Each source or drain strip | one Via1 on M1's 1 um fingers, four on M2's 2 um fingers | 0.125 mA |
-| M2's drain stacks | Metal2 to Metal4 pads 0.26 um wide, four Via2, Via3 and Via4 each | 0.125 mA |
-| M2's drain collector to the tap | Metal5 1.8 um: 3.6 mA each way, then 12 TopVia1 and 3 TopVia2 | 2.5 mA each way |
-| Degeneration rppd | 60 um wide, 1.2 mA/um allowed | 5 mA |
-| vss band | Metal1 and Metal2, 4 um: 12 mA | about 10.5 mA each side of its middle |
+| Path | Drawn | Current | Ratio |
+|---|---|---|---|
+| Source and drain strips inside the rows | Metal1 0.16 um, 1/40 of the cell's current each | 0.127 mA | 0.79 |
+| M2's drain collector to the tap | Metal5 1.62 um, half the current each way | 2.54 mA | 0.78 |
+| M1's source strap | Metal2 and Metal3 0.7 um, Metal4 and Metal5 1.25 um, shared by width | 0.91 and 1.63 mA | 0.65 |
+| Drain tap | 12 TopVia1 | 5.08 mA | 0.30 |
+| M2's drain stack pads | Metal2 0.26 um | 0.127 mA | 0.24 |
+| The band's cut arrays over the cell | Via1 to TopVia2, 65 to 2197 cuts | 5.08 mA | under 0.01 |
+
+The worst ratio over every cell and corner is 0.79 (`wire_current` row, fast_cold).

@@ -6,18 +6,18 @@ pearl-ladder is a 1 to 12 GHz distributed amplifier for IHP SG13G2, built as the
 ## Block diagram
 
 ```
-            Cin          gate line (Lg sections, m-derived ends)
-  rfin ---||---[m-half]--Lg--+--Lg--+--Lg--+--Lg--[m-half]--+-- Rterm_g --||-- vss
-                             |      |      |      |         |
-                            M1     M1     M1     M1         +-- Rfeed -- mirror_bias <- ibias
-                            M2     M2     M2     M2    (cascode gates <- Rgx <- vg2 <- cascode_bias)
-                             |      |      |      |
-  vdd --Lchoke--+--[m-half]--Ld--+--Ld--+--Ld--+--Ld--[m-half]-------||--- rfout
-                |                                        Cout
-                +-- Rterm_d --||-- vss
+            Cin     gate line (Lg sections, m-derived far end)
+  rfin ---||---+--0.8Lg--+--Lg--+--Lg--+--Lg--+--0.8Lg--[m-half]--+-- Rterm_g --||-- vss
+               =         |      |      |      |                   |
+            (plate)     M1     M1     M1     M1                   +-- Rfeed -- mirror_bias <- ibias (clamped)
+                        M2     M2     M2     M2    (cascode gates <- Rgx <- vg2 <- cascode_bias)
+                         |      |      |      |
+  vdd --Lchoke--+--[m-half]--0.8Ld--+--Ld--+--Ld--+--Ld--+--0.8Ld--+---||--- rfout
+                |                                                  =   Cout
+                +-- Rterm_d --||-- vss                          (plate)
 ```
 
-The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the current mirror and both 50 ohm terminations. Its area is 70 044 um2. The line inductors, the m-derived arms, the drain choke and the 10 pF port blocks stay outside it as models.
+The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the current mirror with its input clamp, both 50 ohm terminations, both 10 pF port blocks and the capacitors of the two m-derived arms. Its area is 106 042 um2. Each port block's bottom plate is on the line side, where its 67 fF to the substrate takes the place of that end's m-derived arm. The line inductors, the arms' inductors and the drain choke stay outside the core as models. A TopMetal2 ground plane covers the core, stitched to a band of Metal1 to TopMetal1 along the gate edge that returns every cell's current, with a vss pin on the plane at each cell.
 
 ## Ports
 
@@ -25,9 +25,9 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 |---|---|---|---|
 | rfin | input | blocked by 10 pF | RF input, 50 ohm |
 | rfout | output | blocked by 10 pF | RF output, 50 ohm |
-| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell |
-| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke and the cascode-gate bias |
-| vss | ground | 0 V | substrate and every return |
+| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped near 1 V while vdd is absent |
+| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and the clamp's comparator |
+| vss | ground | 0 V | substrate and every return, through the plane's pins, which the level above joins |
 
 ## Operating conditions
 
@@ -39,11 +39,11 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 | Current of each cell | 5 mA, held within 5% at every corner |
 | Supply power at tt | 24.8 mW |
 
-You must feed ibias from a current source, because the mirror sets the cells' current from it at a ratio of 1 to 10. No DC flows in either termination, so all the cells' current comes through the drain choke.
+You must feed ibias from a current source, because the mirror sets the cells' current from it at a ratio of 1 to 10. The bias may arrive before the supply, and up to 1 mA of it is safe: a clamp holds every M1 gate under 1.5 V in any order of supply and bias, and releases once vg2 can carry the replica. No DC flows in either termination, so all the cells' current comes through the drain choke. Join every vss pin of the core to the chip's ground, because each cell's current returns through the pin beside it.
 
 ## Results on the extracted core
 
-The core was drawn, checked (zero DRC errors and an LVS match in `signoff run signoff/da_core.toml`) and extracted by Magic with capacitance only. Its fingers were merged by `scripts/merge_fingers.py`, and the line models were attached. Every figure in this section comes from one run, `signoff run signoff/pearl_ladder.toml`, on that extracted netlist, and the limits are the specification's. The corners are these:
+The core was drawn, checked (zero DRC errors and an LVS match in `signoff run signoff/da_core.toml`) and extracted by Magic with capacitance only, so the port blocks' bottom plates are in it. Its fingers were merged by `scripts/merge_fingers.py`, and the line models were attached. Every figure in this section comes from one run, `signoff run signoff/pearl_ladder.toml`, on that extracted netlist, and the limits are the specification's. The corners are these:
 
 | Corner | nMOS | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -55,76 +55,112 @@ The core was drawn, checked (zero DRC errors and an LVS match in `signoff run si
 
 | Row | Limit | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high | Netlist |
 |---|---|---|---|---|---|---|---|
-| Least S21 from 1 to 12 GHz | at least 5.5 dB | 7.61 | 5.77 | 7.82 | 7.02 | 8.14 | extracted core |
-| Greatest S21 from 1 to 12 GHz | at most 9.5 dB | 8.62 | 7.26 | 9.33 | 8.18 | 9.33 | extracted core |
-| Greatest S11 from 1 to 12 GHz | at most -7 dB | -13.26 | -13.81 | -12.21 | -13.79 | -13.73 | extracted core |
-| Greatest S12 from 1 to 12 GHz | at most -20 dB | -25.71 | -24.96 | -26.06 | -26.11 | -25.65 | extracted core |
-| Greatest S22 from 1 to 12 GHz, reported | reported | -17.84 | -19.44 | -15.42 | -19.43 | -19.24 | extracted core |
-| Least Rollett K from 0.1 to 40 GHz (must stay above 1) | at least 1 | 2.27 | 2.82 | 2.07 | 2.39 | 2.07 | extracted core |
+| Least S21 from 1 to 12 GHz | at least 5.5 dB | 7.64 | 5.91 | 7.80 | 7.07 | 8.20 | extracted core |
+| Greatest S21 from 1 to 12 GHz | at most 9.5 dB | 8.50 | 7.20 | 9.20 | 8.08 | 9.21 | extracted core |
+| Greatest S11 from 1 to 12 GHz | at most -7 dB | -13.12 | -13.66 | -12.10 | -13.65 | -13.59 | extracted core |
+| Greatest S12 from 1 to 12 GHz | at most -20 dB | -27.38 | -27.23 | -27.37 | -28.02 | -27.46 | extracted core |
+| Greatest S22 from 1 to 12 GHz, reported | reported | -15.87 | -16.21 | -13.91 | -16.13 | -16.07 | extracted core |
+| Least Rollett K from 0.1 to 40 GHz (must stay above 1) | at least 1 | 2.41 | 2.95 | 2.21 | 2.39 | 2.12 | extracted core |
 | Greatest \|delta\| from 0.1 to 40 GHz (must stay below 1) | at most 1 | 0.90 | 0.87 | 0.92 | 0.87 | 0.87 | extracted core |
-| Greatest noise figure from 2 to 10 GHz, from .noise | at most 7 dB | 4.60 | 5.31 | 4.42 | 4.32 | 4.03 | extracted core |
-| Model S21 against transistor S21 at 1, 6 and 12 GHz, largest error | at most 1 dB | 0.05 | 0.08 | 0.03 | 0.08 | 0.07 | model |
+| Greatest noise figure from 2 to 10 GHz, from .noise | at most 7 dB | 4.59 | 5.30 | 4.40 | 4.31 | 4.03 | extracted core |
+| Model S21 against transistor S21 at 1, 6 and 12 GHz, largest error | at most 1 dB | 0.02 | 0.04 | 0.02 | 0.04 | 0.04 | model |
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
-| S21 at 6 GHz, typical corner | 5.5 to 9.5 dB | 8.59 dB | tt | extracted core |
-| S21 at 12 GHz, 1.08 V, slow, 85 C, least of 30 mismatch samples | at least 5 dB | 5.64 dB | least of 30 samples (slow_hot sample 22) | extracted core |
-| Supply power from a transient, typical corner | at most 60 mW | 24.81 mW | tt | extracted core |
-| Output 1-dB compression at 6 GHz, from a transient, typical corner (stretch) | at least 0 dBm | 5.18 dBm | tt | extracted core |
+| S21 at 6 GHz, typical corner | 5.5 to 9.5 dB | 8.48 dB | tt | extracted core |
+| S21 at 12 GHz, 1.08 V, slow, 85 C, least of 30 mismatch samples | at least 5 dB | 5.79 dB | least of 30 samples (slow_hot sample 23) | extracted core |
+| Supply power from a transient, typical corner | at most 60 mW | 24.78 mW | tt | extracted core |
+| Output 1-dB compression at 6 GHz, from a transient, typical corner (stretch) | at least 0 dBm | 5.40 dBm | tt | extracted core |
 | Model yield of S21 at 12 GHz against 5 dB, 2000 samples at 1.08 V, slow, 85 C (stretch) | at least 99 % | 100.00 % | slow_hot | model |
-| Area of the drawn core, reported | reported | 70044 um2 | the bounding box of da_core | drawn core |
+| Area of the drawn core, reported | reported | 106042 um2 | the bounding box of da_core | drawn core |
 
 S21 at the three frequencies at which the model is judged, from the sp bench of the same run (transistors) and from the model bench (model):
 
 | Corner | 1 GHz, transistors / model | 6 GHz | 12 GHz | Largest error |
 |---|---|---|---|---|
-| tt | 7.93 / 7.98 dB | 8.59 / 8.62 dB | 7.61 / 7.62 dB | 0.051 dB |
-| slow_hot | 7.16 / 7.24 dB | 7.18 / 7.24 dB | 5.77 / 5.79 dB | 0.081 dB |
-| fast_cold | 7.82 / 7.85 dB | 9.13 / 9.15 dB | 8.48 / 8.50 dB | 0.029 dB |
-| slow_cold | 8.00 / 8.08 dB | 8.15 / 8.20 dB | 7.02 / 7.03 dB | 0.083 dB |
-| fast_cold_rc_high | 9.12 / 9.19 dB | 9.30 / 9.33 dB | 8.14 / 8.14 dB | 0.070 dB |
+| tt | 7.91 / 7.94 dB | 8.48 / 8.49 dB | 7.64 / 7.66 dB | 0.023 dB |
+| slow_hot | 7.15 / 7.19 dB | 7.05 / 7.09 dB | 5.91 / 5.93 dB | 0.037 dB |
+| fast_cold | 7.80 / 7.82 dB | 9.06 / 9.07 dB | 8.47 / 8.49 dB | 0.015 dB |
+| slow_cold | 7.99 / 8.03 dB | 8.02 / 8.04 dB | 7.07 / 7.09 dB | 0.041 dB |
+| fast_cold_rc_high | 9.10 / 9.14 dB | 9.16 / 9.16 dB | 8.20 / 8.20 dB | 0.039 dB |
 
-The project's own rows, from the same run, guard the cells' stability with their wiring, the bias and the terminations:
+The project's own rows, from the same run, guard the cells' stability with their wiring, the bias, its start-up and the terminations, and repeat the specification's rows on the drawn ground. Magic extracts no inductance, so the drawn ground's resistance and inductance come from `scripts/ground_network.py`, which reads the layout's record of the band, the plane, their cuts and every return, and writes an R-L network with the partial self and mutual inductance of each drawn piece. The rows named "drawn ground" simulate the extracted core with each device's vss terminal on its own return and that network between the returns and the vss pins.
 
 | Row | Limit | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high | Netlist |
 |---|---|---|---|---|---|---|---|
-| Series resistance of the cascode-gate loop at its resonance, 0.3 nH in the vg2 path, 0 to 100 pH at M2's gate | at least 0 ohm | 56.454 | 75.246 | 45.080 | 58.410 | 58.416 | schematic, wired cell |
-| Least real part of one cell's output admittance from 0.1 to 100 GHz, drain and gate on 25 ohm, 0 to 100 pH at M2's gate | at least 0 mS | 0.111 | 0.160 | 0.096 | 0.136 | 0.091 | schematic, wired cell |
-| Rollett K from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 100 pH at each M2's gate, worse inductor model | at least 1 | 1.713 | 2.536 | 1.252 | 1.698 | 1.594 | schematic, wired cells |
-| abs(delta) from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 100 pH at each M2's gate, worse inductor model | at most 1 | 0.896 | 0.868 | 0.920 | 0.869 | 0.869 | schematic, wired cells |
-| Ringing 9 to 11 ns against 2 to 4 ns after a 20 ps input pulse, with the gate wiring, worse inductor model | at most 0.1 | 0.003 | 0.003 | 0.005 | 0.003 | 0.003 | schematic, wired cells |
-| Current of the first cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.043 | 5.029 | 5.085 | 5.020 | 5.080 | extracted core |
-| Current of the last cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.043 | 5.029 | 5.085 | 5.020 | 5.079 | extracted core |
+| Series resistance of the cascode-gate loop at its resonance, 0.3 nH in the vg2 path, 0 to 200 pH at M2's gate | at least 0 ohm | 57.175 | 76.009 | 45.742 | 59.111 | 59.116 | schematic, wired cell |
+| Least real part of one cell's output admittance from 0.1 to 100 GHz, drain and gate on 25 ohm, 0 to 200 pH at M2's gate | at least 0 mS | 0.111 | 0.159 | 0.095 | 0.136 | 0.090 | schematic, wired cell |
+| Rollett K from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at least 1 | 2.257 | 2.966 | 1.908 | 2.361 | 2.051 | extracted core, drawn ground, wired |
+| abs(delta) from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at most 1 | 0.895 | 0.867 | 0.920 | 0.868 | 0.869 | extracted core, drawn ground, wired |
+| Ringing 9 to 11 ns against 2 to 4 ns after a 20 ps input pulse, with the gate wiring, worse inductor model | at most 0.1 | 0.004 | 0.003 | 0.005 | 0.003 | 0.003 | extracted core, drawn ground, wired |
+| Current of the first cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.037 | 5.023 | 5.078 | 5.016 | 5.072 | extracted core |
+| Current of the last cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.037 | 5.023 | 5.078 | 5.016 | 5.072 | extracted core |
+| Highest M1 gate, four cells and replica, 0.5 mA applied 100 ns before a 100 ns supply ramp | at most 1.5 V | 0.789 | 0.849 | 0.734 | 0.872 | 0.731 | extracted core |
+| Highest M1 gate, four cells and replica, 0.5 mA applied 100 ns before a 1 us supply ramp | at most 1.5 V | 0.823 | 0.873 | 0.773 | 0.879 | 0.758 | extracted core |
+| Highest M1 gate, four cells and replica, 0.5 mA applied 200 ns after a 100 ns supply ramp | at most 1.5 V | 0.789 | 0.849 | 0.726 | 0.872 | 0.731 | extracted core |
+| Highest M1 gate, four cells and replica, 1 mA applied 100 ns before a 100 ns supply ramp | at most 1.5 V | 0.962 | 1.082 | 0.882 | 1.084 | 0.889 | extracted core |
+| Highest M1 gate, four cells and replica, 1 mA applied 100 ns before a 1 us supply ramp | at most 1.5 V | 1.005 | 1.090 | 0.951 | 1.084 | 0.920 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 100 ns with 0.5 mA held | at most 1.5 V | 1.171 | 1.246 | 1.079 | 1.295 | 1.071 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 1 us with 0.5 mA held | at most 1.5 V | 1.023 | 1.092 | 0.940 | 1.129 | 0.972 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 100 ns with 1 mA held | at most 1.5 V | 1.337 | 1.440 | 1.236 | 1.456 | 1.225 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 1 us with 1 mA held | at most 1.5 V | 1.148 | 1.238 | 1.069 | 1.229 | 1.081 | extracted core |
+| Highest M1 gate, four cells and replica, 0.5 mA applied, supply swept in DC from 0 V to full | at most 1.5 V | 0.899 | 0.966 | 0.845 | 0.942 | 0.829 | extracted core |
+| Highest M1 gate, four cells and replica, 1 mA applied, supply swept in DC from 0 V to full | at most 1.5 V | 1.094 | 1.186 | 1.031 | 1.133 | 1.004 | extracted core |
+| Worst settled cell current against 5 mA, 0.5 mA applied 100 ns before a 100 ns supply ramp | -5 to 5 % | 0.747 | 0.451 | 1.559 | 0.319 | 1.437 | extracted core |
+| Worst settled cell current against 5 mA, 0.5 mA applied 100 ns before a 1 us supply ramp | -5 to 5 % | 0.748 | 0.456 | 1.559 | 0.323 | 1.441 | extracted core |
+| Worst settled cell current against 5 mA, 0.5 mA applied 200 ns after a 100 ns supply ramp | -5 to 5 % | 0.747 | 0.448 | 1.559 | 0.317 | 1.435 | extracted core |
+| Worst settled cell current against 10 mA, 1 mA applied 100 ns before a 100 ns supply ramp | -5 to 5 % | 0.183 | -0.891 | 0.471 | -0.672 | -0.022 | extracted core |
+| Worst settled cell current against 10 mA, 1 mA applied 100 ns before a 1 us supply ramp | -5 to 5 % | 0.183 | -0.888 | 0.471 | -0.669 | -0.020 | extracted core |
+| vg2 settled after each start-up sequence against its operating point, worst sequence | -5 to 5 mV | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 | extracted core |
 | VDS - VDSAT of the first cell's M1 at the operating point | at least 0.1 V | 0.206 | 0.054 | 0.357 | 0.045 | 0.351 | extracted core |
 | Noise of an rppd termination against an ideal resistor of its value | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | schematic termination |
+| Least S21 from 1 to 12 GHz, drawn ground | at least 5.5 dB | 7.519 | 5.779 | 7.766 | 6.955 | 8.066 | extracted core, drawn ground |
+| Greatest S21 from 1 to 12 GHz, drawn ground | at most 9.5 dB | 8.321 | 7.125 | 9.057 | 7.966 | 9.080 | extracted core, drawn ground |
+| Greatest S11 from 1 to 12 GHz, drawn ground | at most -7 dB | -13.164 | -13.713 | -12.136 | -13.701 | -13.638 | extracted core, drawn ground |
+| Greatest S12 from 1 to 12 GHz, drawn ground | at most -20 dB | -27.823 | -27.606 | -27.848 | -28.454 | -27.898 | extracted core, drawn ground |
+| Least Rollett K from 0.1 to 40 GHz, drawn ground, worse inductor model | at least 1 | 2.744 | 3.383 | 2.518 | 2.689 | 2.376 | extracted core, drawn ground |
+| Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, worse inductor model | at most 1 | 0.895 | 0.867 | 0.920 | 0.868 | 0.869 | extracted core, drawn ground |
+| Greatest noise figure from 2 to 10 GHz, drawn ground | at most 7 dB | 4.625 | 5.344 | 4.438 | 4.350 | 4.061 | extracted core, drawn ground |
+| Current of cell 1, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.029 | 5.013 | 5.069 | 5.008 | 5.064 | extracted core, drawn ground |
+| Current of cell 2, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.028 | 5.013 | 5.069 | 5.008 | 5.064 | extracted core, drawn ground |
+| Current of cell 3, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.028 | 5.013 | 5.069 | 5.008 | 5.064 | extracted core, drawn ground |
+| Current of cell 4, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.028 | 5.013 | 5.069 | 5.008 | 5.064 | extracted core, drawn ground |
+| Greatest difference of the four cells' and the replica's source-return potentials, drawn ground | at most 1 mV | 0.290 | 0.348 | 0.265 | 0.261 | 0.264 | extracted core, drawn ground |
+| Greatest inductance from an M1 source return to the plane, at 10 GHz, from the drawn geometry | at most 5 pH | 2.792 | 2.792 | 2.792 | 2.792 | 2.792 | drawn ground network |
+| Greatest resistance from an M1 source return to the plane, at 10 GHz, from the drawn geometry | at most 0.1 ohm | 0.091 | 0.091 | 0.091 | 0.091 | 0.091 | drawn ground network |
+| Greatest inductance from any other drawn return to its nearest vss pin, at 10 GHz | at most 20 pH | 14.630 | 14.630 | 14.630 | 14.630 | 14.630 | drawn ground network |
+| Inductance from the port blocks' substrate returns to a vss pin, reported | reported | 45.868 | 45.868 | 45.868 | 45.868 | 45.868 | drawn ground network |
+| Greatest DC current of a drawn wire or cut array against its limit for 11 years at 105 C | at most 1 | 0.786 | 0.783 | 0.792 | 0.783 | 0.791 | drawn wires, extracted core's currents |
 
 ## Model
 
-The Python model in `ladder/` reads like the distributed-amplifier equations. Each line section is the 4x4 chain matrix of its two inductors (`inductor_q10`) and of the cell that loads both lines, so the gate and drain lines are cascaded together from the input end. The m-derived arms, the terminations, the drain choke and the port blocks close the chain, and the result is S with 50 ohm ports.
+The Python model in `ladder/` reads like the distributed-amplifier equations. Each line section is the 4x4 chain matrix of its two inductors (`inductor_q10`) and of the cell that loads both lines, so the gate and drain lines are cascaded together from the input end. The m-derived arms at the terminated ends, the terminations, the drain choke and the port blocks with their bottom plates close the chain, and the result is S with 50 ohm ports.
 
-Each cell is a small-signal two-port. M1 has gm behind ri and cgs, with cgd to the cascode node, and its source is Rs with Cs across it. M2 has gm2, cgs2 and cgd2, with its gate on the Rgd, Rgx and Cl network. The drain has gout and cout, and cf couples drain to gate. The model bench simulates the extracted core at the corner it runs at (`benches/model_block.sp`), reads the Y matrix between its ten taps and line ends, and fits each cell's twelve parameters. The degeneration, M2's gate network, the terminations, the arms and the port blocks are fitted from one-ports in the same run and are held in the cell fit. The same bench then simulates the whole amplifier's S21 on transistors (`benches/model_amp.sp`) and prints the largest error at 1, 6 and 12 GHz.
+Each cell is a small-signal two-port. M1 has gm behind ri and cgs, with cgd to the cascode node, and its source is Rs with Cs across it. M2 has gm2, cgs2 and cgd2, with its gate on the Rgd, Rgx and Cl network and the Rsn and Csn snubber across it. The drain has gout and cout, and cf couples drain to gate. The model bench simulates the extracted core at the corner it runs at (`benches/model_block.sp`), reads the Y matrix between its taps, line ends, port nodes and arm nodes, and fits each cell's eleven parameters. The terminations, the arm capacitors and the port blocks (series capacitance and the shunt capacitance on each side) are read from the same matrix. The degeneration and M2's gate network are fitted from one-ports in the same run and are held in the cell fit. The same bench then simulates the whole amplifier's S21 on transistors (`benches/model_amp.sp`) and prints the largest error at 1, 6 and 12 GHz.
 
 The fitted parameters at each corner, the mean of the four cells, from `signoff run signoff/pearl_ladder.toml`:
 
 | Parameter | Unit | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high |
 |---|---|---|---|---|---|---|
-| gm of M1 | mS | 30 | 25.2 | 32.4 | 28.2 | 32.4 |
-| ri | ohm | 1.16 | 1.23 | 1.28 | 1.25 | 1.2 |
-| cgs | fF | 82.4 | 84.4 | 82.3 | 83.7 | 83.1 |
-| cgd | fF | 39 | 36.2 | 40.9 | 39.6 | 39.3 |
-| cx | fF | 60.9 | 58.7 | 60.4 | 62.4 | 57.6 |
-| gm2 | mS | 44.7 | 38 | 50.4 | 46.1 | 46.1 |
-| cgs2 | fF | 98.9 | 90.5 | 111 | 99.4 | 101 |
-| cgd2 | fF | 91 | 90.7 | 92.1 | 89.4 | 92.9 |
-| gout | mS | 0.153 | 0.232 | 0.127 | 0.198 | 0.123 |
-| cout | fF | 35.8 | 39.7 | 32.9 | 39.1 | 32.7 |
-| cf | fF | 2.17 | 2.31 | 2.08 | 1.88 | 2.19 |
+| gm of M1 | mS | 29.8 | 25 | 32.3 | 27.9 | 32.2 |
+| ri | ohm | 0.784 | 1.28 | 0.656 | 1.11 | 0.895 |
+| cgs | fF | 76.4 | 81.2 | 75 | 78 | 76.9 |
+| cgd | fF | 45.5 | 41.6 | 47.8 | 46.8 | 46.2 |
+| cx | fF | 54 | 55.5 | 50.9 | 55.8 | 52.3 |
+| gm2 | mS | 50.7 | 45.4 | 55.1 | 55.2 | 53.2 |
+| cgs2 | fF | 115 | 110 | 124 | 120 | 118 |
+| cgd2 | fF | 82.7 | 84.2 | 83.2 | 81.2 | 84.2 |
+| gout | mS | 0.138 | 0.226 | 0.106 | 0.179 | 0.115 |
+| cout | fF | 49.1 | 50.3 | 47.1 | 51.8 | 46.4 |
+| cf | fF | 1.95 | 2.06 | 1.89 | 1.63 | 1.97 |
 | Rs | ohm | 5.5 | 5.92 | 5.08 | 5.94 | 5.94 |
 | Cs | pF | 2.41 | 2.65 | 2.17 | 2.65 | 2.65 |
-| Rgd | ohm | 21.9 | 28.7 | 17.8 | 22.3 | 22.3 |
-| Rgx | ohm | 56.4 | 75.3 | 45.1 | 58.4 | 58.4 |
-| Cl | pF | 1.95 | 2.14 | 1.76 | 2.15 | 2.15 |
-| gate termination | ohm | 50 | 54.5 | 45.7 | 54.4 | 54.4 |
+| Rgd | ohm | 21.8 | 28.6 | 17.8 | 22.2 | 22.2 |
+| Rgx | ohm | 56.5 | 75.3 | 45.1 | 58.4 | 58.4 |
+| Cl | pF | 1.95 | 2.15 | 1.76 | 2.15 | 2.15 |
+| Rsn | ohm | 20 | 26.2 | 16.3 | 20.3 | 20.3 |
+| Csn | pF | 0.303 | 0.332 | 0.273 | 0.332 | 0.332 |
+| gate termination | ohm | 50 | 54.5 | 45.7 | 54.3 | 54.3 |
 | drain termination | ohm | 49.9 | 54.3 | 45.6 | 54.1 | 54.1 |
 
 ## Yield
@@ -136,13 +172,13 @@ At slow_hot, from `signoff run signoff/pearl_ladder.toml`:
 | Figure | Value |
 |---|---|
 | Share of samples with S21 at 12 GHz of at least 5 dB | 100 % |
-| S21 at 12 GHz, nominal cells | 5.79 dB |
-| Mean of the samples | 5.79 dB |
-| Sigma of the samples | 0.0648 dB |
-| Least sample | 5.57 dB |
-| Sigma of gm shared by the four cells | 0.539 % |
-| Sigma of gm of each cell, without its gate length | 0.321 % |
-| Sigma of gm from each cell's gate lengths | 0.459 % |
+| S21 at 12 GHz, nominal cells | 5.93 dB |
+| Mean of the samples | 5.93 dB |
+| Sigma of the samples | 0.0637 dB |
+| Least sample | 5.73 dB |
+| Sigma of gm shared by the four cells | 0.49 % |
+| Sigma of gm of each cell, without its gate length | 0.334 % |
+| Sigma of gm from each cell's gate lengths | 0.474 % |
 
 `make model-spread` compares the model's distribution with the 30 transistor samples of the sp bench. Its last result is in `doc/model_spread.md`.
 
@@ -186,8 +222,9 @@ print(db(s[:, 1, 0]))
 
 ## Limits of the views
 
-The inductor model has no self-resonance, and its Q falls above 10 GHz. The stability benches therefore also run every inductor with skin-effect loss, and the worse result is judged. The extraction holds capacitance only. The gate resistance of the drawn fingers was worked out by hand and costs 0.05 dB at 12 GHz at slow_hot (`make gate-resistance`). The model is fitted from 0.5 to 20 GHz and holds S-parameters only. It has no noise, no compression and no coupling between cells through vg2 or the substrate, and it is not used for K above 20 GHz.
+The inductor model has no self-resonance, and its Q falls above 10 GHz. The stability benches therefore also run every inductor with skin-effect loss, and the worse result is judged. The extraction holds capacitance only. The drawn ground's resistance and inductance come from the geometry by `scripts/ground_network.py`, not from an extraction, and the signal wires inside the core carry no inductance in any bench. The gate resistance of the drawn fingers was worked out by hand and costs 0.04 dB at 12 GHz at slow_hot (`make gate-resistance`). The model is fitted from 0.5 to 20 GHz and holds S-parameters only. It has no noise, no compression and no coupling between cells through vg2 or the substrate, and it is not used for K above 20 GHz.
 
 These items are still open, as `signoff/pending` lists them:
 
 - `pearl_ladder:spec:m1_headroom`: VDS1 - VDSAT1 is 0.045 V at slow_cold and 0.054 V at slow_hot on the extracted core, budget 0.1 V, and 0.059 V at the ss, 1.08 V, 85 C crossing with bcs passives (doc/crossings.md); eight recorded attempts in doc/notes/tilt-and-headroom.md
+- `ground-inductance`: tool: Magic extracts no inductance, so the drawn ground's resistance and partial self and mutual inductance come from scripts/ground_network.py, which reads the layout's record of the band, the plane, their cuts and every return; the rows named ground_* simulate the extracted core on that network

@@ -4,8 +4,8 @@ This record is written by `scripts/model_spread.py`, run by `make model-spread`.
 
 | S21 at 12 GHz | Model, 2000 samples | Transistors, 30 samples |
 |---|---|---|
-| Mean | 5.789 dB | 5.757 dB |
-| Sigma | 0.065 dB | 0.066 dB |
-| Least | 5.565 dB | 5.640 dB |
+| Mean | 5.931 dB | 5.880 dB |
+| Sigma | 0.064 dB | 0.049 dB |
+| Least | 5.726 dB | 5.791 dB |
 
-The means differ by +0.033 dB (a match within 0.2 dB), and the model's sigma is 0.98 times the transistors' (a match from 0.5 to 2 times). The model's spread matches the transistors'.
+The means differ by +0.052 dB (a match within 0.2 dB), and the model's sigma is 1.30 times the transistors' (a match from 0.5 to 2 times). The model's spread matches the transistors'.

@@ -6,7 +6,7 @@ The gate resistance of the drawn devices is worked out from the layout in `doc/d
 
 | Run | S21 1 GHz | S21 6 GHz | S21 12 GHz | K | S11 |
 |---|---|---|---|---|---|
-| extracted core, sign-off netlist | 7.16 dB | 7.18 dB | 5.77 dB | 2.82 | -13.8 dB |
-| extracted core with the drawn gate resistance | 7.16 dB | 7.18 dB | 5.72 dB | 2.86 | -13.8 dB |
+| extracted core, sign-off netlist (`make signoff`) | 7.15 dB | 7.05 dB | 5.91 dB | 2.95 | -13.7 dB |
+| extracted core with the drawn gate resistance (`make gate-resistance`) | 7.15 dB | 7.04 dB | 5.87 dB | 3.09 | -13.7 dB |
 
-Both rows come from the extracted core with the line models attached. The gate resistance costs 0.05 dB at 12 GHz, and every binding row of the sp bench still holds at slow_hot with it. The 8 resistors are not in the netlist that CI signs off, because signoff checks that netlist against the schematic.
+Both rows come from the extracted core that holds the port blocks, the snubber and the drawn ground's metal (the sp bench grounds vss ideally), with the line models attached. The gate resistance costs 0.04 dB at 12 GHz, and every binding row of the sp bench still holds at slow_hot with it. The first core, without the port blocks, read 5.77 and 5.72 dB. The 8 resistors are not in the netlist that CI signs off, because signoff checks that netlist against the schematic.
