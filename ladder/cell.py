@@ -77,9 +77,8 @@ def cell_admittance(parameters, omega, degeneration, gate_network):
 
     M1 is gm behind ri and cgs, with cgd to the cascode node x and Rs with Cs in its
     source. M2 takes the current from x with gm2, cgs2 and cgd2, its gate on the
-    Rgd, Rgx and Cl network with
-    the Rsn and Csn snubber across it. The drain sees gout and cout, and cf couples drain
-    to gate.
+    Rgd, Rgx and Cl network with the Rsn and Csn snubber across it. The drain sees
+    gout and cout, and cf couples drain to gate.
     """
     omega = np.asarray(omega, dtype=float)
     values = {name: np.asarray(parameters[name], dtype=float) for name in NAMES}

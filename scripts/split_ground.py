@@ -45,11 +45,10 @@ def owner(net):
     return None
 
 
-def area(words):
-    """Plate area in um2 of a capacitor line's w and l."""
-    sizes = dict(word.split("=", 1) for word in words if "=" in word)
+def plate_area(label, sizes):
+    """Plate area in um2 from a capacitor's w and l."""
     if "w" not in sizes or "l" not in sizes:
-        raise MeasurementError(f"{words[0]}: no w and l")
+        raise MeasurementError(f"{label}: no w and l")
     return spice_number(sizes["w"]) * spice_number(sizes["l"]) * 1e12
 
 
@@ -59,7 +58,7 @@ def local_bypass_area():
     element = elements.get("xcl")
     if element is None or element.model != "cap_cmim":
         raise MeasurementError(f"{CELL}: no cap_cmim named XCl")
-    return spice_number(element.params["w"]) * spice_number(element.params["l"]) * 1e12
+    return plate_area(f"{CELL}: XCl", element.params)
 
 
 class Splitter:
@@ -103,7 +102,8 @@ class Splitter:
         if model == "cap_cmim" and others == ["vg2"]:
             # the four vg2 bypasses are alike, so each takes the next cell's return in turn; a capacitor
             # on vg2 of the local bypass's area is drawn where the local bypass is, on that return
-            role = "local" if abs(area(words) / self.local_area - 1) < SAME_AREA else "vg2"
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            role = "local" if abs(plate_area(name, sizes) / self.local_area - 1) < SAME_AREA else "vg2"
             if self.used[role] >= len(self.turns[role]):
                 raise MeasurementError(f"{name}: more {role} bypasses on vg2 than cells")
             target = self.turns[role][self.used[role]]
