@@ -5,7 +5,7 @@ import os
 from ladder.errors import MeasurementError
 from ladder.report import environment_number, print_figures, progress, real_vector, run, signoff_dir
 from ladder.touchstone import read_wrdata
-from ladder.transient import settled_average
+from ladder.transient import settled_mean
 
 SCRIPT = "post_power"
 DATA_FILE = "power.dat"
@@ -23,12 +23,7 @@ def main():
     progress(SCRIPT, f"read {DATA_FILE}, {len(time)} points to {time[-1] * 1e9:g} ns")
 
     # average the last window once settled
-    mean, settled = settled_average(time, current, window_s=WINDOW_S)
-    if not settled:
-        raise MeasurementError(
-            f"supply current not settled: the last {WINDOW_S * 1e9:g} ns average {mean * 1e3:.4f} mA "
-            f"differs from the {WINDOW_S * 1e9:g} ns before by more than 0.5 %"
-        )
+    mean = settled_mean(time, current, "supply current", WINDOW_S)
     if mean <= 0:
         raise MeasurementError(
             f"supply current averages {mean * 1e3:.4f} mA; current drawn from the supply must be positive"

@@ -5,7 +5,7 @@ import os
 from ladder.errors import MeasurementError
 from ladder.report import print_figures, progress, real_vector, run, signoff_dir
 from ladder.touchstone import read_wrdata
-from ladder.transient import settled_average
+from ladder.transient import settled_mean
 from ladder.wire_current import read_wires, wire_ratios, worst
 
 SCRIPT = "post_power_ground"
@@ -18,10 +18,7 @@ CURRENTS = ["supply_current"] + [f"cell{number}" for number in range(1, CELLS + 
 
 
 def settled(time, vectors, path, name):
-    mean, steady = settled_average(time, real_vector(path, vectors, name), window_s=WINDOW_S)
-    if not steady:
-        raise MeasurementError(f"{name} not settled: the last {WINDOW_S * 1e9:g} ns differ from the ones before by over 0.5 %")
-    return mean
+    return settled_mean(time, real_vector(path, vectors, name), name, WINDOW_S)
 
 
 def ground_spread(potentials):

@@ -7,7 +7,7 @@ import numpy as np
 from ladder.errors import MeasurementError
 from ladder.report import print_figures, progress, real_vector, run, signoff_dir
 from ladder.touchstone import read_wrdata
-from ladder.transient import settled_average
+from ladder.transient import settled_mean
 
 SCRIPT = "post_startup"
 
@@ -45,16 +45,6 @@ def signed_worst(values):
     return max(values, key=abs)
 
 
-def settled(time, values, what):
-    mean, is_settled = settled_average(time, values, window_s=WINDOW_S)
-    if not is_settled:
-        raise MeasurementError(
-            f"{what} not settled: the last {WINDOW_S * 1e9:g} ns average {mean:.6g} differs from the "
-            f"{WINDOW_S * 1e9:g} ns before by more than 0.5 %"
-        )
-    return mean
-
-
 def read_sequence(folder, sequence, names, scale_name):
     path = os.path.join(folder, data_file(sequence))
     scale, vectors = read_wrdata(path, names, scale_name=scale_name)
@@ -73,17 +63,17 @@ def transient_figures(folder, sequence, bias_ma, nominal_ma):
     # average each cell once settled
     errors = []
     for name in CELLS:
-        current_ma = settled(time, vectors[name], f"{sequence} {name} current") * 1e3
+        current_ma = settled_mean(time, vectors[name], f"{sequence} {name} current", WINDOW_S) * 1e3
         figures[f"{name}_ma_{sequence}"] = current_ma
         errors.append(100 * (current_ma / nominal_ma - 1))
     figures[f"cell_error_pct_{sequence}"] = signed_worst(errors)
 
     # take what the replica does not carry of the bias current
-    replica_ma = settled(time, vectors[REPLICA], f"{sequence} replica current") * 1e3
+    replica_ma = settled_mean(time, vectors[REPLICA], f"{sequence} replica current", WINDOW_S) * 1e3
     figures[f"bias_loss_ua_{sequence}"] = (bias_ma - replica_ma) * 1e3
 
     # compare vg2 with its operating point
-    vg2 = settled(time, vectors[VG2], f"{sequence} vg2")
+    vg2 = settled_mean(time, vectors[VG2], f"{sequence} vg2", WINDOW_S)
     reference = vectors[VG2_OP]
     if np.ptp(reference) > 0:
         raise MeasurementError(f"{data_file(sequence)}: {VG2_OP} is not one constant operating point")

@@ -48,6 +48,17 @@ def settled_average(time, values, window_s=100e-9, tolerance=0.005):
     return last, settled
 
 
+def settled_mean(time, values, what, window_s=100e-9, tolerance=0.005):
+    """The last window's average, or an error naming what has not settled."""
+    mean, settled = settled_average(time, values, window_s=window_s, tolerance=tolerance)
+    if not settled:
+        raise MeasurementError(
+            f"{what} not settled: the last {window_s * 1e9:g} ns average {mean:.6g} differs from the "
+            f"{window_s * 1e9:g} ns before by more than {tolerance * 100:g} %"
+        )
+    return mean
+
+
 def compression_point(pin_dbm, pout_dbm):
     pin, pout = _check_record(pin_dbm, pout_dbm, "input power")
     if len(pin) < LEAST_SWEEP_POINTS:

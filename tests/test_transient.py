@@ -7,7 +7,7 @@ import pytest
 
 from amplifier_models import tanh_op1db_dbm, tanh_pout_dbm
 from ladder.errors import MeasurementError
-from ladder.transient import compression_point, largest_drift, ring_envelope, ring_ratio, settled_average
+from ladder.transient import compression_point, largest_drift, ring_envelope, ring_ratio, settled_average, settled_mean
 
 NS = 1e-9
 
@@ -19,6 +19,13 @@ def test_constant_is_settled_at_its_value():
     mean, settled = settled_average(time, np.full(301, 21.5e-3))
     assert mean == pytest.approx(21.5e-3, rel=1e-12)
     assert settled
+
+
+def test_settled_mean_gives_the_average_or_names_what_has_not_settled():
+    time = np.linspace(0, 300 * NS, 30001)
+    assert settled_mean(time, np.full(30001, 21.5e-3), "supply current") == pytest.approx(21.5e-3, rel=1e-12)
+    with pytest.raises(MeasurementError, match="cell2 current not settled: the last 100 ns"):
+        settled_mean(time, 1 - np.exp(-time / (100 * NS)), "cell2 current")
 
 
 def test_100_ns_exponential_over_300_ns_is_not_settled():
