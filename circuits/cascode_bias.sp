@@ -10,9 +10,15 @@ XM1 vg2 vg2 mid vss sg13_lv_nmos w=2u l=0.13u ng=2
 XM2 mid mid low vss sg13_lv_nmos w=2u l=0.13u ng=2
 XM3 low low vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 
-* one bypass a cell, drawn beside it
-XC1 vg2 vss cap_cmim w=30u l=30u
-XC2 vg2 vss cap_cmim w=30u l=30u
-XC3 vg2 vss cap_cmim w=30u l=30u
-XC4 vg2 vss cap_cmim w=30u l=30u
+* one bypass a cell, drawn beside it, each behind about 30 ohm so that the
+* bypasses at the two ends of the core and the vg2 line between them make no
+* undamped path from one end's ground to the other's
+XRb1 vg2 b1 vss rsil w=2u l=8u
+XC1 b1 vss cap_cmim w=30u l=30u
+XRb2 vg2 b2 vss rsil w=2u l=8u
+XC2 b2 vss cap_cmim w=30u l=30u
+XRb3 vg2 b3 vss rsil w=2u l=8u
+XC3 b3 vss cap_cmim w=30u l=30u
+XRb4 vg2 b4 vss rsil w=2u l=8u
+XC4 b4 vss cap_cmim w=30u l=30u
 .ends cascode_bias

@@ -50,6 +50,7 @@ STACK = 2.2         # side of a via stack from a plate to the wiring
 CAP_GAP = 1.9       # between MIM edges, for the top plates' TopMetal1 space
 TM1_SPACE = 1.64    # TopMetal1 space (TM1.b)
 TM2_WIDE_SPACE = 5.0    # TopMetal2 space beside wide metal on a long run (TM2.bR)
+M5_SPACE = 0.6      # Metal5 beside a wide plate, past its wide-metal space
 PLANE_BRIDGE_PITCH = 40.0   # slit along the plane, bridged this often
 PLANE_BRIDGE = 6.0
 SNUBBER_OFFSET = 3.5    # from the middle of M2's gate bus to the snubber rsil's right edge
@@ -195,7 +196,12 @@ class CascodePlan:
     def __init__(self, ports, elements):
         vdd, vg2, vss = ports
         self.pullup = only(between(elements, "rppd", vdd, vg2), "vg2 pull-up")
-        self.bypasses = between(elements, "cap_cmim", vg2, vss)
+        # Each cell's bypass hangs from the vg2 line behind its own damping resistor
+        self.dampers = [e for e in elements if e.model == "rsil" and vg2 in e.nodes[:2]]
+        self.bypasses = []
+        for damper in self.dampers:
+            node = [n for n in damper.nodes[:2] if n != vg2][0]
+            self.bypasses.append(only(between(elements, "cap_cmim", node, vss), f"bypass behind {damper.name}"))
         diodes = [e for e in elements if e.model == "sg13_lv_nmos"]
         for diode in diodes:
             if diode.nodes[0] != diode.nodes[1]:
@@ -205,7 +211,7 @@ class CascodePlan:
         while node != vss:
             self.diodes.append(only([d for d in diodes if d.nodes[0] == node], f"diode from {node}"))
             node = self.diodes[-1].nodes[2]
-        if len(self.diodes) != len(diodes) or len(self.bypasses) + len(diodes) + 1 != len(elements):
+        if len(self.diodes) != len(diodes) or 2 * len(self.bypasses) + len(diodes) + 1 != len(elements):
             raise LayoutError("cascode_bias: devices left over")
 
 
@@ -1024,12 +1030,21 @@ class Strip:
         c.rect("M2", gate_end, y_lo, bottom[2], y_hi)
         cursor = bottom[2] + 1.0
 
-        # vg2 bypass beside the cell
+        # vg2 bypass beside the cell, its damping rsil standing over it up to the vg2 line
         bypass_element = self.cascode_plan.bypasses[number - 1]
         bypass = self.cmim(bypass_element, cursor + 0.9)
-        mim = bypass.box("MIM", 0)
-        self.top_plate_stack(bypass, (mim[0] + mim[2]) / 2 - STACK / 2, self.vg2_y - STACK / 2, "M2")
-        plate = bypass.box("M5", 0)
+        mim, plate = bypass.box("MIM", 0), bypass.box("M5", 0)
+        damper = self.resistor(self.cascode_plan.dampers[number - 1])
+        width = self.cascode_plan.dampers[number - 1].um("w")
+        # keep the stack under the lower contact clear of the bottom plate's Metal5
+        stack_y = snap(plate[3] + M5_SPACE)
+        resistor = c.place(damper, snap((mim[0] + mim[2] - width) / 2), stack_y + STACK - 0.05)
+        low = self.contact_vias(resistor.box("M1", 0))
+        high = self.contact_vias(resistor.box("M1", 1))
+        if high[3] + 0.5 > self.vg2_y - 0.5:
+            raise LayoutError(f"gain cell {number}: the vg2 bypass's damping resistor reaches the vg2 line")
+        self.top_plate_stack(bypass, snap((low[0] + low[2]) / 2 - STACK / 2), low[3] - STACK, "M2")
+        c.rect("M2", high[0], high[1], high[2], self.vg2_y)
         record.ground_return(f"{load}.vg2", plate[0], plate[2])
         self.pin_vss((source_left + source_right) / 2, BAND / 2)
         self.cells[number] = {"span": (x0, plate[2]), "local": local, "avoid": avoid, "column": column, "d": d}
