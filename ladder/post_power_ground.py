@@ -14,7 +14,7 @@ WIRES = os.path.join("build", "layout", "da_core.wires.json")
 WINDOW_S = 100e-9
 CELLS = 4
 GROUNDS = [f"ground_cell{number}" for number in range(1, CELLS + 1)] + ["ground_replica"]
-CURRENTS = ["supply_current"] + [f"cell{number}" for number in range(1, CELLS + 1)] + ["replica"]
+CURRENTS = ["supply_current"] + [f"cell{number}" for number in range(1, CELLS + 1)] + ["replica", "core_vdd"]
 
 
 def settled(time, vectors, path, name):

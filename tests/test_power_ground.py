@@ -22,19 +22,21 @@ FIGURE_LINE = re.compile(r"^(\w+) = (-?\d+\.\d{4})$")
 # Settled currents and source-return potentials: cell 3 sits 0.8 mV above the replica
 CELL_A = [5.00e-3, 5.02e-3, 5.04e-3, 4.98e-3]
 REPLICA_A = 0.5e-3
+CORE_VDD_A = 2.0e-6
 GROUND_V = [0.30e-3, 0.35e-3, 0.90e-3, 0.40e-3, 0.10e-3]
 
 # One Metal2 wire of 5 um for each cell: 2.5 mA of room at 2 mA/um, so cell 3's 5.04 mA is ratio 0.504
 WIRES = {"cell": "da_core", "unit": "um",
          "wires": [{"name": f"cell{k} strap", "layer": "Metal2", "width": 5.0, "load": f"cell{k}", "share": 1.0}
                    for k in range(1, 5)],
-         "cuts": [{"name": "replica Via1", "layer": "Via1", "count": 4, "load": "replica", "share": 1.0}]}
+         "cuts": [{"name": "replica Via1", "layer": "Via1", "count": 4, "load": "replica", "share": 1.0},
+                  {"name": "vdd join Via3", "layer": "Via3", "count": 1, "load": "core_vdd", "share": 1.0}]}
 
 
-def write_case(folder, cell=CELL_A, grounds=GROUND_V, wires=WIRES, unsettled=False):
+def write_case(folder, cell=CELL_A, grounds=GROUND_V, wires=WIRES, unsettled=False, core_vdd=CORE_VDD_A):
     time = np.linspace(0, 1e-6, 1001)
     ramp = 1 - np.exp(-time / 20e-9) if not unsettled else time / 1e-6
-    values = [sum(cell) + REPLICA_A] + list(cell) + [REPLICA_A] + list(grounds)
+    values = [sum(cell) + REPLICA_A + core_vdd] + list(cell) + [REPLICA_A, core_vdd] + list(grounds)
     vectors = {name: value * ramp for name, value in zip(CURRENTS + GROUNDS, values)}
     write_wrdata(folder, "power_ground.dat", "time", time, vectors)
     if wires is not None:
@@ -66,6 +68,16 @@ def test_post_prints_currents_spread_and_wire_ratio(tmp_path):
     assert figures["wire_current_ratio"] == pytest.approx(5.04e-3 / 10e-3, abs=1e-4)
 
 
+def test_vdd_join_takes_the_core_vdd_current(tmp_path):
+    # 0.3 mA through one Via3 is 0.75 of its 0.4 mA, above cell 3's strap at 0.504
+    write_case(tmp_path, core_vdd=0.3e-3)
+    result = run_post(tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["wire_current_ratio"] == pytest.approx(0.75, abs=1e-4)
+    assert "vdd join Via3" in result.stdout
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_picks_the_extremes_in_either_order(order):
     potentials = dict(list(zip(GROUNDS, GROUND_V))[::order])
@@ -89,7 +101,7 @@ def test_missing_or_broken_input_fails(tmp_path, damage, message):
     if "grounds" in arguments:
         # drop the replica's potential from the file, as a deck that forgot to write it would
         time = np.linspace(0, 1e-6, 101)
-        values = [sum(CELL_A) + REPLICA_A] + CELL_A + [REPLICA_A] + GROUND_V[:-1]
+        values = [sum(CELL_A) + REPLICA_A + CORE_VDD_A] + CELL_A + [REPLICA_A, CORE_VDD_A] + GROUND_V[:-1]
         vectors = {name: value + 0 * time for name, value in zip(CURRENTS + GROUNDS[:-1], values)}
         write_wrdata(tmp_path, "power_ground.dat", "time", time, vectors)
         (tmp_path / "build" / "layout").mkdir(parents=True)
@@ -100,4 +112,19 @@ def test_missing_or_broken_input_fails(tmp_path, damage, message):
     print(result.stderr)
     assert result.returncode == 2
     assert re.search(message, result.stderr)
+    assert not figures_of(result.stdout)
+
+
+def test_missing_core_vdd_current_fails(tmp_path):
+    # a deck that forgot the core's vdd current leaves the vdd join's wire without a load
+    time = np.linspace(0, 1e-6, 101)
+    names = [name for name in CURRENTS if name != "core_vdd"] + GROUNDS
+    values = [sum(CELL_A) + REPLICA_A] + CELL_A + [REPLICA_A] + GROUND_V
+    write_wrdata(tmp_path, "power_ground.dat", "time", time, {name: value + 0 * time for name, value in zip(names, values)})
+    (tmp_path / "build" / "layout").mkdir(parents=True)
+    (tmp_path / "build" / "layout" / "da_core.wires.json").write_text(json.dumps(WIRES))
+    result = run_post(tmp_path)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "core_vdd" in result.stderr
     assert not figures_of(result.stdout)
