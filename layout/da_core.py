@@ -53,6 +53,8 @@ TM2_WIDE_SPACE = 5.0    # TopMetal2 space beside wide metal on a long run (TM2.b
 PLANE_BRIDGE_PITCH = 40.0   # slit along the plane, bridged this often
 PLANE_BRIDGE = 6.0
 SNUBBER_OFFSET = 3.5    # from the middle of M2's gate bus to the snubber rsil's right edge
+VDD_TRACK = 2.0     # width of the vdd join along the strip
+VDD_RISER = 1.0     # width of its risers from the two vdd pins
 
 
 class LayoutError(Exception):
@@ -729,6 +731,7 @@ class Strip:
         self.instances = {e.name.lower(): e for e in core}
         self.record = Record()
         self.crossings, self.open_band, self.pins, self.cells = [], [], [], {}
+        self.vdd_pins = []
         self.a1 = snap(BAND + 1.4 + GATE_BUS)
         self.cap_bottom = snap(BAND + 0.21 + 0.6 + 0.2)
         caps = [self.mirror_plan.cap] + self.cascode_plan.bypasses
@@ -1230,6 +1233,7 @@ class Strip:
         c.rect("M3", centre - 1.0, 0, centre + 1.0, vdd[3])
         self.crossings.append((centre - 1.0, centre + 1.0))
         c.label("vdd", "M3", centre, 0.5)
+        self.vdd_pins.append(("cascode bias", (centre - 1.0, centre + 1.0), centre, vdd[3]))
         upper = self.contact_vias(pullup.box("M1", 1))
         c.rect("M2", upper[0], upper[1], upper[2], self.vg2_y)
         self.pin_vss((x0 + right) / 2, BAND / 2)
@@ -1431,7 +1435,7 @@ class Strip:
         c.stack("M3", "M4", vdd_pad[0], hop[1], vdd_pad[2], hop[3])
         c.rect("M3", vdd_pad[0], vdd_pad[1], vdd_pad[2], hop[3])
 
-        # Give vdd a pin of its own on the gate edge
+        # Give vdd a second pin on the gate edge, which the vdd join ties to the cascode bias's
         pin = (vdd_pad[0] + vdd_pad[2]) / 2
         c.rect("M3", pin - 1.0, 0, pin + 1.0, vdd_pad[3])
         self.crossings.append((pin - 1.0, pin + 1.0))
@@ -1455,6 +1459,9 @@ class Strip:
         if len(contacts) != 2 or max(box[3] for box in contacts) > 0:
             raise LayoutError(f"{plan.reference.name}: a meander needs an odd b to end both contacts at its foot")
         reference_x = snap(max(vdd_pad[2] + 1.5, plate[2] + 0.5))
+        # Lift vdd to its join beside the reference meander, as far from XCup's plate as the gap allows. The plate
+        # is the clamp gate, which hangs on 1.1 Mohm, so a falling supply pulls it down through any coupling.
+        self.vdd_pins.append(("bias clamp", (pin - 1.0, pin + 1.0), reference_x - 0.3 - VDD_RISER / 2, hop[3]))
         reference = c.place(cell, reference_x, BAND + 0.6 + 0.43)
         near = self.contact_vias(reference.moved(contacts[0]))
         far = reference.moved(contacts[1])
@@ -1469,6 +1476,50 @@ class Strip:
         self.record.ground_return("clamp", x0, right)
         self.pin_vss((x0 + right) / 2, BAND / 2)
         return snap(right + 1.0)
+
+    def vdd_join(self):
+        """One vdd net: Metal4 risers from the vdd pins to a Metal3 track under the gain cells' local bypasses."""
+        c, record = self.c, self.record
+        if len(self.vdd_pins) != 2:
+            raise LayoutError(f"the vdd join expects the cascode bias's and the clamp's pins, found {len(self.vdd_pins)}")
+
+        # Keep the track under the bypasses' bottom plates, which shield it from the drain taps, and below
+        # the plates' top edge, where the plane's stitches come down
+        plate = self.cells[1]["local"].box("M5", 0)
+        top = snap(plate[3] - 1.1)
+        bottom = snap(top - VDD_TRACK)
+
+        # Check the risers and the track against what is drawn
+        ends = []
+        for name, pin, centre, pin_top in self.vdd_pins:
+            x0, x1 = snap(centre - VDD_RISER / 2), snap(centre + VDD_RISER / 2)
+            pad = (x0, snap(pin_top + 0.4), x1, snap(pin_top + 2.4))
+            self.clear_of("M4", (x0, pad[1], x1, top), f"the vdd riser at the {name}")
+            ends.append((name, pin, x0, x1, pad))
+        self.clear_of("M3", (ends[0][3], bottom, ends[-1][2], top), "the vdd track")
+
+        # Lift each pin to the track
+        for name, pin, x0, x1, pad in ends:
+            column = c.rect("M3", min(pin[0], x0), BAND + 0.5, max(pin[1], x1), pad[3])
+            lower = c.stack("M3", "M4", *pad)["V3"]
+            c.rect("M4", x0, pad[1], x1, top)
+            upper = c.stack("M3", "M4", x0, bottom, x1, top)["V3"]
+            record.wire(f"vdd join, Metal3 up from the {name}'s pin", "M3", column[2] - column[0], "core_vdd")
+            record.wire_cut(f"vdd join, Via3 on the {name}'s pin", "V3", lower, "core_vdd")
+            record.wire(f"vdd join, riser at the {name}", "M4", VDD_RISER, "core_vdd")
+            record.wire_cut(f"vdd join, Via3 at the {name}'s end of the track", "V3", upper, "core_vdd")
+
+        # Run the track between the risers
+        self.vdd_track = c.rect("M3", ends[0][2], bottom, ends[-1][3], top)
+        record.wire("vdd join, track", "M3", VDD_TRACK, "core_vdd")
+
+    def clear_of(self, layer, box, what, space=0.3):
+        """Stop if box comes within space of anything drawn on layer."""
+        x0, y0, x1, y1 = box
+        for other in self.c.drawn.get(layer, []):
+            if other[0] < x1 + space and other[2] > x0 - space and other[1] < y1 + space and other[3] > y0 - space:
+                raise LayoutError(f"{what} would touch {KIT_NAMES[layer]} at ({other[0]:.2f}, {other[1]:.2f}, "
+                                  f"{other[2]:.2f}, {other[3]:.2f})")
 
     def pin_vss(self, x, y, on_band=True):
         """A vss pin on the TopMetal2 plane, where the level above joins the ground."""
@@ -1590,6 +1641,10 @@ class Strip:
 
         # vg2 line along the drain edge
         c.rect("M2", self.vg2_start, self.vg2_y - 0.5, self.vg2_end, self.vg2_y + 0.5)
+
+        # One vdd net from the cascode bias to the clamp
+        self.vdd_join()
+        progress(f"vdd joined from the {self.vdd_pins[0][0]} to the {self.vdd_pins[-1][0]} on Metal3 at y = {self.vdd_track[1]:.2f} um")
 
         # vss band along the gate edge and the plane over it, which return every cell's current
         closed = self.band(0, right)
