@@ -155,6 +155,21 @@ def test_every_other_metal_is_under_obs(written):
         assert (same_area(boxes, drawn) if boxes else not drawn), name
 
 
+def test_pieces_joined_on_another_metal_stay_ports_of_one_pin():
+    # vdd as the core draws it: a Metal3 pin at each end, joined inside on Metal4, which must stay OBS
+    cell = gdstk.Cell("joined")
+    cell.add(box(METAL3, 0, 0, 2, 4), box(METAL3, 30, 0, 32, 4), box(METAL4, 0, 2, 32, 4))
+    cell.add(label("vdd", METAL3, 1, 0.5), label("vdd", METAL3, 31, 0.5))
+    found = read_lef(lef.lef_text(lef.abstract(cell)))
+    assert sorted(found["pins"]) == ["vdd"]
+    ports = sorted(found["pins"]["vdd"]["ports"], key=lambda port: port[1][0][0])
+    assert [layer for layer, _ in ports] == ["Metal3", "Metal3"]
+    assert same_area(ports[0][1], [box(METAL3, 0, 0, 2, 4)])
+    assert same_area(ports[1][1], [box(METAL3, 30, 0, 32, 4)])
+    assert sorted(found["obs"]) == ["Metal4"]
+    assert same_area(found["obs"]["Metal4"], [box(METAL4, 0, 2, 32, 4)])
+
+
 def test_cuts_and_pin_purpose_stay_out(written):
     _, _, text = written
     assert "Via1" not in text and "Cont" not in text
