@@ -15,7 +15,7 @@ pearl-ladder is a 1 to 12 GHz distributed amplifier on IHP SG13G2, the broadband
 ```
 Cbp is each port block's bottom plate to the substrate, on the line side.
 
-Drain current enters through a 30 nH choke at the reverse end of the drain line, so no DC flows in either termination. The cell current is set by a cascoded replica of one cell at 1/10 width, with its own degeneration, fed with 0.5 mA from the testbench. A clamp on the bias input holds every M1 gate near its normal level while the supply is absent or too low for the replica's cascode, and lets go once vg2 can carry the replica. The core (the four cells, both bias blocks, the clamp, both terminations, both port blocks and the terminated ends' arm capacitors) is drawn by `layout/da_core.py` and extracted, and the lines' inductors stay outside it as models. Its ground is drawn too: a band of Metal1 to TopMetal1 under a stitched TopMetal2 plane, which the benches marked _ground model as an R-L network from the layout's own record (`doc/notes/drawn-ground.md`).
+Drain current enters through a 30 nH choke at the reverse end of the drain line, so no DC flows in either termination. The cell current is set by a cascoded replica of one cell at 1/10 width, with its own degeneration, fed with 0.5 mA from the testbench. A clamp on the bias input holds every M1 gate near its normal level while the supply is absent or too low for the replica's cascode, and lets go once vg2 can carry the replica. The core (the four cells, both bias blocks, the clamp, both terminations, both port blocks and the terminated ends' arm capacitors) is drawn by `layout/da_core.py` and extracted, and the lines' inductors stay outside it as models. Its ground is drawn too: a band of Metal1 to TopMetal1 under a stitched TopMetal2 plane, which the benches marked _ground model as an R-L network from the layout's own record (`doc/notes/drawn-ground.md`). vdd has a pin on the gate edge at the cascode bias and another at the clamp. The core joins them on a Metal3 track that runs under the gain cells' local bypasses, because a router reads one vdd pin as one net and may connect only one of its ports (`doc/notes/vdd-join.md`). The eleven vss pins on the plane are left for the level above to join, because the ground figures take them as one node.
 
 ## Results
 
@@ -171,7 +171,7 @@ The p1db bench runs each input power for 12 ns and measures over the last 3 ns (
 
 The wiring inductance and the skin-effect inductor stay out of the product's circuits. The benches reach them through copies in `benches/netlists/`, which `make netlists` writes from `circuits/` with `scripts/bench_netlists.py`. Run it after you change a circuit, because a test fails while a copy is stale.
 
-Five faults are planted by signoff in copies of the project, and each must fail its row. In `signoff/pearl_ladder.toml`, `mirror_ratio` leaves the replica at its old width (cell_current), `gate_bypass_side` moves each cell's local bypass to the vg2 side of Rgx (s21_min), `drain_taps_reversed` wires the core's drain taps from the output end (model_s21, which the model cannot follow), and `plane_stitch_missing` leaves the plane unstitched over the last gain cell (ground_source_inductance). In `signoff/da_core.toml`, `gate2_bypass_via` drops a via of the drawn bypass (LVS).
+Six faults are planted by signoff in copies of the project, and each must fail its row. In `signoff/pearl_ladder.toml`, `mirror_ratio` leaves the replica at its old width (cell_current), `gate_bypass_side` moves each cell's local bypass to the vg2 side of Rgx (s21_min), `drain_taps_reversed` wires the core's drain taps from the output end (model_s21, which the model cannot follow), and `plane_stitch_missing` leaves the plane unstitched over the last gain cell (ground_source_inductance). In `signoff/da_core.toml`, `gate2_bypass_via` drops a via of the drawn bypass (LVS), and `vdd_join_missing` draws the core without its vdd join, which leaves the clamp's vdd pin on a net of its own (LVS).
 
 Every bench that biases the whole amplifier starts its operating point with `.nodeset v(ibias)=0.8`, because from 0 V the bias net has no path to ground and Newton throws it to absurd voltages (`doc/notes/operating-point.md`). Give a new bench the same line.
 

@@ -25,8 +25,8 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 | rfin | input | blocked by 10 pF | RF input, 50 ohm |
 | rfout | output | blocked by 10 pF | RF output, 50 ohm |
 | ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped near 1 V while vdd is absent |
-| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and the clamp's comparator |
-| vss | ground | 0 V | substrate and every return, through the plane's pins, which the level above joins |
+| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and the clamp's comparator. The core's two vdd pins, at the cascode bias and at the clamp, are joined inside it, so the level above may connect either or both. |
+| vss | ground | 0 V | substrate and every return. The core's eleven vss pins lie on the plane, which the port blocks cut into three pieces that only the band's lower metals join inside the core, so the level above must join every pin with the least inductance it can. |
 
 ## Operating conditions
 

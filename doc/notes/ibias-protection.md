@@ -137,4 +137,4 @@ The last row is the clamp as drawn. The diode pair also took 3.4 uA from the bia
 
 ## Layout
 
-The drawn core holds the clamp between the current mirror and the gate line's end, with a vdd pin of its own on the gate edge and both rhigh as meanders. Its floorplan is described in the drawn core's documentation (Drawn core, Floorplan). The clamp's vss connections form one ground return, `clamp`, in the layout's ground record, and the split-ground netlist puts the vss terminal of every clamp device on it.
+The drawn core holds the clamp between the current mirror and the gate line's end, with a vdd pin on the gate edge that the core joins to the cascode bias's (`doc/notes/vdd-join.md`), and both rhigh as meanders. Its floorplan is described in the drawn core's documentation (Drawn core, Floorplan). The clamp's vss connections form one ground return, `clamp`, in the layout's ground record, and the split-ground netlist puts the vss terminal of every clamp device on it.
