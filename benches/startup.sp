@@ -33,10 +33,6 @@ option numdgt=9
 * gear and a tighter tolerance keep the kit's MOS models stepping through the ramps
 option method=gear reltol=1e-4
 
-save v(ibias) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.xcore.vg2)
-save @n.xdut.xcore.x1.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.x2.xm1.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.x3.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.x4.xm1.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xmirror.xm1.nsg13_lv_nmos[ids]
 let vdd_full = @vdd[dc]
 
 * the sequences: bias 100 ns ahead of a 100 ns or 1 us supply ramp, supply
@@ -56,6 +52,13 @@ while k <= 5
   alterparam t_vdd = $supply_starts[$&k]
   alterparam ramp = $supply_ramps[$&k]
   reset
+
+  * Save again after every reset. reset drops the device vectors, and each
+  * cell's current would read its last value down the whole column.
+  save v(ibias) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.xcore.vg2)
+  save @n.xdut.xcore.x1.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.x2.xm1.nsg13_lv_nmos[ids]
+  save @n.xdut.xcore.x3.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.x4.xm1.nsg13_lv_nmos[ids]
+  save @n.xdut.xcore.xmirror.xm1.nsg13_lv_nmos[ids]
 
   * vg2 at full supply and this bias current
   op
@@ -94,6 +97,7 @@ while k <= 4
   alterparam ib = $currents[$&k]
   alterparam ramp = $supply_ramps[$&k]
   reset
+  save v(ibias) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
   tran 1n $stops[$&k] 0 1n
   let gate_replica = v(ibias)
   let gate1 = v(xdut.g1)
@@ -113,6 +117,7 @@ while k <= 2
   set name = $names[$&k]
   alterparam ib = $currents[$&k]
   reset
+  save v(ibias) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
   dc Vdd 0 $&vdd_full 5m
   let gate_replica = v(ibias)
   let gate1 = v(xdut.g1)

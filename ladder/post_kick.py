@@ -3,7 +3,7 @@
 import os
 
 from ladder.errors import MeasurementError
-from ladder.report import print_figures, progress, real_vector, run, signoff_dir
+from ladder.report import print_figures, progress, run, signoff_dir, waveform
 from ladder.touchstone import read_wrdata
 from ladder.transient import ring_envelope, ring_ratio
 
@@ -50,7 +50,7 @@ def main():
     progress(SCRIPT, f"read {DATA_FILE}, {len(time)} points to {time[-1] * 1e9:g} ns")
 
     # check the integration keeps undamped ringing
-    tank, _, _ = ring_ratio(time, real_vector(data_path, vectors, TANK), EARLY_S, LATE_S, SMOOTHING_S)
+    tank, _, _ = ring_ratio(time, waveform(data_path, vectors, TANK), EARLY_S, LATE_S, SMOOTHING_S)
     if tank < LEAST_TANK_RATIO:
         raise MeasurementError(
             f"the lossless tank kept {tank:.4f} of its ringing, less than {LEAST_TANK_RATIO}; "
@@ -61,7 +61,7 @@ def main():
     # compare late and early ringing of each amplifier
     ratios, late_mv = {}, {}
     for model, name in OUTPUTS.items():
-        ratio, late = amplifier_ringing(time, real_vector(data_path, vectors, name), name)
+        ratio, late = amplifier_ringing(time, waveform(data_path, vectors, name), name)
         ratios[model] = ratio
         late_mv[model] = late * 1e3
 

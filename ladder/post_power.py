@@ -3,7 +3,7 @@
 import os
 
 from ladder.errors import MeasurementError
-from ladder.report import environment_number, print_figures, progress, real_vector, run, signoff_dir
+from ladder.report import environment_number, print_figures, progress, run, signoff_dir, waveform
 from ladder.touchstone import read_wrdata
 from ladder.transient import settled_mean
 
@@ -19,7 +19,7 @@ def main():
     # read the supply current
     data_path = os.path.join(folder, DATA_FILE)
     time, vectors = read_wrdata(data_path, ["supply_current"], scale_name="time")
-    current = real_vector(data_path, vectors, "supply_current")
+    current = waveform(data_path, vectors, "supply_current")
     progress(SCRIPT, f"read {DATA_FILE}, {len(time)} points to {time[-1] * 1e9:g} ns")
 
     # average the last window once settled

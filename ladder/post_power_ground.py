@@ -3,7 +3,7 @@
 import os
 
 from ladder.errors import MeasurementError
-from ladder.report import print_figures, progress, real_vector, run, signoff_dir
+from ladder.report import print_figures, progress, run, signoff_dir, waveform
 from ladder.touchstone import read_wrdata
 from ladder.transient import settled_mean
 from ladder.wire_current import read_wires, wire_ratios, worst
@@ -18,7 +18,7 @@ CURRENTS = ["supply_current"] + [f"cell{number}" for number in range(1, CELLS + 
 
 
 def settled(time, vectors, path, name):
-    return settled_mean(time, real_vector(path, vectors, name), name, WINDOW_S)
+    return settled_mean(time, waveform(path, vectors, name), name, WINDOW_S)
 
 
 def ground_spread(potentials):

@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from ladder.errors import MeasurementError
-from ladder.report import print_figures, progress, real_vector, run, signoff_dir
+from ladder.report import print_figures, progress, real_vector, run, signoff_dir, waveform
 from ladder.touchstone import read_wrdata
 from ladder.transient import settled_mean
 
@@ -48,7 +48,10 @@ def signed_worst(values):
 def read_sequence(folder, sequence, names, scale_name):
     path = os.path.join(folder, data_file(sequence))
     scale, vectors = read_wrdata(path, names, scale_name=scale_name)
-    return scale, {name: real_vector(path, vectors, name) for name in names}
+
+    # vg2_op is the operating point written down its column, the one column that must not move
+    return scale, {name: real_vector(path, vectors, name) if name == VG2_OP else waveform(path, vectors, name)
+                   for name in names}
 
 
 def transient_figures(folder, sequence, bias_ma, nominal_ma):

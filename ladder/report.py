@@ -63,6 +63,17 @@ def real_vector(path, vectors, name):
     return vectors[name]
 
 
+def waveform(path, vectors, name):
+    """A real column that moves. ngspice writes a device vector that reset dropped as its last value down the
+    whole column, so a column that never moves is refused rather than measured."""
+    values = real_vector(path, vectors, name)
+    if len(values) < 2:
+        raise MeasurementError(f"{path}: column {name} holds {len(values)} value, a waveform needs two or more")
+    if np.ptp(values) == 0:
+        raise MeasurementError(f"{path}: column {name} holds {values[0]:.9g} on all of its {len(values)} rows")
+    return values
+
+
 def progress(script, text):
     print(f"{script}: {text}", flush=True)
 

@@ -12,11 +12,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from amplifier_models import TANH_SWEEP_DBM, tanh_headroom_v, tanh_op1db_dbm, tanh_pin_dbm, tanh_pout_dbm
+from amplifier_models import (TANH_SWEEP_DBM, tanh_headroom_point, tanh_headroom_v, tanh_headroom_waveforms,
+                              tanh_op1db_dbm, tanh_pin_dbm, tanh_pout_dbm)
 from ladder.errors import MeasurementError
 from ladder.post_cell_stab import GATE_WIRING_PH
 from ladder.post_kick import LATE_S, PULSE_S, SMOOTHING_S, amplifier_ringing
-from ladder.post_p1db import nearest_index
+from ladder.post_p1db import headroom_columns, nearest_index, window_headroom
+from ladder.report import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -39,6 +41,8 @@ CELL_STAB_FILES = {
 # Round the input for 0 dBm output to the 0.25 dB sweep
 HEADROOM_PIN_DBM = round(float(tanh_pin_dbm(0.0)) * 4) / 4
 HEADROOM_V = tanh_headroom_v(HEADROOM_PIN_DBM)
+HEADROOM_FILE = f"p1db_headroom_{tanh_headroom_point()}.dat"
+P1DB_FILES = {"p1db.dat": "p1db_tanh.dat", HEADROOM_FILE: "p1db_headroom_tanh.dat"}
 
 POSTS = {
     "post_sp": ({"sp.dat": "sp_tt_first_cut.dat", "sp_skin.dat": "sp_skin_constant.dat"}, {
@@ -57,7 +61,7 @@ POSTS = {
         "nf_10g_db": (10 * math.log10(1 + 10 / 6), 1e-4),
     }),
     "post_power": ({"power.dat": "power_settled.dat"}, {"p_mw": (24.0, 1e-4)}),
-    "post_p1db": ({"p1db.dat": "p1db_tanh.dat"}, {
+    "post_p1db": (P1DB_FILES, {
         "op1db_dbm": (tanh_op1db_dbm(TANH_SWEEP_DBM), 5e-3),
         "drain_drift_mv": (-2.0, 1e-4),
         "headroom_pout_dbm": (float(tanh_pout_dbm(HEADROOM_PIN_DBM)), 1e-4),
@@ -181,7 +185,7 @@ def test_post_power_unsettled_prints_no_power(tmp_path):
 
 
 def test_post_p1db_reports_the_cell_and_power_of_the_largest_drift(tmp_path):
-    copy_case({"p1db.dat": "p1db_tanh.dat"}, tmp_path)
+    copy_case(P1DB_FILES, tmp_path)
     result = run_post("post_p1db", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "post_p1db: largest drain drift -2.0000 mV, cell 2 at -10 dBm in" in result.stdout.splitlines()
@@ -195,6 +199,88 @@ def test_post_p1db_without_drain_means_fails(tmp_path):
     assert result.returncode == 2
     assert "no column drain4_first_v, drain4_second_v;" in result.stderr
     assert not figures_of(result.stdout)
+
+
+def test_post_p1db_without_the_headroom_file_fails(tmp_path):
+    copy_case({"p1db.dat": "p1db_tanh.dat"}, tmp_path)
+    result = run_post("post_p1db", tmp_path)
+    assert result.returncode == 2
+    assert f"{HEADROOM_FILE}: no such file" in result.stderr
+    assert not figures_of(result.stdout)
+
+
+@pytest.mark.parametrize("column", ["m1_vdsat2", "m2_vdsat4", "m1_vds1"])
+def test_post_p1db_with_a_constant_column_fails(tmp_path, column):
+    # write the column's last value down every row, as a device vector that reset dropped reads
+    copy_case(P1DB_FILES, tmp_path)
+    path = tmp_path / HEADROOM_FILE
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index(column)
+    last = lines[-1].split()[index]
+    rows = [lines[0]] + [" ".join(words[:index] + [last] + words[index + 1:]) for words in map(str.split, lines[1:])]
+    path.write_text("\n".join(rows) + "\n")
+    print("post_p1db test: held", column, "at", last)
+    result = run_post("post_p1db", tmp_path)
+    assert result.returncode == 2
+    assert f"{HEADROOM_FILE}: column {column} holds {float(last):.9g} on all of its {len(rows) - 1} rows" in result.stderr
+    assert not figures_of(result.stdout)
+
+
+def test_post_p1db_with_a_point_that_is_no_number_fails(tmp_path):
+    copy_case(P1DB_FILES, tmp_path)
+    path = tmp_path / "p1db.dat"
+    lines = path.read_text().splitlines()
+    lines[tanh_headroom_point()] = lines[tanh_headroom_point()].replace(f"{tanh_headroom_point()} ", "0.5 ", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_post("post_p1db", tmp_path)
+    assert result.returncode == 2
+    assert "point 0.5" in result.stderr
+    assert not figures_of(result.stdout)
+
+
+def headroom_case():
+    time, vectors = tanh_headroom_waveforms(0.0)
+    return time, {name: vectors[name].copy() for name in headroom_columns()}
+
+
+@pytest.mark.parametrize("cell", [1, 4])
+def test_window_headroom_finds_the_least_margin_in_any_cell(cell):
+    time, vectors = headroom_case()
+    vectors[f"m1_vdsat{cell}"] = vectors[f"m1_vdsat{cell}"] + 0.5
+    vectors[f"m2_vds{cell}"] = vectors[f"m2_vds{cell}"] - 0.4
+    least = {device: float(np.min(vectors[f"{device}_vds{cell}"] - vectors[f"{device}_vdsat{cell}"]))
+             for device in ("m1", "m2")}
+    headroom = window_headroom(time, vectors, "case")
+    print("post_p1db test: cell", cell, "headroom", headroom)
+    assert headroom["m1_margin_v"] == pytest.approx(least["m1"], abs=1e-12)
+    assert headroom["m2_margin_v"] == pytest.approx(least["m2"], abs=1e-12)
+    assert headroom["m1_margin_v"] < 0 and headroom["m2_margin_v"] < 0
+
+
+def test_window_headroom_keeps_to_the_window():
+    time, vectors = headroom_case()
+    expected = window_headroom(time, vectors, "case")
+
+    # a dip before the window is not headroom, and a record that starts late or stops early is refused
+    early = np.concatenate(([8e-9], time))
+    padded = {name: np.concatenate(([0.0 if "vds" in name and "vdsat" not in name else 1.0], values))
+              for name, values in vectors.items()}
+    assert window_headroom(early, padded, "case") == expected
+    with pytest.raises(MeasurementError, match="does not cover 9 to 12 ns"):
+        window_headroom(time[40:], {name: values[40:] for name, values in vectors.items()}, "case")
+    with pytest.raises(MeasurementError, match="does not cover 9 to 12 ns"):
+        window_headroom(time[:-40], {name: values[:-40] for name, values in vectors.items()}, "case")
+
+
+# Waveform columns
+
+def test_waveform_passes_a_moving_column_and_refuses_a_held_or_single_one():
+    vectors = {"moving": np.array([0.0, 1e-3, 5e-3]), "held": np.full(3, 5.016e-3), "single": np.array([5.016e-3])}
+    assert waveform("run.dat", vectors, "moving") is vectors["moving"]
+    with pytest.raises(MeasurementError, match=r"run.dat: column held holds 0.005016 on all of its 3 rows"):
+        waveform("run.dat", vectors, "held")
+    with pytest.raises(MeasurementError, match=r"run.dat: column single holds 1 value"):
+        waveform("run.dat", vectors, "single")
 
 
 def test_post_noise_without_temperature_fails(tmp_path):

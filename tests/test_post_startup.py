@@ -150,6 +150,30 @@ def test_post_startup_with_a_missing_column_fails(tmp_path):
     assert not figures_of(result.stdout)
 
 
+def hold_column(path, column):
+    """Write a column's last value down every row, as ngspice does with a device vector that reset dropped."""
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index(column)
+    last = lines[-1].split()[index]
+    rows = [lines[0]] + [" ".join(words[:index] + [last] + words[index + 1:]) for words in map(str.split, lines[1:])]
+    path.write_text("\n".join(rows) + "\n")
+    return float(last), len(rows) - 1
+
+
+@pytest.mark.parametrize("sequence, column", [
+    ("early", "cell1"), ("early_1ma_1us", "cell4"), ("late", "replica"), ("early_1us", "vg2"),
+    ("fall_1ma", "gate_replica"), ("sweep_1ma", "gate3"),
+])
+def test_post_startup_with_a_held_column_fails(tmp_path, sequence, column):
+    copy_cases(tmp_path)
+    value, rows = hold_column(tmp_path / f"startup_{sequence}.dat", column)
+    print("post_startup test: held", column, "of", sequence, "at", value)
+    result = run_post(tmp_path)
+    assert result.returncode == 2
+    assert f"startup_{sequence}.dat: column {column} holds {value:.9g} on all of its {rows} rows" in result.stderr
+    assert not figures_of(result.stdout)
+
+
 def test_post_startup_with_cells_still_rising_fails(tmp_path):
     copy_cases(tmp_path, {"early": "startup_unsettled.dat"})
     result = run_post(tmp_path)

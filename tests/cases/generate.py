@@ -11,7 +11,8 @@ HERE = Path(__file__).resolve().parent
 
 # Share the tanh amplifier with the tests one folder up.
 sys.path.insert(0, str(HERE.parent))
-from amplifier_models import TANH_SWEEP_DBM, tanh_drain_means_v, tanh_headroom_v, tanh_pout_dbm  # noqa: E402
+from amplifier_models import (TANH_SWEEP_DBM, tanh_drain_means_v, tanh_headroom_point,  # noqa: E402
+                              tanh_headroom_waveforms, tanh_pout_dbm)
 
 # Noise: NF = 10 log10(1 + f / 6 GHz) from a 50 ohm source at 27 C
 NOISE_TEMP_C = 27.0
@@ -173,14 +174,16 @@ def noise(folder):
 def p1db(folder):
     pin = TANH_SWEEP_DBM
     pout = tanh_pout_dbm(pin)
-    headroom = tanh_headroom_v(pin)
     drains = tanh_drain_means_v(pin)
-    lines = ["pin_dbm pout_dbm " + " ".join(headroom) + " " + " ".join(drains)]
+    lines = ["point pin_dbm pout_dbm " + " ".join(drains)]
     for index in range(len(pin)):
-        margins = " ".join(f"{column[index]:.6f}" for column in headroom.values())
         means = " ".join(f"{column[index]:.9f}" for column in drains.values())
-        lines.append(f"{pin[index]:.4f} {pout[index]:.9f} {margins} {means}")
+        lines.append(f"{index + 1} {pin[index]:.4f} {pout[index]:.9f} {means}")
     write_text(folder, "p1db_tanh.dat", lines)
+
+    # waveforms of the point nearest 0 dBm output only, which the post step reads
+    time, vectors = tanh_headroom_waveforms(pin[tanh_headroom_point() - 1])
+    write_wrdata(folder, "p1db_headroom_tanh.dat", "time", time, vectors)
 
 
 def power(folder):

@@ -169,6 +169,8 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 
 The p1db bench runs each input power for 12 ns and measures over the last 3 ns (18 cycles). The drain's DC moves when the drive starts and rings in the 30 nH choke against the DC blocks near 170 MHz, so an earlier window would catch it still moving. `drain_drift_mv` is the largest change of a cell's mean drain voltage between the two halves of the window, over every cell and input power.
 
+The p1db bench writes the VDS and VDSAT of every M1 and M2 over the window to one file for each input power (`p1db_headroom_N.dat`), and the post step takes the headroom from the file of the power nearest 0 dBm output. ngspice drops every `save` of a device vector such as `@n...[vdss]` or `[ids]` at `reset`, and then writes the vector's last value down the whole column. The start-up and p1db benches therefore repeat their saves after each `reset`, and the post steps of the transient benches (startup, p1db, power, power_ground and kick) refuse any column that holds one value on every row. Give a new bench that loops over `reset` the same saves.
+
 The wiring inductance and the skin-effect inductor stay out of the product's circuits. The benches reach them through copies in `benches/netlists/`, which `make netlists` writes from `circuits/` with `scripts/bench_netlists.py`. Run it after you change a circuit, because a test fails while a copy is stale.
 
 Five faults are planted by signoff in copies of the project, and each must fail its row. In `signoff/pearl_ladder.toml`, `mirror_ratio` leaves the replica at its old width (cell_current), `gate_bypass_side` moves each cell's local bypass to the vg2 side of Rgx (s21_min), `drain_taps_reversed` wires the core's drain taps from the output end (model_s21, which the model cannot follow), and `plane_stitch_missing` leaves the plane unstitched over the last gain cell (ground_source_inductance). In `signoff/da_core.toml`, `gate2_bypass_via` drops a via of the drawn bypass (LVS).
