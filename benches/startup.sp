@@ -82,17 +82,18 @@ while k <= 5
   let k = k + 1
 end
 
-* the supply falls over 100 ns or 1 us with 0.5 or 1 mA held, 1 us after both came up;
-* the bias no longer finds the replica once vg2 sags, so only the gates are judged
-set names = ( fall fall_1us fall_1ma fall_1ma_1us )
-set currents = ( 0.5m 0.5m 1m 1m )
-set supply_ramps = ( 100n 1u 100n 1u )
-set stops = ( 2.6u 3.5u 2.6u 3.5u )
+* the supply falls over 100 ns or 1 us with 0.5 or 1 mA held, and over 10 ns or
+* 1 ns with 1 mA held, 1 us after both came up; the bias no longer finds the
+* replica once vg2 sags, so only the gates are judged
+set names = ( fall fall_1us fall_1ma fall_1ma_1us fall_1ma_10ns fall_1ma_1ns )
+set currents = ( 0.5m 0.5m 1m 1m 1m 1m )
+set supply_ramps = ( 100n 1u 100n 1u 10n 1n )
+set stops = ( 2.6u 3.5u 2.6u 3.5u 2.6u 2.6u )
 alterparam fall = 1
 alterparam t_ib = 0
 alterparam t_vdd = 1u
 let k = 1
-while k <= 4
+while k <= 6
   set name = $names[$&k]
   alterparam ib = $currents[$&k]
   alterparam ramp = $supply_ramps[$&k]

@@ -17,7 +17,7 @@ SEQUENCES = {"early": (0.5, 5.0), "early_1us": (0.5, 5.0), "late": (0.5, 5.0), "
 SWEEPS = ("sweep", "sweep_1ma")
 
 # Supply falls with the bias held, judged on the gates alone, since nothing is left to settle
-FALLS = ("fall", "fall_1us", "fall_1ma", "fall_1ma_1us")
+FALLS = ("fall", "fall_1us", "fall_1ma", "fall_1ma_1us", "fall_1ma_10ns", "fall_1ma_1ns")
 
 GATES = ["gate_replica", "gate1", "gate2", "gate3", "gate4"]
 CELLS = ["cell1", "cell2", "cell3", "cell4"]

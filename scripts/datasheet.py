@@ -43,7 +43,8 @@ OWN_ROW_NETLISTS = {
 OWN_ROW_NETLISTS.update({name: "extracted core" for name in (
     "startup_gate_early", "startup_gate_early_1us", "startup_gate_late", "startup_gate_early_1ma",
     "startup_gate_early_1ma_1us", "startup_gate_sweep", "startup_gate_sweep_1ma", "startup_gate_fall",
-    "startup_gate_fall_1us", "startup_gate_fall_1ma", "startup_gate_fall_1ma_1us", "startup_cells_early",
+    "startup_gate_fall_1us", "startup_gate_fall_1ma", "startup_gate_fall_1ma_1us", "startup_gate_fall_1ma_10ns",
+    "startup_gate_fall_1ma_1ns", "startup_cells_early",
     "startup_cells_early_1us", "startup_cells_late", "startup_cells_early_1ma", "startup_cells_early_1ma_1us",
     "startup_vg2")})
 OWN_ROW_NETLISTS.update({name: "extracted core, drawn ground" for name in (

@@ -23,8 +23,9 @@ NAMES = list(SEQUENCES) + list(FALLS) + list(SWEEPS)
 EXPECTED = {
     "gate_max_v_early": 1.25, "gate_max_v_early_1us": 1.30, "gate_max_v_late": 0.80,
     "gate_max_v_early_1ma": 1.40, "gate_max_v_early_1ma_1us": 1.35,
-    "gate_max_v_sweep": 1.10, "gate_max_v_sweep_1ma": 1.45, "gate_max_v": 1.45,
+    "gate_max_v_sweep": 1.10, "gate_max_v_sweep_1ma": 1.45, "gate_max_v": 1.48,
     "gate_max_v_fall": 1.20, "gate_max_v_fall_1us": 1.05, "gate_max_v_fall_1ma": 1.42, "gate_max_v_fall_1ma_1us": 1.15,
+    "gate_max_v_fall_1ma_10ns": 1.38, "gate_max_v_fall_1ma_1ns": 1.48,
     "cell_error_pct_early": -4.0, "cell_error_pct_early_1us": 3.0, "cell_error_pct_late": -3.0,
     "cell_error_pct_early_1ma": 2.0, "cell_error_pct_early_1ma_1us": -3.0,
     "cell1_ma_early": 5.10, "cell4_ma_early": 4.80, "cell1_ma_early_1ma_1us": 9.70,
@@ -81,6 +82,7 @@ def test_post_startup_prints_known_answers(tmp_path):
     assert "post_startup: early_1ma: highest M1 gate 1.4000 V on gate4 at 100.0 ns" in progress
     assert "post_startup: sweep_1ma: highest M1 gate 1.4500 V on gate1 at a supply of 0.900 V" in progress
     assert "post_startup: fall_1ma: highest M1 gate 1.4200 V on gate_replica at 200.0 ns" in progress
+    assert "post_startup: fall_1ma_1ns: highest M1 gate 1.4800 V on gate4 at 120.0 ns" in progress
 
 
 @pytest.mark.parametrize("values, worst", [
@@ -162,7 +164,7 @@ def hold_column(path, column):
 
 @pytest.mark.parametrize("sequence, column", [
     ("early", "cell1"), ("early_1ma_1us", "cell4"), ("late", "replica"), ("early_1us", "vg2"),
-    ("fall_1ma", "gate_replica"), ("sweep_1ma", "gate3"),
+    ("fall_1ma_1ns", "gate_replica"), ("sweep_1ma", "gate3"),
 ])
 def test_post_startup_with_a_held_column_fails(tmp_path, sequence, column):
     copy_cases(tmp_path)

@@ -98,7 +98,8 @@ STARTUP_SUPPLY_WIDTH_V = 0.1
 STARTUP_SWEEPS = {"sweep": ("gate_replica", 1.10, 0.60), "sweep_1ma": ("gate1", 1.45, 0.90)}
 # Supply falls with the bias held: gate with the peak, its height and when, in s
 STARTUP_FALLS = {"fall": ("gate_replica", 1.20, 150e-9), "fall_1us": ("gate2", 1.05, 300e-9),
-                 "fall_1ma": ("gate_replica", 1.42, 200e-9), "fall_1ma_1us": ("gate3", 1.15, 400e-9)}
+                 "fall_1ma": ("gate_replica", 1.42, 200e-9), "fall_1ma_1us": ("gate3", 1.15, 400e-9),
+                 "fall_1ma_10ns": ("gate1", 1.38, 250e-9), "fall_1ma_1ns": ("gate4", 1.48, 120e-9)}
 
 # Broken files: two good rows, then each damaged one way
 GOOD_WRDATA = [[1e9, 0.5, 0.1], [2e9, 0.4, 0.2]]

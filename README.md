@@ -161,7 +161,7 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 | cell_stab | one cell with 0.3 nH in its vg2 path (parameter `lwire`) and 0, 100 and 200 pH between its local bypass and M2's gate: the cascode-gate loop resistance at resonance and the least real part of its output admittance to 100 GHz, each at the worst wiring |
 | sp_wired | K and delta of the amplifier, the extracted core on its drawn ground, with 0.3 nH in each vg2 path and 200 pH between each local bypass and M2's gate resistor, on the worse inductor model |
 | kick | a 20 ps pulse into the same wired amplifier, on both inductor models: the ringing from 9 to 11 ns against that from 2 to 4 ns after the pulse |
-| startup | the highest voltage on any M1 gate, each cell's settled current, the bias current the replica does not get, and vg2 against its operating point, for 0.5 mA applied 100 ns before a 100 ns or 1 us supply ramp, 0.5 mA applied after the supply, 1 mA applied before either ramp, the supply falling over 100 ns or 1 us with 0.5 or 1 mA held, and the supply swept in DC at 0.5 and 1 mA |
+| startup | the highest voltage on any M1 gate, each cell's settled current, the bias current the replica does not get, and vg2 against its operating point, for 0.5 mA applied 100 ns before a 100 ns or 1 us supply ramp, 0.5 mA applied after the supply, 1 mA applied before either ramp, the supply falling over 100 ns or 1 us with 0.5 or 1 mA held and over 10 ns or 1 ns with 1 mA held, and the supply swept in DC at 0.5 and 1 mA |
 | ramp | each cell's current and vg2 after vdd and the bias current rise together over 100 ns, run by `make crossings` |
 | model | a command (`ladder/model_bench.py`): fits each cell to the extracted core's Y matrix (`model_block.sp`), runs the model and the transistors' S21 (`model_amp.sp`), and prints the largest error at 1, 6 and 12 GHz with the fitted parameters |
 | yield | a command (`ladder/yield_bench.py`) at slow_hot: 30 mismatch samples of the block, 2000 model samples, the share of them with S21 at 12 GHz of at least 5 dB |

@@ -26,7 +26,7 @@ change to the circuits or the layout.
 | `sp_skin_constant.dat` | constant S33 = S44 = 0.5, S43 = 2, S34 = 0.1 (K = 1.25625, delta = 0.05), 0.1 to 40 GHz | `generate.py` |
 | `startup_early.dat`, `startup_early_1us.dat`, `startup_late.dat`, `startup_early_1ma.dat`, `startup_early_1ma_1us.dat` | five start-up sequences, 1, 2.5 and 1.5 ns steps to 500 ns: one M1 gate bumps to 0.80 to 1.40 V at 100 ns and the others to 90% of it, the four cells rise to currents up to 4% from 5 or 10 mA, the replica to its bias current less 0.25 to 2 uA and vg2 to 1.2 V plus an offset of -3 to +2.5 mV, with 10 ns time constants | `generate.py` |
 | `startup_unsettled.dat` | as `startup_early.dat` with the cells rising with 300 ns, still moving at the end | `generate.py` |
-| `startup_fall.dat`, `startup_fall_1us.dat`, `startup_fall_1ma.dat`, `startup_fall_1ma_1us.dat` | the supply falling with the bias held, gates only, one M1 gate peaking at 1.05 to 1.42 V at 150 to 400 ns and the others at 90% of it | `generate.py` |
+| `startup_fall.dat`, `startup_fall_1us.dat`, `startup_fall_1ma.dat`, `startup_fall_1ma_1us.dat`, `startup_fall_1ma_10ns.dat`, `startup_fall_1ma_1ns.dat` | the supply falling with the bias held, gates only, one M1 gate peaking at 1.05 to 1.48 V at 120 to 400 ns and the others at 90% of it | `generate.py` |
 | `startup_sweep.dat`, `startup_sweep_1ma.dat` | supply swept from 0 to 1.2 V in 5 mV steps, one M1 gate peaking at 1.10 V at 0.6 V or 1.45 V at 0.9 V, the others at 90% of it | `generate.py` |
 | `kick_damped.dat` | 10 GHz ringing from 1 ns on a drifting level, decaying with 2 ns (`out_q10`) and 2.5 ns (`out_skin`), undamped `tank`, 4 and 6 ps steps to 11.5 ns | `generate.py` |
 | `kick_undamped.dat` | as above with `out_q10` undamped and `out_skin` decaying with 2 ns | `generate.py` |
