@@ -23,17 +23,18 @@ XMrel gate vg2 rel vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMs rel vdd ref vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * about 1.1 Mohm holds the clamp gate at ibias with no supply and lifts it
-* within a microsecond once the release opens; 0.6 uA is all the input loses
-* in normal operation
+* within a microsecond once the release opens; it takes about 0.5 uA of the
+* input in normal operation
 XRup ibias gate vss rhigh w=0.5u l=34u b=9
 
 * 0.34 pF lets the clamp gate follow a 1 ns bias edge, which 0.5 mA slews at
 * 0.8 V/ns; 37.5 fF let ibias overshoot to 1.8 V at 1 mA
 XCup ibias gate cap_cmim w=15u l=15u
 
-* stacked pair wide enough to sink 1 mA while its gate still lags ibias in a
-* fast supply fall; it leaks well under 1 uA at the 0.2 to 0.3 V its released
-* gate rests at with 0.5 mA
-XMc1 ibias gate mid vss sg13_lv_nmos w=20u l=0.13u ng=10
-XMc2 mid gate vss vss sg13_lv_nmos w=20u l=0.13u ng=10
+* The stacked pair is 40 um so that it sinks 1 mA at a low gate voltage. When
+* the supply collapses the gate rides on XCup about 0.66 V below ibias, and
+* ibias peaks at the gate voltage the pair needs plus that (1.496 V at
+* slow_cold with 20 um). The 4 um fingers keep the block's width.
+XMc1 ibias gate mid vss sg13_lv_nmos w=40u l=0.13u ng=10
+XMc2 mid gate vss vss sg13_lv_nmos w=40u l=0.13u ng=10
 .ends ibias_clamp

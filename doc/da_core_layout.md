@@ -17,7 +17,7 @@ In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vs
 
 Each 10 pF port block is drawn as MIM pieces under the area limit, their bottom plates joined on Metal5 and taken to the line's pin (gin at the gate edge, dout at the drain edge), and their top plates joined on TopMetal2 and taken to the port's pin (rfin, rfout). The bottom plate is on the line side, where its capacitance to the substrate takes the place of the line end's m-derived arm (`doc/notes/port-blocks.md`). The band is open above Metal2 under each block. The two arm capacitors of the terminated ends stand at the strip's ends, each with a Metal3 pin for its top plate (gend_arm, dend_arm) and its bottom plate on vss.
 
-The bias input clamp (`ibias_clamp`) is placed right of the mirror, and the mirror's ibias line on Metal3 continues through it. Its stacked pair stands in one column between substrate-tie walls, the lower device (XMc2) beside the left wall that takes its source, and the mid node joined on Metal2 in the gap between the two rows. The upper device's drains rise on Metal3 to the ibias line. The pull-up XRup is drawn as the kit's rhigh meander, twenty 34 um segments over the pair, with both contacts at its foot just above the ibias line. The clamp gate leaves the pair's gate strap on Metal3 along the bottom of the block, and rises on Metal2 in a channel right of the pair to XRup's other contact. Below the ibias line a via stack on that riser meets a Metal5 tab from the bottom plate of the 15 um MIM (XCup). The release transistor XMrel stands in walls of its own, its gate on top and its drains below on the clamp gate's Metal3, and its gate runs straight up on Metal2 to the vg2 line, which is extended from the mirror. The 6 um long follower XMf is drawn from the kit PCell's shapes beside XMrel's right wall, whose ties hold its body. Its gate is contacted on one poly head under the middle of the channel and rises on Metal3 to the ibias line. XCup lies over the comparator, its top plate stacked down to the ibias line above XMf's gate. The reference meander XRref (four 15 um segments) comes last, with one contact on the band and the other back to XMf's source on Metal2. Rfeed's link to the gate line's end runs on Metal4 under the block, clear of its walls and of the vdd pin.
+The bias input clamp (`ibias_clamp`) is placed right of the mirror, and the mirror's ibias line on Metal3 continues through it. Its stacked pair stands in one column between substrate-tie walls, each device in ten fingers of 4 um, the lower device (XMc2) beside the left wall that takes its source, and the mid node joined on Metal2 in the gap between the two rows. The upper device's drains rise on Metal3 to the ibias line. The pull-up XRup is drawn as the kit's rhigh meander, ten 34 um segments over the pair, with both contacts at its foot just above the ibias line. The clamp gate leaves the pair's gate strap on Metal3 along the bottom of the block, and rises on Metal2 in a channel right of the pair to XRup's other contact. Below the ibias line a via stack on that riser meets a Metal5 tab from the bottom plate of the 15 um MIM (XCup). The release transistor XMrel stands in walls of its own, its gate on top and its drains below on the clamp gate's Metal3, and its gate runs straight up on Metal2 to the vg2 line, which is extended from the mirror. The 6 um long follower XMf is drawn from the kit PCell's shapes beside XMrel's right wall, whose ties hold its body. Its gate is contacted on one poly head under the middle of the channel and rises on Metal3 to the ibias line. XCup lies over the comparator, its top plate stacked down to the ibias line above XMf's gate. The reference meander XRref (four 15 um segments) comes last, with one contact on the band and the other back to XMf's source on Metal2. Rfeed's link to the gate line's end runs on Metal4 under the block, clear of its walls and of the vdd pin.
 
 The clamp's follower draws 1 to 2 uA from vdd, which otherwise reaches the core only at the cascode bias, about 770 um to the left. A vdd wire along the strip would need a track of its own past the four gain cells, where the gate edge holds the band and the g taps and the drain edge the vg2 line and the drain taps. The clamp therefore has its own vdd pin on Metal3 at the gate edge, and vdd is declared as joined in both configurations (`joined = ["vdd"]` in their [library]), so that the level above connects the two pins. LVS takes the two pieces as joined, and the LEF lists one vdd PIN with a PORT for each.
 

@@ -24,7 +24,7 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 |---|---|---|---|
 | rfin | input | blocked by 10 pF | RF input, 50 ohm |
 | rfout | output | blocked by 10 pF | RF output, 50 ohm |
-| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped near 1 V while vdd is absent |
+| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped to 0.57 to 0.75 V while vdd is absent |
 | vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and the clamp's comparator |
 | vss | ground | 0 V | substrate and every return, through the plane's pins, which the level above joins |
 

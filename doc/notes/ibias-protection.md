@@ -4,99 +4,95 @@ The block `ibias_clamp` (`circuits/ibias_clamp.sp`) keeps the bias input, and wi
 
 ## Design
 
-A stacked pair of nMOS (XMc1, XMc2, 20 um each) sinks the bias current to vss when its gate is high. With no supply, a 1.1 Mohm rhigh (XRup) holds that gate at ibias, so the pair clamps ibias near 1 V. A 0.34 pF MIM (XCup) carries a bias edge to the gate faster than XRup can.
+A stacked pair of nMOS (XMc1, XMc2, 40 um each) sinks the bias current to vss when its gate is high. With no supply, a 1.12 Mohm rhigh (XRup) holds that gate at ibias, so the pair clamps ibias at 0.57 to 0.68 V with 0.5 mA and at 0.64 to 0.75 V with 1 mA. A 0.34 pF MIM (XCup) carries a bias edge to the gate faster than XRup can.
 
-Once the supply is up, a comparator releases the clamp. XMf, a weak follower fed from vdd, sets a reference about 0.6 V below ibias across XRref. XMrel pulls the clamp gate down to that reference, through XMs, once vg2 comes within a few hundred mV of ibias. XMs is gated by vdd, so the release path opens as the supply falls. That is the point where the replica's M2 can carry the bias current, at every corner and at 0.5 and 1 mA, because both sides of the comparison are gate-source voltages of the same device type at the bias. At the operating point the clamp gate rests at 0.21 to 0.27 V, where the stacked pair leaks at most 0.11 uA, and at 0.29 to 0.39 V with 1 mA, where it leaks at most 1.5 uA (DC operating point of the power bench's circuit at each corner, on the schematic with the straight rhigh).
+Once the supply is up, a comparator releases the clamp. XMf, a weak follower fed from vdd, sets a reference about 0.6 V below ibias across XRref. XMrel pulls the clamp gate down to that reference, through XMs, once vg2 comes within a few hundred mV of ibias. XMs is gated by vdd, so the release path opens as the supply falls. That is the point where the replica's M2 can carry the bias current, at every corner and at 0.5 and 1 mA, because both sides of the comparison are gate-source voltages of the same device type at the bias.
 
 | Device | Nodes | Model | Size | Role |
 |---|---|---|---|---|
 | XMf | vdd ibias ref vss | sg13_lv_nmos | w=0.3u l=6u ng=1 | comparator reference, ibias less about 0.6 V, fed from vdd |
-| XRref | ref vss vss | rhigh | w=0.5u l=15u b=3 (about 201 kohm) | sets XMf's current, 1 to 2 uA from vdd |
+| XRref | ref vss vss | rhigh | w=0.5u l=15u b=3 (201 kohm) | sets XMf's current, 1 to 2 uA from vdd |
 | XMrel | gate vg2 rel vss | sg13_lv_nmos | w=1u l=0.13u ng=1 | releases the clamp once vg2 nears ibias |
 | XMs | rel vdd ref vss | sg13_lv_nmos | w=1u l=0.13u ng=1 | opens the release path when the supply falls |
-| XRup | ibias gate vss | rhigh | w=0.5u l=34u b=9 (about 1.1 Mohm) | holds the clamp on with no supply |
+| XRup | ibias gate vss | rhigh | w=0.5u l=34u b=9 (1.12 Mohm) | holds the clamp on with no supply |
 | XCup | ibias gate | cap_cmim | w=15u l=15u (about 0.34 pF) | carries bias edges to the clamp gate |
-| XMc1 | ibias gate mid vss | sg13_lv_nmos | w=20u l=0.13u ng=10 | clamp, upper half |
-| XMc2 | mid gate vss vss | sg13_lv_nmos | w=20u l=0.13u ng=10 | clamp, lower half |
+| XMc1 | ibias gate mid vss | sg13_lv_nmos | w=40u l=0.13u ng=10 | clamp, upper half |
+| XMc2 | mid gate vss vss | sg13_lv_nmos | w=40u l=0.13u ng=10 | clamp, lower half |
 
-The clamp has no window, because it hands over continuously. If vg2 is too low for the replica, ibias rises, the reference rises with it, XMrel lets go and the clamp takes the difference. The supply swept in DC from 0 V to full, the limit of any slow ramp, keeps every M1 gate at 1.29 V or less, which shows this for every ramp time.
+The clamp has no window, because it hands over continuously. If vg2 is too low for the replica, ibias rises, the reference rises with it, XMrel lets go and the clamp takes the difference. The supply swept in DC from 0 V to full, the limit of any slow ramp, keeps every M1 gate at 1.17 V or less, which shows this for every ramp time.
 
-In normal operation the block takes only XRup's current and the clamp's leakage from the bias, 0.20 to 0.32 uA at 0.5 mA on the extracted core (at most 0.07% of it). The comparator's 1 to 2 uA comes from vdd.
+In normal operation the block takes XRup's current and the pair's leakage from the bias, and the comparator's 1 to 2 uA comes from vdd. The released clamp gate rests at 0.24 to 0.29 V with 0.5 mA, where the pair leaks 0.04 to 1.18 uA, and at 0.32 to 0.42 V with 1 mA, where it leaks 2.7 to 15.7 uA. These figures are operating points at 0.5 and 1 mA of a copy of the startup bench's deck on the extracted core, one at each corner. The highest leakage is at fast_cold_rc_high, whose high rhigh lifts the reference. The rest of the bias that the replica does not get, 0.31 to 0.55 uA at 0.5 mA, is mostly XRup's current, and the whole of it is in the figures below.
 
-Both rhigh are drawn as the kit's meander, because the strip is only about 62 um tall. XRref is four segments of 15 um (b=3) and XRup ten segments of 34 um (b=9). The schematic gives them exactly in that form, with l per segment and b bends, because the kit's model adds about 0.68 um of length for each bend (twice the effective width over kappa, plus the poly space), so the simulation sees the drawn resistance. Against the straight 60 um and 680 um bodies that the schematic held before, XRref moved from 194.6 to 201.2 kohm (+3.4%) and XRup from 2.202 to 2.244 Mohm (+1.9%), each with 1 V across it in ngspice with the kit's typical resistor corner at 27 C. Magic extracts both with the same l and b.
+Both rhigh are drawn as the kit's meander, because the strip is only about 62 um tall. XRref is four segments of 15 um (b=3) and XRup ten segments of 34 um (b=9). The schematic gives them exactly in that form, with l per segment and b bends, because the kit's model adds about 0.68 um of length for each bend (twice the effective width over kappa, plus the poly space), so the simulation sees the drawn resistance. With 1 V across each in ngspice at the kit's typical resistor corner and 27 C, XRref reads 201.2 kohm against 194.6 kohm for a straight 60 um body (+3.4%), and XRup 1.121 Mohm against 1.101 Mohm for a straight 340 um body (+1.8%). Magic extracts both with the same l and b.
 
 ## Figures
 
-Every figure in this section is from `signoff sim` of the startup bench (`benches/startup.sp`, `ladder/post_startup.py`) on the extracted core with the clamp drawn (`build/extracted/da_core_merged.spice`, which `make extracted` builds from the layout), one run at each locked corner, unless the text names the schematic. In the early sequences the bias current rises in 10 ns at 0 ns and the supply ramps from 100 ns. In the late sequence the supply ramps over 100 ns from 0 ns and 0.5 mA follows at 300 ns. Each transient runs until the gate line has settled for 1.5 us after the last source. The figures are given as the bench prints them.
+Every figure in this section is from `signoff sim signoff/pearl_ladder.toml startup --corner C` (`benches/startup.sp`, `ladder/post_startup.py`) on the extracted core with the 40 um pair drawn (`build/extracted/da_core_merged.spice`, which `make extracted` builds from the layout), one run at each locked corner, unless the text names another run. In the early sequences the bias current rises in 10 ns at 0 ns and the supply ramps from 100 ns. In the late sequence the supply ramps over 100 ns from 0 ns and 0.5 mA follows at 300 ns. In the fall sequences both came up 1 us before the supply falls. Each transient runs until the gate line has settled for 1.5 us after the last source. The figures are given as the bench prints them.
 
 Highest voltage on any M1 gate (the four cells' and the replica's), in volts. The rows allow 1.5 V, under the NMOS VGS of 1.65 V that the SG13G2 Process Specification allows (section 2.1). The no-supply figures are the first point of each DC sweep.
 
 | Sequence | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high |
 |---|---|---|---|---|---|
-| 0.5 mA, then a 100 ns supply ramp | 0.9285 | 0.9670 | 0.8810 | 0.9896 | 0.8693 |
-| 0.5 mA, then a 1 us supply ramp | 0.9314 | 0.9721 | 0.8823 | 0.9941 | 0.8746 |
-| supply, then 0.5 mA | 0.7891 | 0.8490 | 0.7264 | 0.8721 | 0.7315 |
-| 1 mA, then a 100 ns supply ramp | 1.1114 | 1.1696 | 1.0585 | 1.1700 | 1.0444 |
-| 1 mA, then a 1 us supply ramp | 1.1121 | 1.1712 | 1.0586 | 1.1715 | 1.0461 |
-| 0.5 mA, supply swept in DC | 0.9752 | 1.0590 | 0.9205 | 0.9957 | 0.8857 |
-| 1 mA, supply swept in DC | 1.1768 | 1.2866 | 1.1163 | 1.1905 | 1.0714 |
-| 0.5 mA, no supply (DC) | 0.8455 | 0.8921 | 0.7954 | 0.9046 | 0.7956 |
-| 1 mA, no supply (DC) | 1.0018 | 1.0678 | 0.9455 | 1.0599 | 0.9457 |
+| 0.5 mA, then a 100 ns supply ramp | 0.7889 | 0.8488 | 0.7261 | 0.8721 | 0.7311 |
+| 0.5 mA, then a 1 us supply ramp | 0.8169 | 0.8663 | 0.7669 | 0.8760 | 0.7527 |
+| supply, then 0.5 mA | 0.7889 | 0.8488 | 0.7261 | 0.8721 | 0.7311 |
+| 1 mA, then a 100 ns supply ramp | 0.9610 | 1.0800 | 0.8792 | 1.0832 | 0.8866 |
+| 1 mA, then a 1 us supply ramp | 0.9974 | 1.0820 | 0.9415 | 1.0832 | 0.9097 |
+| supply falling over 100 ns, 0.5 mA held | 1.1022 | 1.1711 | 1.0144 | 1.2270 | 0.9993 |
+| supply falling over 1 us, 0.5 mA held | 0.9742 | 1.0412 | 0.8977 | 1.0744 | 0.9065 |
+| supply falling over 100 ns, 1 mA held | 1.2374 | 1.3298 | 1.1428 | 1.3545 | 1.1231 |
+| supply falling over 1 us, 1 mA held | 1.1013 | 1.1914 | 1.0292 | 1.1704 | 1.0036 |
+| supply falling over 10 ns, 1 mA held | 1.2619 | 1.3650 | 1.1595 | 1.3911 | 1.1314 |
+| supply falling over 1 ns, 1 mA held | 1.2637 | 1.3681 | 1.1602 | 1.3944 | 1.1317 |
+| 0.5 mA, supply swept in DC | 0.8920 | 0.9576 | 0.8375 | 0.9376 | 0.8212 |
+| 1 mA, supply swept in DC | 1.0787 | 1.1691 | 1.0138 | 1.1259 | 0.9822 |
+| 0.5 mA, no supply (DC) | 0.6127 | 0.6405 | 0.5704 | 0.6761 | 0.5704 |
+| 1 mA, no supply (DC) | 0.6879 | 0.7209 | 0.6437 | 0.7490 | 0.6438 |
 
-The clamp was designed on the schematic with straight rhigh, which read 0.908, 0.947, 0.861, 0.968 and 0.851 V in the first sequence and 1.182, 1.293, 1.121, 1.194 and 1.075 V in the 1 mA DC sweep, corner by corner in the order of the table. On the extracted core the four early sequences read 16 to 25 mV higher than there, and the late sequence agrees within 0.5 mV. The meanders account for under 2 mV of that rise, because the schematic with the meanders reads 0.9098 V at tt and 0.9485 V at slow_hot in the first sequence. The rest is the extracted capacitance of the core, which the schematic does not have. The DC sweeps read 3 to 7 mV lower, from the meanders alone, because extraction adds only capacitance and the schematic with the meanders gives the same DC figures as the extracted core. The no-supply points agree with the schematic within 1 mV. The highest figure is still the 1 mA DC sweep at slow_hot, 1.287 V.
+The highest figure is the supply falling over 1 ns with 1 mA held at slow_cold, 1.394 V, 106 mV under the row. In the sequences where the supply rises, the highest gate is the settled bias level or a shallow rise during the ramp, and none overshoots. The highest gate is always the replica's (ibias), because the cells' gates follow it through Rfeed and the gate line.
 
-Settled cell currents in mA, cell 1 after the first sequence of each bias current, and the worst cell of any sequence against its nominal. The four cells and the sequences of one bias current agree within 0.5 uA at 0.5 mA and within 1.6 uA at 1 mA. Each figure is within 1.4 uA of the schematic's.
+Settled cell currents in mA, cell 1 after the first sequence of each bias current, and the worst cell of any sequence against its nominal. The four cells and the sequences of one bias current agree within 0.7 uA at 0.5 mA and within 2 uA at 1 mA.
 
 | Corner | 0.5 mA | worst against 5 mA | 1 mA | worst against 10 mA |
 |---|---|---|---|---|
-| tt | 5.0405 | +0.81% | 10.0323 | +0.32% |
-| slow_hot | 5.0259 | +0.52% | 9.9352 | -0.66% |
-| fast_cold | 5.0818 | +1.64% | 10.0629 | +0.63% |
-| slow_cold | 5.0180 | +0.36% | 9.9435 | -0.58% |
-| fast_cold_rc_high | 5.0767 | +1.54% | 10.0462 | +0.46% |
+| tt | 5.0355 | +0.71% | 9.9940 | -0.07% |
+| slow_hot | 5.0204 | +0.42% | 9.8707 | -1.31% |
+| fast_cold | 5.0755 | +1.51% | 10.0210 | +0.21% |
+| slow_cold | 5.0156 | +0.32% | 9.9169 | -0.84% |
+| fast_cold_rc_high | 5.0646 | +1.30% | 9.9038 | -0.97% |
 
-vg2 settles within 0.3 uV of its operating point after every sequence at every corner (1.198, 1.080, 1.308, 1.080 and 1.306 V). The startup_vg2 row allows 5 mV either way. On the schematic, moving vg2 by 5 mV moves every M1's VDS by 4.4 mV at tt and 4.9 mV at slow_hot, a twentieth of the 0.1 V headroom budget, and the cell current by under 0.01%, while a vg2 left held down or clamped after start-up would sit far outside it.
+vg2 settles within 0.3 uV of its operating point after every sequence at every corner (1.198, 1.0795, 1.308, 1.080 and 1.306 V). The startup_vg2 row allows 5 mV either way. On the schematic, moving vg2 by 5 mV moves every M1's VDS by 4.4 mV at tt and 4.9 mV at slow_hot, a twentieth of the 0.1 V headroom budget, and the cell current by under 0.01%, while a vg2 left held down or clamped after start-up would sit far outside it.
 
-Bias current that does not reach the replica, in uA, from the settled replica current after the first sequence of each bias current. At 0.5 mA it stays under the 0.33 uA that the clamp may take in normal operation.
+Bias current that does not reach the replica, in uA, from the settled replica current after the first sequence of each bias current. It is XRup's current, the pair's leakage and the gates' leakage together.
 
 | Corner | 0.5 mA | 1 mA |
 |---|---|---|
-| tt | 0.2730 | 0.5978 |
-| slow_hot | 0.2749 | 0.7969 |
-| fast_cold | 0.3211 | 0.6841 |
-| slow_cold | 0.2048 | 0.3925 |
-| fast_cold_rc_high | 0.2755 | 1.8656 |
+| tt | 0.7794 | 4.4373 |
+| slow_hot | 0.7996 | 7.5324 |
+| fast_cold | 0.9589 | 4.8679 |
+| slow_cold | 0.4286 | 3.1267 |
+| fast_cold_rc_high | 1.4859 | 16.0849 |
 
-The amplifier's rows on the extracted core with the clamp drawn, from the sp and power benches (`signoff sim` at each corner named). Every row is met except M1's headroom at slow_hot, which stands on the pending list for the extracted core.
+At 0.5 mA this is at most 0.30% of the bias, and it lowers every cell by the same share.
 
-| Row | tt | slow_hot |
-|---|---|---|
-| S21 at 6 GHz | 8.4913 dB | 7.0569 dB |
-| Least S21, 1 to 12 GHz (at 12 GHz) | 7.6478 dB | 5.9116 dB |
-| Greatest S21, 1 to 12 GHz | 8.5040 dB | 7.2021 dB |
-| S11, 1 to 12 GHz | -13.127 dB | -13.668 dB |
-| S12, 1 to 12 GHz | -27.290 dB | -27.134 dB |
-| Rollett K | 2.3998 | 2.9350 |
-| Greatest \|delta\| | 0.8953 | 0.8676 |
-| M1 VDS - VDSAT | 0.20624 V | 0.05390 V |
-| Supply power | 24.796 mW | not run |
+The amplifier's rows on the extracted core with the 40 um pair drawn, from `signoff sim signoff/pearl_ladder.toml sp --corner tt,slow_hot` and `signoff sim signoff/pearl_ladder.toml power --corner tt,fast_cold`. Every row is met except M1's headroom at slow_hot, which stands on the pending list for the extracted core.
 
-On the schematic with the straight rhigh, and against the same schematic without the clamp, with the same benches, the clamp lowers each cell by 2.8 uA (0.055%) at tt and 2.7 uA at slow_hot, and changes:
+| Row | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| S21 at 6 GHz | 8.4824 dB | 7.0474 dB | not run |
+| Least S21, 1 to 12 GHz (at 12 GHz) | 7.6417 dB | 5.9042 dB | not run |
+| Greatest S21, 1 to 12 GHz | 8.4950 dB | 7.1982 dB | not run |
+| S11, 1 to 12 GHz | -13.122 dB | -13.662 dB | not run |
+| S12, 1 to 12 GHz | -27.385 dB | -27.226 dB | not run |
+| Rollett K | 2.4149 | 2.9559 | not run |
+| Greatest \|delta\| | 0.8953 | 0.8676 | not run |
+| M1 VDS - VDSAT | 0.20646 V | 0.05415 V | not run |
+| Supply power | 24.771 mW | not run | 27.463 mW |
+| Cell 1 current | 5.0355 mA | not run | 5.0755 mA |
 
-| Row | tt, without | tt, with | slow_hot, without | slow_hot, with |
-|---|---|---|---|---|
-| S21 at 12 GHz | 8.6368 dB | 8.6344 dB | 6.8181 dB | 6.8168 dB |
-| Least S21, 1 to 12 GHz | 7.9907 dB | 7.9887 dB | 6.8181 dB | 6.8168 dB |
-| Greatest S21, 1 to 12 GHz | 9.1380 dB | 9.1357 dB | 7.6350 dB | 7.6340 dB |
-| S11, 1 to 12 GHz | -13.791 dB | -13.791 dB | -14.378 dB | -14.379 dB |
-| Rollett K | 2.9500 | 2.9517 | 3.4583 | 3.4596 |
-| M1 VDS - VDSAT | 0.20611 V | 0.20624 V | 0.05377 V | 0.05390 V |
-| Supply power | 24.808 mW | 24.796 mW | 22.264 mW | 22.253 mW |
-| Noise figure, 2 to 10 GHz | 4.5780 dB | 4.5783 dB | 5.2838 dB | 5.2838 dB |
+The drawn core's own configuration (`signoff run signoff/da_core.toml`) passes DRC, LVS, the LEF and its power row with the 40 um pair, at 24.7715 mW.
 
-The sp, noise and power rows move by at most 0.0024 dB, 0.0003 dB and 0.012 mW. The noise figures without the clamp are from the benches before the nodeset. With the clamp, the nodeset changes neither noise figure at the fourth decimal.
-
-Without the clamp the startup bench reads on the schematic, at tt, 4.77 V on the M1 gates in the 0.5 mA early sequence with a 100 ns ramp, 7.08 V with a 1 us ramp, 7.64 and 8.91 V at 1 mA, and 8.40 and 9.48 V in the DC sweeps; at slow_cold 5.05 to 9.72 V. Only the late sequence passes.
+Without the clamp the startup bench read on the schematic, at tt, 4.77 V on the M1 gates in the 0.5 mA early sequence with a 100 ns ramp, 7.08 V with a 1 us ramp, 7.64 and 8.91 V at 1 mA, and 8.40 and 9.48 V in the DC sweeps; at slow_cold 5.05 to 9.72 V. Only the late sequence passed.
 
 ## Start-up time
 
@@ -133,7 +129,41 @@ A review of the changed plan asked what happens when the supply falls while the 
 | vdd-gated release path, 1.1 Mohm pull-up | | | 1.63 | 1.62 | 1.39 |
 | vdd-gated release path, 1.1 Mohm pull-up, 20 um pair | 1.16 | 1.33 | 1.44 | 1.45 | 1.23 |
 
-The last row is the clamp as drawn. The diode pair also took 3.4 uA from the bias at fast_cold in normal operation. The startup bench now runs the supply falling over 100 ns and over 1 us with 0.5 mA and with 1 mA held, and judges only the gates there, since the cells have nothing left to settle to.
+The last row is the clamp as first drawn. The diode pair also took 3.4 uA from the bias at fast_cold in normal operation. The startup bench runs the supply falling over 100 ns and over 1 us with 0.5 mA and with 1 mA held, and judges only the gates there, since the cells have nothing left to settle to.
+
+### A fast supply collapse with 1 mA held
+
+The supply falling in 10 ns and in 1 ns with 1 mA held brought the clamp as first drawn, with its 20 um pair, within 5 mV of the row. On the extracted core the highest M1 gate read 1.4921 and 1.4955 V at slow_cold and 1.4755 and 1.4785 V at slow_hot. The startup bench now runs both sequences, and the rows `startup_gate_fall_1ma_10ns` and `startup_gate_fall_1ma_1ns` judge them at every corner.
+
+The peak does not come from a slow pull-up. Once vdd is gone, XMs opens the release path and the clamp gate is left on XCup, which holds the 0.66 V between ibias and the released gate (1 mA, slow_cold). The gate then follows ibias almost one for one, and in the 1 ns case both rose by 0.412 V between the fall and the peak 65 ns later (in the copy of the bench described below). ibias therefore peaks where the gate reaches the voltage at which the pair sinks the bias, 0.83 V there, plus the difference that XCup still holds. A larger XCup keeps that difference longer, because XRup relaxes it with XCup and the gate's capacitance, and it raised the peak. A wider pair sinks the bias at a lower gate voltage. With 40 um the gate peaked at 0.74 V and ibias 89 mV lower, at 1.406 V.
+
+Each attempt was run on a copy of the startup bench's deck with only the three 1 mA fall sequences, on the extracted core's netlist with the clamp's devices resized in it, except the last row, which is the startup bench on the core drawn and extracted with the 40 um pair. The copy reproduced the bench's figures for the first clamp within 0.1 mV. Highest M1 gate in V:
+
+| Clamp | slow_cold, 10 ns | slow_cold, 1 ns | slow_cold, 100 ns | slow_hot, 10 ns | slow_hot, 1 ns | slow_hot, 100 ns |
+|---|---|---|---|---|---|---|
+| 20 um pair, 0.34 pF XCup, as first drawn | 1.4922 | 1.4955 | 1.4556 | 1.4755 | 1.4785 | 1.4403 |
+| 20 um pair, XCup doubled to 0.68 pF (21.2 um square) | 1.4956 | 1.4973 | 1.4762 | not run | not run | not run |
+| 30 um pair | 1.4244 | 1.4278 | 1.3877 | not run | not run | not run |
+| 40 um pair in 20 fingers of 2 um | 1.4030 | 1.4063 | 1.3661 | 1.3770 | 1.3801 | 1.3415 |
+| 40 um pair, XCup doubled | 1.4036 | 1.4054 | 1.3839 | not run | not run | not run |
+| 40 um pair in 10 fingers of 4 um, drawn and extracted | 1.3911 | 1.3944 | 1.3545 | 1.3650 | 1.3681 | 1.3298 |
+
+The pair is now 40 um, drawn as 10 fingers of 4 um so that the block keeps its width and every other part of the core stays where it was. It leaves 106 mV to the row at slow_cold. The startup bench on the extracted core, before and after, at every corner:
+
+| Figure | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high |
+|---|---|---|---|---|---|
+| Supply falling over 10 ns, 1 mA held, 20 um pair | 1.3612 V | 1.4755 V | 1.2526 V | 1.4921 V | 1.2329 V |
+| the same, 40 um pair | 1.2619 V | 1.3650 V | 1.1595 V | 1.3911 V | 1.1314 V |
+| Supply falling over 1 ns, 1 mA held, 20 um pair | 1.3630 V | 1.4785 V | 1.2534 V | 1.4955 V | 1.2333 V |
+| the same, 40 um pair | 1.2637 V | 1.3681 V | 1.1602 V | 1.3944 V | 1.1317 V |
+| Bias the replica does not get at 0.5 mA, 20 um pair | 0.5899 uA | 0.5979 uA | 0.7062 uA | 0.4036 uA | 0.7595 uA |
+| the same, 40 um pair | 0.7794 uA | 0.7996 uA | 0.9589 uA | 0.4286 uA | 1.4859 uA |
+| Bias the replica does not get at 1 mA, 20 um pair | 2.0051 uA | 3.1923 uA | 2.2598 uA | 1.3656 uA | 6.6651 uA |
+| the same, 40 um pair | 4.4373 uA | 7.5324 uA | 4.8679 uA | 3.1267 uA | 16.0849 uA |
+| Cell 1 at 0.5 mA, 20 um pair | 5.0374 mA | 5.0225 mA | 5.0780 mA | 5.0159 mA | 5.0718 mA |
+| the same, 40 um pair | 5.0355 mA | 5.0204 mA | 5.0755 mA | 5.0156 mA | 5.0646 mA |
+
+The wider pair leaks 2.6 to 2.9 times as much as the 20 um pair at the released gate's rest with 0.5 mA, more than its width alone would give. The same 40 um in fingers of 2 um leaked 2.0 times as much at fast_cold in the copy, so the wider fingers account for the rest. At 0.5 mA the pair still takes at most 1.18 uA, and the cells lose at most 7.2 uA (0.14%). S21 at 12 GHz fell by 1.8 mdB at tt (7.6435 to 7.6417 dB) and 1.1 mdB at slow_hot (5.9053 to 5.9042 dB), and the supply power at tt by 0.010 mW (24.781 to 24.771 mW), in `signoff sim` of the sp and power benches on both extracted cores.
 
 ## Layout
 
