@@ -33,10 +33,6 @@ option numdgt=9
 * gear and a tighter tolerance keep the kit's MOS models stepping through the ramps
 option method=gear reltol=1e-4
 
-save v(ibias) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.xcore.vg2)
-save @n.xdut.xcore.x1.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.x2.xm1.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.x3.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.x4.xm1.nsg13_lv_nmos[ids]
-save @n.xdut.xcore.xmirror.xm1.nsg13_lv_nmos[ids]
 let vdd_full = @vdd[dc]
 
 * the sequences: bias 100 ns ahead of a 100 ns or 1 us supply ramp, supply
@@ -56,6 +52,13 @@ while k <= 5
   alterparam t_vdd = $supply_starts[$&k]
   alterparam ramp = $supply_ramps[$&k]
   reset
+
+  * Save again after every reset. reset drops the device vectors, and each
+  * cell's current would read its last value down the whole column.
+  save v(ibias) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.xcore.vg2)
+  save @n.xdut.xcore.x1.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.x2.xm1.nsg13_lv_nmos[ids]
+  save @n.xdut.xcore.x3.xm1.nsg13_lv_nmos[ids] @n.xdut.xcore.x4.xm1.nsg13_lv_nmos[ids]
+  save @n.xdut.xcore.xmirror.xm1.nsg13_lv_nmos[ids]
 
   * vg2 at full supply and this bias current
   op
@@ -79,21 +82,23 @@ while k <= 5
   let k = k + 1
 end
 
-* the supply falls over 100 ns or 1 us with 0.5 or 1 mA held, 1 us after both came up;
-* the bias no longer finds the replica once vg2 sags, so only the gates are judged
-set names = ( fall fall_1us fall_1ma fall_1ma_1us )
-set currents = ( 0.5m 0.5m 1m 1m )
-set supply_ramps = ( 100n 1u 100n 1u )
-set stops = ( 2.6u 3.5u 2.6u 3.5u )
+* the supply falls over 100 ns or 1 us with 0.5 or 1 mA held, and over 10 ns or
+* 1 ns with 1 mA held, 1 us after both came up; the bias no longer finds the
+* replica once vg2 sags, so only the gates are judged
+set names = ( fall fall_1us fall_1ma fall_1ma_1us fall_1ma_10ns fall_1ma_1ns )
+set currents = ( 0.5m 0.5m 1m 1m 1m 1m )
+set supply_ramps = ( 100n 1u 100n 1u 10n 1n )
+set stops = ( 2.6u 3.5u 2.6u 3.5u 2.6u 2.6u )
 alterparam fall = 1
 alterparam t_ib = 0
 alterparam t_vdd = 1u
 let k = 1
-while k <= 4
+while k <= 6
   set name = $names[$&k]
   alterparam ib = $currents[$&k]
   alterparam ramp = $supply_ramps[$&k]
   reset
+  save v(ibias) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
   tran 1n $stops[$&k] 0 1n
   let gate_replica = v(ibias)
   let gate1 = v(xdut.g1)
@@ -113,6 +118,7 @@ while k <= 2
   set name = $names[$&k]
   alterparam ib = $currents[$&k]
   reset
+  save v(ibias) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
   dc Vdd 0 $&vdd_full 5m
   let gate_replica = v(ibias)
   let gate1 = v(xdut.g1)

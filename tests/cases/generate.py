@@ -11,7 +11,8 @@ HERE = Path(__file__).resolve().parent
 
 # Share the tanh amplifier with the tests one folder up.
 sys.path.insert(0, str(HERE.parent))
-from amplifier_models import TANH_SWEEP_DBM, tanh_drain_means_v, tanh_headroom_v, tanh_pout_dbm  # noqa: E402
+from amplifier_models import (TANH_SWEEP_DBM, tanh_drain_means_v, tanh_headroom_point,  # noqa: E402
+                              tanh_headroom_waveforms, tanh_pout_dbm)
 
 # Noise: NF = 10 log10(1 + f / 6 GHz) from a 50 ohm source at 27 C
 NOISE_TEMP_C = 27.0
@@ -97,7 +98,8 @@ STARTUP_SUPPLY_WIDTH_V = 0.1
 STARTUP_SWEEPS = {"sweep": ("gate_replica", 1.10, 0.60), "sweep_1ma": ("gate1", 1.45, 0.90)}
 # Supply falls with the bias held: gate with the peak, its height and when, in s
 STARTUP_FALLS = {"fall": ("gate_replica", 1.20, 150e-9), "fall_1us": ("gate2", 1.05, 300e-9),
-                 "fall_1ma": ("gate_replica", 1.42, 200e-9), "fall_1ma_1us": ("gate3", 1.15, 400e-9)}
+                 "fall_1ma": ("gate_replica", 1.42, 200e-9), "fall_1ma_1us": ("gate3", 1.15, 400e-9),
+                 "fall_1ma_10ns": ("gate1", 1.38, 250e-9), "fall_1ma_1ns": ("gate4", 1.48, 120e-9)}
 
 # Broken files: two good rows, then each damaged one way
 GOOD_WRDATA = [[1e9, 0.5, 0.1], [2e9, 0.4, 0.2]]
@@ -173,14 +175,16 @@ def noise(folder):
 def p1db(folder):
     pin = TANH_SWEEP_DBM
     pout = tanh_pout_dbm(pin)
-    headroom = tanh_headroom_v(pin)
     drains = tanh_drain_means_v(pin)
-    lines = ["pin_dbm pout_dbm " + " ".join(headroom) + " " + " ".join(drains)]
+    lines = ["point pin_dbm pout_dbm " + " ".join(drains)]
     for index in range(len(pin)):
-        margins = " ".join(f"{column[index]:.6f}" for column in headroom.values())
         means = " ".join(f"{column[index]:.9f}" for column in drains.values())
-        lines.append(f"{pin[index]:.4f} {pout[index]:.9f} {margins} {means}")
+        lines.append(f"{index + 1} {pin[index]:.4f} {pout[index]:.9f} {means}")
     write_text(folder, "p1db_tanh.dat", lines)
+
+    # waveforms of the point nearest 0 dBm output only, which the post step reads
+    time, vectors = tanh_headroom_waveforms(pin[tanh_headroom_point() - 1])
+    write_wrdata(folder, "p1db_headroom_tanh.dat", "time", time, vectors)
 
 
 def power(folder):

@@ -161,13 +161,15 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 | cell_stab | one cell with 0.3 nH in its vg2 path (parameter `lwire`) and 0, 100 and 200 pH between its local bypass and M2's gate: the cascode-gate loop resistance at resonance and the least real part of its output admittance to 100 GHz, each at the worst wiring |
 | sp_wired | K and delta of the amplifier, the extracted core on its drawn ground, with 0.3 nH in each vg2 path and 200 pH between each local bypass and M2's gate resistor, on the worse inductor model |
 | kick | a 20 ps pulse into the same wired amplifier, on both inductor models: the ringing from 9 to 11 ns against that from 2 to 4 ns after the pulse |
-| startup | the highest voltage on any M1 gate, each cell's settled current, the bias current the replica does not get, and vg2 against its operating point, for 0.5 mA applied 100 ns before a 100 ns or 1 us supply ramp, 0.5 mA applied after the supply, 1 mA applied before either ramp, the supply falling over 100 ns or 1 us with 0.5 or 1 mA held, and the supply swept in DC at 0.5 and 1 mA |
+| startup | the highest voltage on any M1 gate, each cell's settled current, the bias current the replica does not get, and vg2 against its operating point, for 0.5 mA applied 100 ns before a 100 ns or 1 us supply ramp, 0.5 mA applied after the supply, 1 mA applied before either ramp, the supply falling over 100 ns or 1 us with 0.5 or 1 mA held and over 10 ns or 1 ns with 1 mA held, and the supply swept in DC at 0.5 and 1 mA |
 | ramp | each cell's current and vg2 after vdd and the bias current rise together over 100 ns, run by `make crossings` |
 | model | a command (`ladder/model_bench.py`): fits each cell to the extracted core's Y matrix (`model_block.sp`), runs the model and the transistors' S21 (`model_amp.sp`), and prints the largest error at 1, 6 and 12 GHz with the fitted parameters |
 | yield | a command (`ladder/yield_bench.py`) at slow_hot: 30 mismatch samples of the block, 2000 model samples, the share of them with S21 at 12 GHz of at least 5 dB |
 | gmid | the gm/ID and fT sweep of sg13_lv_nmos behind `make tables` |
 
 The p1db bench runs each input power for 12 ns and measures over the last 3 ns (18 cycles). The drain's DC moves when the drive starts and rings in the 30 nH choke against the DC blocks near 170 MHz, so an earlier window would catch it still moving. `drain_drift_mv` is the largest change of a cell's mean drain voltage between the two halves of the window, over every cell and input power.
+
+The p1db bench writes the VDS and VDSAT of every M1 and M2 over the window to one file for each input power (`p1db_headroom_N.dat`), and the post step takes the headroom from the file of the power nearest 0 dBm output. ngspice drops every `save` of a device vector such as `@n...[vdss]` or `[ids]` at `reset`, and then writes the vector's last value down the whole column. The start-up and p1db benches therefore repeat their saves after each `reset`, and the post steps of the transient benches (startup, p1db, power, power_ground and kick) refuse any column that holds one value on every row. Give a new bench that loops over `reset` the same saves.
 
 The wiring inductance and the skin-effect inductor stay out of the product's circuits. The benches reach them through copies in `benches/netlists/`, which `make netlists` writes from `circuits/` with `scripts/bench_netlists.py`. Run it after you change a circuit, because a test fails while a copy is stale.
 
