@@ -971,9 +971,9 @@ class Strip:
             record.wire_cut(f"{load} drain tap {KIT_NAMES[cut]}", cut, count, load)
         self.cell_wires(column, load)
 
-        cursor = source_left = column.right + 1.0
+        cursor = source_left = source_end = column.right + 1.0
         if plan.degeneration:
-            self.degeneration(column, plan.degeneration, cursor, load)
+            source_end = self.degeneration(column, plan.degeneration, cursor, load)
 
         # M2 gate resistor standing on the middle of M2's gate bus, so the bus is fed at its middle
         row_top = column.upper.top
@@ -1014,7 +1014,9 @@ class Strip:
             c.rect("M4", m4[2], m4[1], cursor + STACK, m4[3])
             source_right = cap.box("M5", 0)[2]
             cursor = source_right + 1.0
-        record.ground_return(f"{load}.source", source_left, source_right)
+        # Rs is wider than its capacitor and lands on the band past the plate's right edge, so the return runs
+        # to its far contact. The pin stays at the middle of the plate's span.
+        record.ground_return(f"{load}.source", source_left, max(source_right, source_end))
 
         # Rgx from the gate2 strap up, and the strap from M2's gate resistor to it
         rgx = c.place(self.resistor(plan.rgx), cursor + 0.5, (y_lo + y_hi) / 2 + 0.2)
@@ -1475,6 +1477,13 @@ class Strip:
         self.pins.append((snap(x), snap(y)))
         self.record.pins.append({"x": round(snap(x), 4), "y": round(snap(y), 4), "layer": "TopMetal2", "band": on_band})
 
+    def pin_ends(self):
+        """Give each vss pin the end of the core that it belongs to, split between gain cells 2 and 3, so a
+        level above whose rfin and rfout pads bring their own grounds can join each end's pins apart."""
+        middle = (self.cells[2]["span"][1] + self.cells[3]["span"][0]) / 2
+        for pin in self.record.pins:
+            pin["end"] = "in" if pin["x"] < middle else "out"
+
     # Ground
 
     def band(self, left, right):
@@ -1596,7 +1605,10 @@ class Strip:
         for number in range(1, 5):
             self.stitch_cell(number)
         self.plane(closed)
-        progress(f"band and plane over {len(closed)} spans, {len(self.pins)} vss pins")
+        self.pin_ends()
+        ends = [pin["end"] for pin in self.record.pins]
+        progress(f"band and plane over {len(closed)} spans, {len(self.pins)} vss pins, "
+                 f"{ends.count('in')} at the input end and {ends.count('out')} at the output end")
         self.pitch, self.right = pitch, right
 
     def core_net(self, instance):
