@@ -20,6 +20,14 @@ TARGET_ERROR = 1e-10
 # against an 80-digit evaluation, so 4 leaves a margin.
 FLOAT_TERM_ULPS = 4
 
+# Bound on the error of the sum in the platform's extended floats (64-bit mantissa on x86), in ulps of
+# the magnitudes of the parts inside each term. That sum settles most cancelling pairs of the drawn
+# ground at a fraction of the decimal sum's cost. Over the 7191 bar pairs of its network, checked before
+# rounding against a 60-digit decimal sum, the error stayed under 0.52 ulp, so 16 leaves a wide margin.
+EXTENDED = np.longdouble
+EXTENDED_EPS = float(np.finfo(EXTENDED).eps)
+EXTENDED_TERM_ULPS = 16
+
 # Decimal digits kept beyond the cancellation, and guard digits inside each term
 DECIMAL_MARGIN = 13
 DECIMAL_GUARD = 4
@@ -141,9 +149,10 @@ def inductance_matrix(bars):
 # bar 100 times longer than wide loses about 8 of the 16 digits of a float. The
 # sum is first taken in floats with an exact summation (math.fsum), and its
 # error is bounded from its largest terms. When that bound exceeds
-# TARGET_ERROR, the differences and the sum are recomputed in decimal
-# arithmetic with enough digits to cover the measured cancellation, and again
-# with more digits until the bound is met. Touching and collinear bars give
+# TARGET_ERROR, the sum is taken again in extended floats where the platform
+# has them, and failing that the differences and the sum are recomputed in
+# decimal arithmetic with enough digits to cover the measured cancellation,
+# and again with more digits until the bound is met. Touching and collinear bars give
 # zero differences, where the terms of F that vanish in the limit are left out.
 
 def _second_difference(interval_a, interval_b, number):
@@ -174,6 +183,12 @@ def _corner_sum(intervals):
     magnitude = math.fsum(abs(term) for term in terms)
     if total > 0 and FLOAT_TERM_ULPS * 2.0 ** -52 * magnitude <= TARGET_ERROR * total:
         return total
+
+    # extended sum, where the platform's long double is longer than a float
+    if EXTENDED_EPS < 2.0 ** -52:
+        total, magnitude = _extended_sum(intervals)
+        if total > 0 and EXTENDED_TERM_ULPS * EXTENDED_EPS * magnitude <= TARGET_ERROR * total:
+            return total
 
     # decimal sum with digits for the cancellation, raised until the bound holds
     cancellation = magnitude / total if total > 0 else 1e16
@@ -207,6 +222,47 @@ def _primitive(x, y, z, sqrt, log, atan):
         xyz = x * y * z
         value -= xyz * (z2 * atan(x * y / (z * r)) + y2 * atan(x * z / (y * r)) + x2 * atan(y * z / (x * r))) / 6
     return value
+
+
+def _extended_sum(intervals):
+    # every term at once in extended floats, each split into two floats so that fsum adds them exactly;
+    # the bound is taken from the parts inside each term, which can cancel as the terms do
+    axes = [_second_difference(interval_a, interval_b, EXTENDED) for interval_a, interval_b in intervals]
+    grids = np.meshgrid(*[np.array([distance for distance, _ in axis], dtype=EXTENDED) for axis in axes],
+                        indexing="ij")
+    weights = np.prod(np.meshgrid(*[np.array([weight for _, weight in axis], dtype=EXTENDED) for axis in axes],
+                                  indexing="ij"), axis=0)
+    values, sizes = _primitive_array(*grids)
+    terms = (weights * values).ravel()
+    high = terms.astype(float)
+    low = (terms - high.astype(EXTENDED)).astype(float)
+    total = math.fsum(np.concatenate([high, low]))
+    return total, math.fsum(np.abs(weights * sizes).ravel().astype(float))
+
+
+def _primitive_array(x, y, z):
+    # F over arrays, the terms that vanish in the limit masked out as in _primitive, and the sum of the
+    # magnitudes of its parts
+    x2, y2, z2 = x * x, y * y, z * z
+    r = np.sqrt(x2 + y2 + z2)
+    fourth, mixed = x2 * x2 + y2 * y2 + z2 * z2, 3 * (x2 * y2 + y2 * z2 + z2 * x2)
+    value = (fourth - mixed) * r / 60
+    size = (fourth + mixed) * r / 60
+    one = EXTENDED(1)
+    for u, v2, w2 in ((x, y2, z2), (y, x2, z2), (z, x2, y2)):
+        kept = (u > 0) & ((v2 > 0) | (w2 > 0))
+        rest = np.sqrt(np.where(kept, v2 + w2, one))
+        # asinh rather than the float sum's logarithm, which loses digits when its argument is near 1
+        hyperbolic = np.where(kept, u * np.arcsinh(np.where(kept, u / rest, one)), 0)
+        value += (v2 * w2 / 4 - (v2 * v2 + w2 * w2) / 24) * hyperbolic
+        size += (v2 * w2 / 4 + (v2 * v2 + w2 * w2) / 24) * hyperbolic
+    kept = (x > 0) & (y > 0) & (z > 0)
+    sx, sy, sz = (np.where(kept, side, one) for side in (x, y, z))
+    sr = np.where(kept, r, one)
+    angles = (sz * sz * np.arctan(sx * sy / (sz * sr)) + sy * sy * np.arctan(sx * sz / (sy * sr))
+              + sx * sx * np.arctan(sy * sz / (sx * sr)))
+    angles = np.where(kept, sx * sy * sz * angles / 6, 0)
+    return value - angles, size + angles
 
 
 def _primitive_float(x, y, z):

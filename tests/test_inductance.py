@@ -1,10 +1,13 @@
 """Partial inductance tests"""
 
 import math
+from decimal import Context, Decimal, localcontext
 
 import numpy as np
 import pytest
+from scipy.constants import mu_0
 
+from ladder import inductance
 from ladder.errors import MeasurementError
 from ladder.inductance import Bar, inductance_matrix, mutual_inductance, self_inductance
 
@@ -195,3 +198,45 @@ def test_malformed_bar_fails_with_its_name(start, end, section):
 def test_unknown_axis_fails():
     with pytest.raises(MeasurementError, match="cell1 source strap"):
         Bar("cell1 source strap", "w", 0, 1e-5, ((0, 1e-6), (0, 1e-6)))
+
+
+# Extended floats against a 60-digit decimal sum
+
+def ground_pairs(count):
+    """Bar pairs shaped like the drawn ground's tracks: short, wide and up to 120 um apart."""
+    draw = np.random.default_rng(2024)
+    pairs = []
+    for _ in range(count):
+        bars = []
+        for name in ("first", "second"):
+            start = draw.uniform(0, 120)
+            low = draw.uniform(1, 7)
+            end, width, thickness = start + draw.uniform(1, 20), draw.uniform(4, 60), draw.uniform(0.4, 8)
+            bars.append(bar(start, end, (0, width), (low, low + thickness), name=name))
+        pairs.append(bars)
+    return pairs
+
+
+def test_extended_sum_stays_within_its_bound():
+    assert inductance.EXTENDED_EPS < 2.0 ** -52, "this platform's long double is no longer than a float"
+    worst, accepted, cancelling = 0.0, 0, 0
+    for first, second in ground_pairs(60):
+        intervals = [((first.start, first.end), (second.start, second.end))] + list(zip(first.section, second.section))
+        terms = inductance._corner_terms(intervals, float, inductance._primitive_float)
+        magnitude = math.fsum(abs(term) for term in terms)
+        cancelling += inductance.FLOAT_TERM_ULPS * 2.0 ** -52 * magnitude > inductance.TARGET_ERROR * math.fsum(terms)
+        total, size = inductance._extended_sum(intervals)
+        with localcontext(Context(prec=60)):
+            exact = float(sum(inductance._corner_terms(intervals, Decimal, inductance._primitive_decimal), Decimal(0)))
+        # the total and the reference are both rounded to floats, so their roundings are left out of the error
+        error = max(0.0, abs(total - exact) - abs(exact) * 2.0 ** -52)
+        worst = max(worst, error / (size * inductance.EXTENDED_EPS))
+        if inductance.EXTENDED_TERM_ULPS * inductance.EXTENDED_EPS * size <= inductance.TARGET_ERROR * total:
+            accepted += 1
+            assert total == pytest.approx(exact, rel=inductance.TARGET_ERROR)
+            assert mutual_inductance(first, second) == pytest.approx(
+                mu_0 / (4 * math.pi) * exact / (first.area * second.area), rel=inductance.TARGET_ERROR)
+    print(f"60 pairs, {cancelling} beyond the float sum: {accepted} settled in extended floats, "
+          f"largest error {worst:.2f} ulps of the parts")
+    assert cancelling > 10 and accepted > 30
+    assert worst < inductance.EXTENDED_TERM_ULPS
