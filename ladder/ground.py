@@ -3,7 +3,7 @@
 import json
 import math
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -27,31 +27,39 @@ CUT = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopV
 TC1 = 0.00353
 NOMINAL_C = 27.0
 BUDGET_C = 85.0
+BUDGET_HZ = 10e9
 
-# The band's lower metals, stitched along its whole length, and the plane's metals above them
+# The band's lower metals, stitched along its whole length, and the plane's metals above them. A return
+# lands on Metal1, so the stitch up to the plane passes every cut level.
 LOWER = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 UPPER = ("TopMetal1", "TopMetal2")
-STITCH = ("TopVia1", "TopVia2")
+STITCH = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
-# Bins along the band: no wider than this, and a mutual inductance is kept only between closer bars
+# Ground port of each end of the core
+GROUNDS = {"in": "vss_in", "out": "vss_out"}
+
+# Longest segment, closest bin edges and farthest coupled centres along the band, in um
 BIN_UM = 60.0
-COUPLING_UM = 60.0
+MERGE_UM = 1.0
+COUPLING_UM = 120.0
 TINY_OHM = 1e-4
 
 
 @dataclass
 class Network:
     """Branches of the ground network (name, node, node, resistance in ohm, inductance in H), their couplings,
-    and the substrate under plates with no metal below them (name, node, node, resistance, capacitance in F)."""
+    the substrate under plates with no metal below them (name, node, node, resistance, capacitance in F), and
+    the returns spread along the band (node: [(node, share), ...])."""
 
     ports: list
     branches: list
     couplings: list
-    substrates: list = None
+    substrates: list = field(default_factory=list)
+    spreads: dict = field(default_factory=dict)
 
     def metal_node(self, port):
         """Where a return's drawn metal path starts, past any substrate element."""
-        for _, a, b, _, _ in self.substrates or []:
+        for _, a, b, _, _ in self.substrates:
             if a == port:
                 return b
         return port
@@ -108,11 +116,26 @@ def read_ground(path):
         for plate in entry.get("substrate", []):
             if not (plate.get("w", 0) > 0 and plate.get("l", 0) > 0):
                 raise MeasurementError(f"{path}: return {name} has a substrate plate {plate} with no size")
-    if not any(pin.get("band") for pin in record["pins"]):
-        raise MeasurementError(f"{path}: no vss pin on the band")
+    for pin in record["pins"]:
+        if pin.get("end") not in GROUNDS:
+            raise MeasurementError(f"{path}: vss pin {pin} has no end, 'in' or 'out'")
+    for end in GROUNDS:
+        if not any(pin.get("band") and pin["end"] == end for pin in record["pins"]):
+            raise MeasurementError(f"{path}: no vss pin on the band at the {end} end")
+    for entry in record["returns"]:
+        if "pin" in entry and pin_of(record, entry) is None:
+            raise MeasurementError(f"{path}: return {entry['name']} has its pin at {entry['pin']}, where no vss pin is")
     if not record["returns"]:
         raise MeasurementError(f"{path}: no returns")
     return record
+
+
+def pin_of(record, entry):
+    """The vss pin that a return with a pin of its own reaches."""
+    for pin in record["pins"]:
+        if all(math.isclose(pin[axis], value, abs_tol=1e-3) for axis, value in zip("xy", entry["pin"])):
+            return pin
+    return None
 
 
 def _layer(path, entry, table):
@@ -131,25 +154,26 @@ def _box(path, entry):
 # Geometry along the band
 
 def bin_edges(record):
-    """Bin edges along the band: at every return's ends and every band pin, and no wider than BIN_UM."""
+    """Bin edges along the band: wherever the plane's or a band metal's cross-section changes, at every
+    return's ends and every band pin, and no wider than BIN_UM."""
     band = [entry["box"] for entry in record["band"] if entry["layer"] == "Metal1"]
     if not band:
         raise MeasurementError("the band has no Metal1")
     left, right = min(box[0] for box in band), max(box[2] for box in band)
     marks = {left, right}
-    for entry in record["returns"]:
-        marks.update(min(max(x, left), right) for x in entry["x"])
-    for pin in record["pins"]:
-        if pin["band"]:
-            marks.add(min(max(pin["x"] - 1.0, left), right))
-            marks.add(min(max(pin["x"] + 1.0, left), right))
+    marks.update(x for entry in record["plane"] for x, _ in entry["polygon"])
+    marks.update(x for entry in record["band"] for x in (entry["box"][0], entry["box"][2]))
+    marks.update(x for entry in record["returns"] for x in entry["x"])
+    marks.update(pin["x"] for pin in record["pins"] if pin["band"])
     edges = [left]
-    for mark in sorted(marks)[1:]:
-        if mark - edges[-1] < 1.0:
+    for mark in sorted(min(max(x, left), right) for x in marks):
+        if mark - edges[-1] < MERGE_UM:
             continue
         steps = math.ceil((mark - edges[-1]) / BIN_UM - 1e-9)
         start = edges[-1]
         edges += [start + (mark - start) * k / steps for k in range(1, steps + 1)]
+    if right - edges[-1] > 1e-9:
+        edges[-1] = right
     return edges
 
 
@@ -157,13 +181,17 @@ def overlap(low, high, box):
     return max(0.0, min(high, box[2]) - max(low, box[0]))
 
 
-def plane_height(plane, low, high):
-    """Mean TopMetal2 cross-section in y of the plane between low and high, in um."""
-    area = 0.0
-    for entry in plane:
-        points = entry["polygon"]
-        area += clipped_area(points, low, high)
-    return area / (high - low)
+def section(polygons, low, high):
+    """Narrowest cross-section in y of the polygons between low and high, in um, taken over each stretch
+    between their corners."""
+    breaks = sorted({low, high} | {x for points in polygons for x, _ in points if low < x < high})
+    return min(sum(clipped_area(points, a, b) for points in polygons) / (b - a)
+               for a, b in zip(breaks, breaks[1:]) if b - a > 1e-9)
+
+
+def rectangle(box):
+    x0, y0, x1, y1 = box
+    return [[x0, y0], [x1, y0], [x1, y1], [x0, y1]]
 
 
 def clipped_area(points, low, high):
@@ -191,14 +219,12 @@ def clipped_area(points, low, high):
 
 
 def layer_widths(record, low, high):
-    """Drawn width in y of each band metal that runs through the whole bin from low to high."""
-    widths = {layer: 0.0 for layer in LOWER + UPPER}
+    """Narrowest drawn width in y of each band metal, the plane included, between low and high."""
+    shapes = {layer: [] for layer in LOWER + UPPER}
     for entry in record["band"]:
-        box = entry["box"]
-        if box[0] <= low + 1e-6 and box[2] >= high - 1e-6:
-            widths[entry["layer"]] += box[3] - box[1]
-    widths["TopMetal2"] += plane_height(record["plane"], low, high)
-    return widths
+        shapes[entry["layer"]].append(rectangle(entry["box"]))
+    shapes["TopMetal2"] += [entry["polygon"] for entry in record["plane"]]
+    return {layer: section(polygons, low, high) if polygons else 0.0 for layer, polygons in shapes.items()}
 
 
 def cut_counts(record, low, high):
@@ -222,46 +248,53 @@ def z_span(layers):
 # Network
 
 def build_network(record):
-    """The band as two tracks (the lower metals and the plane above them) joined by stitches, with the returns."""
+    """The band as two tracks (the lower metals and the plane above them) joined by stitches, with the returns.
+
+    Each track runs from node to node in segments of at most BIN_UM, with a node at every return's ends and
+    every band pin. A segment is the series of its bins, each drawn with its own narrowest section, and its
+    inductance is the sum of its bins' partial self and mutual inductances. Each node gathers the stitches
+    and returns from the middle of the segment on its left to the middle of the segment on its right."""
     edges = bin_edges(record)
     bins = list(zip(edges, edges[1:]))
-    centres = [(low + high) / 2 for low, high in bins]
-    widths = [layer_widths(record, low, high) for low, high in bins]
-    counts = [cut_counts(record, low, high) for low, high in bins]
+    tracks = []
+    for index, (low, high) in enumerate(bins):
+        widths = layer_widths(record, low, high)
+        tracks.append({prefix: track_bar(f"{prefix}{index}", layers, widths, low, high)
+                       for layers, prefix in ((LOWER, "lo"), (UPPER, "up"))})
+    joints = segment_joints(record, edges, tracks)
+    places = [edges[joint] for joint in joints]
+    middles = [places[0]] + [(a + b) / 2 for a, b in zip(places, places[1:])] + [places[-1]]
+    stretches = list(zip(middles, middles[1:]))
     branches = []
 
-    # horizontal segments of each track between neighbouring bins
-    for layers, prefix in ((LOWER, "lo"), (UPPER, "up")):
-        z_low, z_high = z_span(layers)
-        for index in range(len(bins) - 1):
-            length = centres[index + 1] - centres[index]
-            common = {layer: min(widths[index][layer], widths[index + 1][layer]) for layer in layers}
-            resistance = parallel([SHEET[layer] * length / width if width > 0 else None for layer, width in common.items()])
-            if resistance is None:
-                continue
-            bar = Bar(f"{prefix}{index}", "x", centres[index] * UM, centres[index + 1] * UM,
-                      ((0.0, max(common.values()) * UM), (z_low * UM, z_high * UM)))
-            branches.append((f"{prefix}{index}", f"{prefix}{index}", f"{prefix}{index + 1}", resistance, bar))
+    # tracks along the band
+    for index, (first, last) in enumerate(zip(joints, joints[1:])):
+        for prefix in ("lo", "up"):
+            parts = [tracks[k][prefix] for k in range(first, last)]
+            if parts[0] is not None:
+                branches.append((f"{prefix}{index}", f"{prefix}{index}", f"{prefix}{index + 1}",
+                                 sum(resistance for resistance, _ in parts), [bar for _, bar in parts]))
 
-    # stitches from the lower metals up to the plane, where the bin has cuts of every stitching level
+    # stitches from Metal1 up to the plane, where the stretch has cuts of every level
     band_y = max(entry["box"][3] for entry in record["band"] if entry["layer"] == "Metal1")
-    for index, (low, high) in enumerate(bins):
-        if not all(counts[index][cut] >= 1.0 for cut in STITCH):
+    for index, (low, high) in enumerate(stretches):
+        counts = cut_counts(record, low, high)
+        if not all(counts[cut] > 0 for cut in STITCH):
             continue
-        resistance = sum(CUT[cut] / counts[index][cut] for cut in STITCH)
+        resistance = sum(CUT[cut] / counts[cut] for cut in STITCH)
+        x0, x1 = cut_extent(record, low, high)
         z_low, z_high = HEIGHTS["Metal1"][0], HEIGHTS["TopMetal2"][1]
-        bar = Bar(f"st{index}", "z", z_low * UM, z_high * UM, ((low * UM, high * UM), (0.0, band_y * UM)))
-        branches.append((f"st{index}", f"lo{index}", f"up{index}", resistance, bar))
+        bar = Bar(f"st{index}", "z", z_low * UM, z_high * UM, ((x0 * UM, x1 * UM), (0.0, band_y * UM)))
+        branches.append((f"st{index}", f"lo{index}", f"up{index}", resistance, [bar]))
 
-    # band pins join the plane to vss
-    for pin in record["pins"]:
+    # band pins join the plane to their end's vss
+    for number, pin in enumerate(record["pins"]):
         if pin["band"]:
-            index = nearest(centres, pin["x"])
-            branches.append((f"pin{index}", f"up{index}", "vss", TINY_OHM, None))
+            branches.append((f"pin{number}", f"up{nearest(places, pin['x'])}", GROUNDS[pin["end"]], TINY_OHM, []))
 
-    # returns: each lands on the lower track at its middle, or on a pin of its own; a plate over bare
-    # substrate reaches its metal through the substrate's resistance and capacitance
-    ports, substrates = [], []
+    # returns: each lands along its span, or reaches a pin of its own; a plate over bare substrate reaches
+    # its metal through the substrate's resistance and capacitance
+    ports, substrates, spreads = [], [], {}
     for entry in record["returns"]:
         node = port_name(entry["name"])
         ports.append(node)
@@ -269,18 +302,89 @@ def build_network(record):
             resistance, capacitance = substrate(entry["substrate"])
             substrates.append((f"{node}_sub", node, f"{node}_tie", resistance, capacitance))
             node = f"{node}_tie"
-        index = nearest(centres, sum(entry["x"]) / 2)
-        if not entry["path"]:
-            branches.append((node, node, "vss" if "pin" in entry else f"lo{index}", TINY_OHM, None))
-        for number, piece in enumerate(entry["path"]):
-            target = "vss" if "pin" in entry else f"{piece['to'][:2]}{index}"
-            branches.append((f"{node}_{number}", node, target, *piece_branch(f"{node}_{number}", piece)))
+        if "pin" in entry:
+            ground = GROUNDS[pin_of(record, entry)["end"]]
+            if not entry["path"]:
+                branches.append((node, node, ground, TINY_OHM, []))
+            for number, piece in enumerate(entry["path"]):
+                resistance, bar = piece_branch(f"{node}_{number}", piece)
+                branches.append((f"{node}_{number}", node, ground, resistance, [bar]))
+            continue
 
-    bars = [branch[4] for branch in branches if branch[4] is not None]
-    selfs = {bar.name: self_inductance(bar) for bar in bars}
-    branches = [(name, a, b, resistance, selfs[bar.name] if bar is not None else 0.0)
-                for name, a, b, resistance, bar in branches]
-    return Network(ports, branches, couple(bars, selfs), substrates)
+        # A return with no path of its own enters the band along its span, each node taking the share that
+        # its stretch covers. Resistors there would bridge the band through the return's node, so a current
+        # divider holds the shares (spread_lines).
+        if not entry["path"]:
+            shares = spread(stretches, places, *entry["x"])
+            if len(shares) == 1:
+                branches.append((node, node, f"lo{shares[0][0]}", TINY_OHM, []))
+            else:
+                spreads[node] = [(f"lo{index}", share) for index, share in shares]
+        for number, piece in enumerate(entry["path"]):
+            for index, share in spread(stretches, places, piece["box"][0], piece["box"][2]):
+                name = f"{node}_{number}_{index}"
+                resistance, bar = piece_branch(name, part(piece, stretches[index], share))
+                branches.append((name, node, f"{piece['to'][:2]}{index}", resistance, [bar]))
+
+    groups = {name: bars for name, _, _, _, bars in branches if bars}
+    selfs = {name: group_inductance(bars, bars) for name, bars in groups.items()}
+    branches = [(name, a, b, resistance, selfs.get(name, 0.0)) for name, a, b, resistance, _ in branches]
+    return Network(ports, branches, couple(groups, selfs), substrates, spreads)
+
+
+def segment_joints(record, edges, tracks):
+    """Indices of the bin edges where segments meet: the band's ends, every return's ends, every band pin,
+    wherever a track starts or stops, and often enough that no segment is longer than BIN_UM."""
+    marks = [x for entry in record["returns"] for x in entry["x"]]
+    marks += [pin["x"] for pin in record["pins"] if pin["band"]]
+    wanted = {nearest(edges, x) for x in marks} | {0, len(edges) - 1}
+    drawn = [{prefix for prefix, track in bin_tracks.items() if track} for bin_tracks in tracks]
+    wanted |= {k for k in range(1, len(edges) - 1) if drawn[k - 1] != drawn[k]}
+    joints = [0]
+    for k in range(1, len(edges)):
+        if k in wanted or (k + 1 < len(edges) and edges[k + 1] - edges[joints[-1]] > BIN_UM + 1e-9):
+            joints.append(k)
+    return joints
+
+
+def track_bar(name, layers, widths, low, high):
+    """Resistance and bar of one track over one bin, or None where the track is not drawn there."""
+    resistance = parallel([SHEET[layer] * (high - low) / widths[layer] if widths[layer] > 0 else None
+                           for layer in layers])
+    if resistance is None:
+        return None
+    z_low, z_high = z_span(layers)
+    across = max(widths[layer] for layer in layers)
+    return resistance, Bar(name, "x", low * UM, high * UM, ((0.0, across * UM), (z_low * UM, z_high * UM)))
+
+
+def cut_extent(record, low, high):
+    """Where the stitch stands between low and high: the stretch that every level's cut arrays cover."""
+    extent = [low, high]
+    for cut in STITCH:
+        boxes = [entry["box"] for entry in record["cuts"]
+                 if entry["layer"] == cut and overlap(low, high, entry["box"]) > 0]
+        extent = [max(extent[0], min(box[0] for box in boxes)), min(extent[1], max(box[2] for box in boxes))]
+    return extent if extent[1] > extent[0] else [low, high]
+
+
+def part(piece, interval, share):
+    """The part of a return's piece over one stretch, with its share of the piece's cuts."""
+    x0, y0, x1, y1 = piece["box"]
+    low, high = max(x0, interval[0]), min(x1, interval[1])
+    box = [low, y0, high, y1] if high > low else piece["box"]
+    return dict(piece, box=box, cuts={cut: count * share for cut, count in piece.get("cuts", {}).items()})
+
+
+def spread(stretches, places, low, high):
+    """Each node whose stretch (low, high) covers, with its share of the length; the nearest node takes it
+    all where none does."""
+    covered = [(index, overlap(a, b, (low, 0.0, high, 0.0))) for index, (a, b) in enumerate(stretches)]
+    covered = [(index, length) for index, length in covered if length > 1e-9]
+    if not covered:
+        return [(nearest(places, (low + high) / 2), 1.0)]
+    total = sum(length for _, length in covered)
+    return [(index, length / total) for index, length in covered]
 
 
 def substrate(plates):
@@ -294,8 +398,8 @@ def substrate(plates):
     return 1 / conductance, capacitance
 
 
-def nearest(centres, x):
-    return min(range(len(centres)), key=lambda k: abs(centres[k] - x))
+def nearest(points, x):
+    return min(range(len(points)), key=lambda k: abs(points[k] - x))
 
 
 def piece_branch(name, piece):
@@ -322,34 +426,53 @@ def port_name(name):
     return "ret_" + name.replace(".", "_")
 
 
-def couple(bars, selfs):
-    """Coupling coefficients between parallel bars closer than COUPLING_UM, the smallest ones left out."""
+def group_inductance(first, second):
+    """Partial mutual inductance of two series runs of parallel bars, or the self inductance of one."""
+    return sum(mutual_inductance(a, b) for a in first for b in second)
+
+
+def couple(groups, selfs):
+    """Coupling coefficients between parallel runs of bars whose centres are closer than COUPLING_UM, the
+    smallest ones left out."""
+    names = list(groups)
+    centres = {name: centre(groups[name]) for name in names}
     couplings = []
-    for first, a in enumerate(bars):
-        for b in bars[first + 1:]:
-            if a.axis != b.axis or distance(a, b) > COUPLING_UM * UM:
+    for index, a in enumerate(names):
+        for b in names[index + 1:]:
+            if groups[a][0].axis != groups[b][0].axis or math.dist(centres[a], centres[b]) > COUPLING_UM * UM:
                 continue
-            k = mutual_inductance(a, b) / math.sqrt(selfs[a.name] * selfs[b.name])
+            k = group_inductance(groups[a], groups[b]) / math.sqrt(selfs[a] * selfs[b])
             if abs(k) >= 0.01:
-                couplings.append((a.name, b.name, k))
+                couplings.append((a, b, k))
     return couplings
 
 
-def distance(a, b):
-    """Centre-to-centre distance of two parallel bars, in metres."""
-    def centre(bar):
-        return [(bar.start + bar.end) / 2] + [(low + high) / 2 for low, high in bar.section]
-    return math.dist(centre(a), centre(b))
+def centre(bars):
+    """Middle of the box around a run of parallel bars, along its axis first, in metres."""
+    middle = [(min(bar.start for bar in bars) + max(bar.end for bar in bars)) / 2]
+    for side in range(2):
+        middle.append((min(bar.section[side][0] for bar in bars) + max(bar.section[side][1] for bar in bars)) / 2)
+    return middle
 
 
 # Budget figures
 
-def impedance(network, port, grounded, frequency):
-    """Impedance from port to the grounded nodes at one frequency, by nodal analysis with the couplings."""
+def impedances(network, ports, grounded, frequency):
+    """Impedance from each port to the grounded nodes at one frequency, by nodal analysis with the couplings.
+    A spread port drives its nodes with its shares of the current and sees their potentials so weighted."""
     nodes = sorted({node for branch in network.branches for node in branch[1:3]} - set(grounded))
-    if port not in nodes:
-        raise MeasurementError(f"{port} is not a node of the ground network")
+    floating = set(nodes) - reached(network.branches, grounded)
+    if floating:
+        raise MeasurementError(f"{len(floating)} nodes of the ground network, such as {min(floating)}, "
+                               "have no path to a grounded node")
     index = {node: k for k, node in enumerate(nodes)}
+    drives = np.zeros((len(nodes), len(ports)), dtype=complex)
+    for column, port in enumerate(ports):
+        for node, share in network.spreads.get(port, [(port, 1.0)]):
+            if node not in index:
+                raise MeasurementError(f"{port} is not joined to the ground network")
+            drives[index[node], column] += share
+
     omega = 2 * math.pi * frequency
     count = len(network.branches)
     z = np.zeros((count, count), dtype=complex)
@@ -367,40 +490,95 @@ def impedance(network, port, grounded, frequency):
         if b in index:
             incidence[index[b], k] = -1.0
     admittance = incidence @ np.linalg.solve(z, incidence.T)
-    current = np.zeros(len(nodes), dtype=complex)
-    current[index[port]] = 1.0
-    return np.linalg.solve(admittance, current)[index[port]]
+    voltages = np.linalg.solve(admittance, drives)
+    return {port: drives[:, column] @ voltages[:, column] for column, port in enumerate(ports)}
 
 
-def budget(network, frequency=10e9, temp_c=BUDGET_C):
-    """Resistance and inductance from each return to the plane and to the nearest vss pin, at temp_c."""
-    plane = [node for branch in network.branches for node in branch[1:3] if node.startswith("up")] + ["vss"]
-    scale = 1 + TC1 * (temp_c - NOMINAL_C)
-    network = Network(network.ports, [(name, a, b, resistance * scale, inductance)
-                                      for name, a, b, resistance, inductance in network.branches], network.couplings,
-                      network.substrates)
+def reached(branches, grounded):
+    """Nodes joined to the grounded ones through the branches."""
+    neighbours = {}
+    for _, a, b, _, _ in branches:
+        neighbours.setdefault(a, set()).add(b)
+        neighbours.setdefault(b, set()).add(a)
+    found, frontier = set(grounded), list(grounded)
+    while frontier:
+        for node in neighbours.get(frontier.pop(), ()):
+            if node not in found:
+                found.add(node)
+                frontier.append(node)
+    return found
+
+
+def between_pins(network, first, second, frequency=BUDGET_HZ, temp_c=BUDGET_C):
+    """Impedance from one band pin to another along the band and the plane alone, at temp_c; pins are
+    numbered as in the record."""
+    network = at_temperature(network, temp_c)
+    nodes = {name: a for name, a, _, _, _ in network.branches if name.startswith("pin")}
+    for number in (first, second):
+        if f"pin{number}" not in nodes:
+            raise MeasurementError(f"vss pin {number} is not on the band")
+    grounds = set(GROUNDS.values())
+    branches = [branch for branch in network.branches if not set(branch[1:3]) & grounds]
+    kept = {branch[0] for branch in branches}
+    couplings = [coupling for coupling in network.couplings if coupling[0] in kept and coupling[1] in kept]
+    alone = Network(network.ports, branches, couplings, network.substrates)
+    start = nodes[f"pin{first}"]
+    return impedances(alone, [start], {nodes[f"pin{second}"]}, frequency)[start]
+
+
+def budget(network, frequency=BUDGET_HZ, temp_c=BUDGET_C):
+    """Resistance and inductance from each return to the plane and to the nearest vss pin of either end,
+    at temp_c."""
+    grounds = set(GROUNDS.values())
+    plane = {node for branch in network.branches for node in branch[1:3] if node.startswith("up")} | grounds
+    network = at_temperature(network, temp_c)
+    nodes = [network.metal_node(port) for port in network.ports]
+    to_plane = impedances(network, nodes, plane, frequency)
+    to_pin = impedances(network, nodes, grounds, frequency)
     figures = {}
-    for port in network.ports:
-        node = network.metal_node(port)
-        to_plane = impedance(network, node, set(plane), frequency)
-        to_pin = impedance(network, node, {"vss"}, frequency)
-        figures[port] = {"plane_ohm": to_plane.real, "plane_ph": to_plane.imag / (2 * math.pi * frequency) * 1e12,
-                         "pin_ohm": to_pin.real, "pin_ph": to_pin.imag / (2 * math.pi * frequency) * 1e12}
+    for port, node in zip(network.ports, nodes):
+        figures[port] = {"plane_ohm": to_plane[node].real, "plane_ph": henry(to_plane[node], frequency) * 1e12,
+                         "pin_ohm": to_pin[node].real, "pin_ph": henry(to_pin[node], frequency) * 1e12}
     return figures
 
 
+def at_temperature(network, temp_c):
+    scale = 1 + TC1 * (temp_c - NOMINAL_C)
+    return Network(network.ports, [(name, a, b, resistance * scale, inductance)
+                                   for name, a, b, resistance, inductance in network.branches],
+                   network.couplings, network.substrates, network.spreads)
+
+
+def henry(impedance, frequency):
+    return impedance.imag / (2 * math.pi * frequency)
+
+
 def subcircuit(network, name, source):
-    """SPICE text of the network with the returns and vss as ports."""
-    lines = [f"* Generated by {source}, do not edit", "", f".subckt {name} {' '.join(network.ports)} vss"]
-    for branch_name, a, b, resistance, inductance in network.branches:
+    """SPICE text of the network with the returns and each end's vss as ports."""
+    grounds = [GROUNDS[end] for end in ("in", "out")]
+    lines = [f"* Generated by {source}, do not edit", "", f".subckt {name} {' '.join(network.ports + grounds)}"]
+    for branch, a, b, resistance, inductance in network.branches:
         if not inductance:
-            lines.append(f"R{branch_name} {a} {b} {resistance:.6g} tc1={TC1}")
+            lines.append(f"R{branch} {a} {b} {resistance:.6g} tc1={TC1}")
             continue
-        lines.append(f"R{branch_name} {a} {branch_name}_i {max(resistance, TINY_OHM):.6g} tc1={TC1}")
-        lines.append(f"L{branch_name} {branch_name}_i {b} {inductance:.6g}")
-    for name, a, b, resistance, capacitance in network.substrates or []:
-        lines.append(f"R{name} {a} {b} {resistance:.6g}")
-        lines.append(f"C{name} {a} {b} {capacitance:.6g}")
+        lines.append(f"R{branch} {a} {branch}_i {max(resistance, TINY_OHM):.6g} tc1={TC1}")
+        lines.append(f"L{branch} {branch}_i {b} {inductance:.6g}")
+    for element, a, b, resistance, capacitance in network.substrates:
+        lines.append(f"R{element} {a} {b} {resistance:.6g}")
+        lines.append(f"C{element} {a} {b} {capacitance:.6g}")
+    for node, shares in network.spreads.items():
+        lines += spread_lines(node, shares)
     lines += [f"K{index} L{a} L{b} {k:.6f}" for index, (a, b, k) in enumerate(network.couplings)]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def spread_lines(node, shares):
+    """A return spread along the band: the sensed current enters the first node and each other node's
+    share is carried over to it, and the return sees the shares' weighted potential."""
+    (first, _), rest = shares[0], shares[1:]
+    terms = [f"{share:.6g}*v({other},{first})" for other, share in rest]
+    lines = [f"V{node}_sense {node} {node}_m 0", f"B{node} {node}_m {first} v = " + terms[0]]
+    lines += [f"+ + {term}" for term in terms[1:]]
+    lines += [f"F{node}_{other} {first} {other} V{node}_sense {share:.6g}" for other, share in rest]
+    return lines

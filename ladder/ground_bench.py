@@ -3,7 +3,7 @@
 import os
 
 from ladder.errors import MeasurementError
-from ladder.ground import budget, build_network, read_ground
+from ladder.ground import BUDGET_HZ, between_pins, budget, build_network, henry, read_ground
 from ladder.report import print_figures, progress, run
 
 SCRIPT = "ground_bench"
@@ -34,13 +34,22 @@ def figures(table):
 
 def main():
     record = read_ground(RECORD)
-    progress(SCRIPT, f"read {RECORD}: {len(record['returns'])} returns, {len(record['pins'])} vss pins")
+    ends = [pin["end"] for pin in record["pins"]]
+    progress(SCRIPT, f"read {RECORD}: {len(record['returns'])} returns, {len(record['pins'])} vss pins, "
+                     f"{ends.count('in')} at the input end and {ends.count('out')} at the output end")
     network = build_network(record)
     progress(SCRIPT, f"{len(network.branches)} branches and {len(network.couplings)} couplings")
     table = budget(network)
     for port, row in table.items():
         progress(SCRIPT, f"{port}: {row['plane_ph']:.2f} pH and {row['plane_ohm'] * 1e3:.1f} mohm to the plane, "
                          f"{row['pin_ph']:.2f} pH and {row['pin_ohm'] * 1e3:.1f} mohm to a vss pin")
+
+    # band and plane alone from each band pin to the next
+    pins = sorted((pin["x"], number) for number, pin in enumerate(record["pins"]) if pin["band"])
+    for (start, first), (end, second) in zip(pins, pins[1:]):
+        impedance = between_pins(network, first, second)
+        progress(SCRIPT, f"pin at {start:.1f} um to pin at {end:.1f} um: {henry(impedance, BUDGET_HZ) * 1e12:.2f} pH "
+                         f"and {impedance.real * 1e3:.1f} mohm")
     print_figures(figures(table))
 
 

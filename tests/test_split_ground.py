@@ -118,3 +118,19 @@ def test_wired_form_without_four_gate_resistors_fails(tmp_path):
 def test_netlist_without_core_fails(tmp_path):
     with pytest.raises(MeasurementError, match="expected one .subckt da_core"):
         split(tmp_path, "* nothing\n")
+
+
+def test_grounded_forms_join_both_ends_or_keep_them_apart(tmp_path):
+    text, _ = split(tmp_path, netlist())
+    returns = " ".join(split_ground.port_name(entry["name"]) for entry in record()["returns"])
+    blocks = {}
+    for name in ("da_core_grounded", "da_core_grounded_wired", "da_core_grounded_ends"):
+        start = text.index(f".subckt {name} ")
+        blocks[name] = text[start:text.index(f".ends {name}\n", start)].splitlines()
+        print(f"{name}: {blocks[name][0]}")
+    ports = "g1 g2 g3 g4 d1 d2 d3 d4 gend vg2"
+    assert blocks["da_core_grounded"][0] == f".subckt da_core_grounded {ports} vss"
+    assert blocks["da_core_grounded_ends"][0] == f".subckt da_core_grounded_ends {ports} vss_in vss_out"
+    for name, ends in (("da_core_grounded", "vss vss"), ("da_core_grounded_wired", "vss vss"),
+                       ("da_core_grounded_ends", "vss_in vss_out")):
+        assert f"Xground {returns} {ends} da_core_ground" in blocks[name]
