@@ -153,7 +153,7 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 | sp_ground | the sp bench's figures with the extracted core on its drawn ground network (`benches/ground/da_core_ground.sp`) instead of ideal ground, the port blocks' plates through the kit's substrate network |
 | noise | noise figure from 2 to 10 GHz referred to a 290 K source, and the noise of an rppd termination against an ideal resistor |
 | noise_ground | the noise figure with the drawn ground network |
-| ground | a command (`ladder/ground_bench.py`) on the ground network alone: the inductance and resistance at 10 GHz from each M1 source return to the plane, and from every other return and the port blocks' substrate to its nearest vss pin |
+| ground | a command (`ladder/ground_bench.py`) on the ground network alone: the inductance and resistance at 10 GHz from each M1 source return to the plane, and from every other return and the port blocks' substrate to its nearest vss pin at either end, and the band and plane alone from each band pin to the next |
 | power | supply power from a 1 us transient, printed only when settled to 0.5% over the last 100 ns, and each cell's current |
 | power_ground | each cell's current on the drawn ground network, the spread of the cells' and replica's source-return potentials, and the greatest DC current of any drawn wire or cut array against its limit (`build/layout/da_core.wires.json`) |
 | power_core | the same supply power without the cell-current probes, for the drawn core's own configuration `signoff/da_core.toml` |

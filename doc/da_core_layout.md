@@ -46,7 +46,7 @@ The vss band is 4 um of Metal1 to TopMetal1 along the gate edge, stitched throug
 | vdd | gate edge, at the bias clamp | Metal3 |
 | vss | the plane, eleven labelled points over three pieces | TopMetal2 |
 
-The two vdd pins are not connected inside the core, so you must join them at the level above. The plane is in three pieces, because the port blocks' straps cut it. Join every vss pin at the level above, with the least inductance you can, because the ground figures (`doc/notes/drawn-ground.md`) take the pins as one node.
+The two vdd pins are not connected inside the core, so you must join them at the level above. The plane is in three pieces, because the port blocks' straps cut it. Join every vss pin at the level above, with the least inductance you can, because the ground figures (`doc/notes/drawn-ground.md`) take the pins as one node. The ground record puts each pin at the input or the output end, split between gain cells 2 and 3, and `da_core_grounded_ends` keeps the two ends apart for a level above whose rfin and rfout pads bring their own grounds.
 
 ## Abstract
 
