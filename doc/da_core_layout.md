@@ -47,7 +47,7 @@ The vss band is 4 um of Metal1 to TopMetal1 along the gate edge, stitched throug
 | vdd | gate edge, at the cascode bias and at the bias clamp, joined inside | Metal3 |
 | vss | the plane, eleven labelled points over three pieces | TopMetal2 |
 
-The two vdd pins are joined inside the core, so you can connect either one or both. The plane is in three pieces, because the port blocks' straps cut it. Join every vss pin at the level above, with the least inductance you can, because the ground figures (`doc/notes/drawn-ground.md`) take the pins as one node.
+The two vdd pins are joined inside the core, so you can connect either one or both. The plane is in three pieces, because the port blocks' straps cut it. Join every vss pin at the level above, with the least inductance you can. The ground record puts each pin at the input or the output end, split between gain cells 2 and 3, and `da_core_grounded_ends` keeps the two ends apart, for a level above whose rfin and rfout pads bring their own grounds. The datasheet gives the ground inductances at which the amplifier stays stable.
 
 ## Abstract
 
