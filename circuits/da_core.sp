@@ -11,7 +11,12 @@ X4 g4 d4 vg2 vss da_cell
 * bias
 Xcascode vdd vg2 vss cascode_bias
 Xmirror ibias vg2 gend vss mirror_bias
-Xclamp ibias vg2 vdd vss ibias_clamp
+Xclamp ibias vg2 vddc vss ibias_clamp
+
+* about 1.1 kohm feeds the clamp's supply along the strip; the long track has
+* about 0.1 pF to vss, and straight on vdd it resonated with 100 pH of common
+* ground inductance near 34 GHz (K 0.66 at tt). The clamp draws about 1 uA.
+XRvc vdd vddc vss rppd w=1u l=4u
 
 * line ends
 Xtermg gend vss termination

@@ -56,6 +56,7 @@ PLANE_BRIDGE = 6.0
 SNUBBER_OFFSET = 3.5    # from the middle of M2's gate bus to the snubber rsil's right edge
 VDD_TRACK = 2.0     # width of the vdd join along the strip
 VDD_RISER = 1.0     # width of its risers from the two vdd pins
+FEED_RISE = 12.0    # the clamp feed's lower contact above the cascode bias's vdd pad
 
 
 class LayoutError(Exception):
@@ -1452,11 +1453,12 @@ class Strip:
         c.stack("M3", "M4", vdd_pad[0], hop[1], vdd_pad[2], hop[3])
         c.rect("M3", vdd_pad[0], vdd_pad[1], vdd_pad[2], hop[3])
 
-        # Give vdd a second pin on the gate edge, which the vdd join ties to the cascode bias's
+        # A supply that is a core port gets a pin on the gate edge; a fed one comes only from the join
         pin = (vdd_pad[0] + vdd_pad[2]) / 2
-        c.rect("M3", pin - 1.0, 0, pin + 1.0, vdd_pad[3])
-        self.crossings.append((pin - 1.0, pin + 1.0))
-        c.label(vdd, "M3", pin, 0.5)
+        if vdd in self.core_ports:
+            c.rect("M3", pin - 1.0, 0, pin + 1.0, vdd_pad[3])
+            self.crossings.append((pin - 1.0, pin + 1.0))
+            c.label(vdd, "M3", pin, 0.5)
 
         # Lay the speed-up MIM over the comparator, its top plate down to the ibias line
         line_middle = (line_low + line_high) / 2
@@ -1495,10 +1497,15 @@ class Strip:
         return snap(right + 1.0)
 
     def vdd_join(self):
-        """One vdd net: Metal4 risers from the vdd pins to a Metal3 track under the gain cells' local bypasses."""
+        """The clamp's supply: Metal4 risers from the cascode bias's vdd pin and from the clamp to a Metal3 track
+        under the gain cells' local bypasses, fed through the schematic's resistor where it has one."""
         c, record = self.c, self.record
         if len(self.vdd_pins) != 2:
             raise LayoutError(f"the vdd join expects the cascode bias's and the clamp's pins, found {len(self.vdd_pins)}")
+        clamp_vdd = self.instances["xclamp"].nodes[2]
+        feeds = [e for e in self.instances.values() if e.model == "rppd" and set(e.nodes[:2]) == {"vdd", clamp_vdd}]
+        if clamp_vdd != "vdd" and len(feeds) != 1:
+            raise LayoutError(f"the clamp's supply {clamp_vdd} has {len(feeds)} feed resistors from vdd, expected 1")
 
         # Keep the track under the bypasses' bottom plates, which shield it from the drain taps, and below
         # the plates' top edge, where the plane's stitches come down
@@ -1506,29 +1513,58 @@ class Strip:
         top = snap(plate[3] - 1.1)
         bottom = snap(top - VDD_TRACK)
 
-        # Check the risers and the track against what is drawn
+        # Check the risers against what is drawn
         ends = []
         for name, pin, centre, pin_top in self.vdd_pins:
             x0, x1 = snap(centre - VDD_RISER / 2), snap(centre + VDD_RISER / 2)
             pad = (x0, snap(pin_top + 0.4), x1, snap(pin_top + 2.4))
             self.clear_of("M4", (x0, pad[1], x1, top), f"the vdd riser at the {name}")
-            ends.append((name, pin, x0, x1, pad))
-        self.clear_of("M3", (ends[0][3], bottom, ends[-1][2], top), "the vdd track")
+            ends.append([name, pin, x0, x1, pad])
 
-        # Lift each pin to the track
-        for name, pin, x0, x1, pad in ends:
+        # Lift each pin to the track, the first through the feed resistor
+        for number, (name, pin, x0, x1, pad) in enumerate(ends):
             column = c.rect("M3", min(pin[0], x0), BAND + 0.5, max(pin[1], x1), pad[3])
             lower = c.stack("M3", "M4", *pad)["V3"]
-            c.rect("M4", x0, pad[1], x1, top)
+            load = "core_vdd"
+            record.wire(f"vdd join, Metal3 up from the {name}'s pin", "M3", column[2] - column[0], load)
+            record.wire_cut(f"vdd join, Via3 on the {name}'s pin", "V3", lower, load)
+            riser_bottom = pad[1]
+            if number == 0 and clamp_vdd != "vdd":
+                x0, x1, riser_bottom = self.feed_resistor(feeds[0], x0, x1, pad, top)
+                ends[0][2:4] = x0, x1
+            self.clear_of("M3", (x0, bottom, x1, top), f"the vdd track's end at the {name}")
+            c.rect("M4", x0, riser_bottom, x1, top)
             upper = c.stack("M3", "M4", x0, bottom, x1, top)["V3"]
-            record.wire(f"vdd join, Metal3 up from the {name}'s pin", "M3", column[2] - column[0], "core_vdd")
-            record.wire_cut(f"vdd join, Via3 on the {name}'s pin", "V3", lower, "core_vdd")
-            record.wire(f"vdd join, riser at the {name}", "M4", VDD_RISER, "core_vdd")
-            record.wire_cut(f"vdd join, Via3 at the {name}'s end of the track", "V3", upper, "core_vdd")
+            record.wire(f"vdd join, riser at the {name}", "M4", x1 - x0, load)
+            record.wire_cut(f"vdd join, Via3 at the {name}'s end of the track", "V3", upper, load)
 
-        # Run the track between the risers
+        # Run the track between the risers, checked clear of all but their own stacks
+        self.clear_of("M3", (ends[0][3] + 0.35, bottom, ends[-1][2] - 0.35, top), "the vdd track")
         self.vdd_track = c.rect("M3", ends[0][2], bottom, ends[-1][3], top)
         record.wire("vdd join, track", "M3", VDD_TRACK, "core_vdd")
+
+    def feed_resistor(self, element, x0, x1, pad, top):
+        """The clamp's feed resistor standing left of the cascode bias's vdd riser, which jogs to its lower contact
+        on Metal4; the span of the riser from its upper contact to top, and where that riser starts."""
+        c = self.c
+        cell = self.resistor(element)
+        width = element.um("w")
+        # keep clear of the pull-up's Metal2 to the vg2 line, which runs under the riser
+        left = snap(x0 - 0.8 - width)
+        resistor = c.place(cell, left, snap(pad[3] + FEED_RISE))
+        ends = [resistor.box("M1", 0), resistor.box("M1", 1)]
+        self.clear_of("M4", (ends[0][0], pad[3] + 0.35, x1, ends[0][3] + 0.1), "the clamp feed's jog")
+        self.clear_of("M4", (ends[1][0], ends[1][1], ends[1][2], top), "the clamp feed's riser")
+        for box in ends:
+            for layer in ("M2", "M3"):
+                self.clear_of(layer, box, "the clamp feed's contacts")
+        low, high = (self.contact_vias(box) for box in ends)
+        for box in (low, high):
+            c.stack("M2", "M4", *box)
+        c.rect("M4", x0, pad[1], x1, low[3])
+        c.rect("M4", low[0], low[1], x1, low[3])
+        self.record.wire("vdd join, clamp feed rppd", "rppd", width, "core_vdd")
+        return high[0], high[2], high[1]
 
     def clear_of(self, layer, box, what, space=0.3):
         """Stop if box comes within space of anything drawn on layer."""
@@ -1666,9 +1702,9 @@ class Strip:
         # vg2 line along the drain edge
         c.rect("M2", self.vg2_start, self.vg2_y - 0.5, self.vg2_end, self.vg2_y + 0.5)
 
-        # One vdd net from the cascode bias to the clamp
+        # Clamp supply from the cascode bias's vdd pin
         self.vdd_join()
-        progress(f"vdd joined from the {self.vdd_pins[0][0]} to the {self.vdd_pins[-1][0]} on Metal3 at y = {self.vdd_track[1]:.2f} um")
+        progress(f"clamp supply from the {self.vdd_pins[0][0]}'s vdd pin to the {self.vdd_pins[-1][0]} on Metal3 at y = {self.vdd_track[1]:.2f} um")
 
         # vss band along the gate edge and the plane over it, which return every cell's current
         closed = self.band(0, right)
