@@ -16,8 +16,12 @@ M2_MODEL = "sg13_lv_nmos"
 GATE_RESISTOR_MODEL = "rsil"
 
 # The extracted core with its drawn ground, which scripts/split_ground.py writes in the build;
-# its wired form takes the same wiring parameters as the wired cell
+# its wired form takes the same wiring parameters as the wired cell, and its two-ended form brings
+# the input end's and the output end's vss pins out apart
 GROUNDED_CORE = "da_core_grounded"
+ENDS_CORE = "da_core_grounded_ends"
+GROUND_PORT = "vss"
+END_PORTS = ("vss_in", "vss_out")
 
 
 class NetlistError(Exception):
@@ -191,6 +195,23 @@ def amplifier(new, skin, core=None, wired=False):
     return source, substituted(lines, replacements)
 
 
+def two_ended(new, skin):
+    """pearl_ladder with the two-ended core, its vss port replaced by one port for each end's pins."""
+    source, lines = amplifier(new, skin, core=ENDS_CORE)
+    header = lines[0].split()
+    if header.count(GROUND_PORT) != 1:
+        raise NetlistError(f"{source}: .subckt {new} has no single {GROUND_PORT} port")
+    index = header.index(GROUND_PORT)
+    lines[0] = " ".join(header[:index] + list(END_PORTS) + header[index + 1:])
+    for number, line in enumerate(lines[1:-1], start=1):
+        if is_instance(line) and instance_parts(line)[2] == ENDS_CORE:
+            name, nodes, subcircuit, parameters = instance_parts(line)
+            if nodes[-1] != GROUND_PORT:
+                raise NetlistError(f"{source}: the core's last port is {nodes[-1]}, expected {GROUND_PORT}")
+            lines[number] = instance_line(name, nodes[:-1] + list(END_PORTS), subcircuit, parameters)
+    return source, lines
+
+
 VARIANTS = {
     "da_cell_wired.sp": wired_cell,
     "gate_line_skin.sp": lambda: skin_line("gate_line"),
@@ -198,6 +219,8 @@ VARIANTS = {
     "pearl_ladder_skin.sp": lambda: amplifier("pearl_ladder_skin", skin=True),
     "pearl_ladder_ground.sp": lambda: amplifier("pearl_ladder_ground", skin=False, core=GROUNDED_CORE),
     "pearl_ladder_ground_skin.sp": lambda: amplifier("pearl_ladder_ground_skin", skin=True, core=GROUNDED_CORE),
+    "pearl_ladder_ground_ends.sp": lambda: two_ended("pearl_ladder_ground_ends", skin=False),
+    "pearl_ladder_ground_ends_skin.sp": lambda: two_ended("pearl_ladder_ground_ends_skin", skin=True),
     "pearl_ladder_ground_wired.sp": lambda: amplifier("pearl_ladder_ground_wired", skin=False,
                                                       core=GROUNDED_CORE + "_wired", wired=True),
     "pearl_ladder_ground_wired_skin.sp": lambda: amplifier("pearl_ladder_ground_wired_skin", skin=True,

@@ -35,7 +35,7 @@ def owner(net):
     match = re.match(r"x(\d)\.", net) or re.fullmatch(r"[gd](\d)", net)
     if match:
         return f"cell{match.group(1)}"
-    for prefixes, block in ((("xmirror.", "ibias"), "replica"), (("xclamp.",), "clamp"),
+    for prefixes, block in ((("xmirror.", "ibias"), "replica"), (("xclamp.", "vddc"), "clamp"),
                             (("xcascode.", "vdd", "vg2"), "cascode"),
                             (("xtermg.", "gend"), "term.gend"), (("xtermd.", "dend"), "term.dend"),
                             (("rfin", "gin"), "port.gin"), (("rfout", "dout"), "port.dout")):

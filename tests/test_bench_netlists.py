@@ -82,6 +82,28 @@ def test_skin_lines_hold_no_q10_inductor(written, name):
     assert text.count("inductor_skin") == source.count("inductor_q10") >= 6
 
 
+@pytest.mark.parametrize("name, lines_model", [("pearl_ladder_ground_ends.sp", "gate_line"),
+                                               ("pearl_ladder_ground_ends_skin.sp", "gate_line_skin")])
+def test_two_ended_amplifier_brings_each_end_out(written, name, lines_model):
+    folder, _ = written
+    lines = subcircuit_lines(folder / name)
+    header = lines[0].split()
+    assert header[2:] == ["rfin", "rfout", "ibias", "vdd", "vss_in", "vss_out"]
+    core = next(line.split() for line in lines if line.startswith("Xcore "))
+    assert core[-3:] == ["vss_in", "vss_out", "da_core_grounded_ends"]
+    assert "vss" not in core
+    assert next(line.split() for line in lines if line.startswith("Xgate "))[-1] == lines_model
+
+
+def test_two_ended_amplifier_needs_one_vss_port(tmp_path, monkeypatch):
+    module = load_script()
+    amplifier = (ROOT / "circuits" / "pearl_ladder.sp").read_text()
+    (tmp_path / "pearl_ladder.sp").write_text(amplifier.replace(" vss\n", " gnd\n", 1))
+    monkeypatch.setattr(module, "CIRCUITS", tmp_path)
+    with pytest.raises(module.NetlistError, match="no single vss port"):
+        module.two_ended("pearl_ladder_ground_ends", skin=False)
+
+
 def with_m2_gate(text, node):
     lines = []
     for line in text.splitlines():
