@@ -50,6 +50,9 @@ OWN_ROW_NETLISTS.update({name: "extracted core" for name in (
 OWN_ROW_NETLISTS.update({name: "extracted core, drawn ground" for name in (
     "ground_s21_min", "ground_s21_max", "ground_s11", "ground_s12", "ground_k_min", "ground_delta_max", "ground_nf",
     "ground_cell1_current", "ground_cell2_current", "ground_cell3_current", "ground_cell4_current", "ground_spread")})
+OWN_ROW_NETLISTS.update({f"{case}_{row}": f"extracted core, drawn ground, {joins}"
+                         for case, joins in (("split", "ends apart"), ("common", "ends common"), ("own", "ports on their ends"))
+                         for row in ("s21_min", "s21_max", "s12", "k_min", "delta_max")})
 OWN_ROW_NETLISTS.update({name: "drawn ground network" for name in (
     "ground_source_inductance", "ground_source_resistance", "ground_return_inductance", "ground_port_substrate")})
 YIELD_FIGURES = (
