@@ -26,7 +26,7 @@ GROUND_RECORD := build/layout/da_core.ground.json
 GROUND_BUILT := build/ground/da_core_ground.sp
 GROUND_NETLIST := benches/ground/da_core_ground.sp
 
-.PHONY: all check venv test tables netlists sim sp-cases signoff crossings gate-resistance model-spread plots datasheet layout extracted ground ground-netlist layout-png place-core clean
+.PHONY: all check venv test tables netlists sim sp-cases signoff crossings ground-sweep gate-resistance model-spread plots datasheet layout extracted ground ground-netlist layout-png place-core clean
 
 # The check reads every configuration and limits file; the core is drawn, abstracted and extracted from its script
 all: check layout extracted ground
@@ -133,6 +133,11 @@ signoff: venv layout extracted
 # corner crossings outside CI, recorded in doc/crossings.md
 crossings: venv extracted
 	$(PYTHON) scripts/crossings.py
+
+# K, delta, S21 and S12 against each end's and the common ground inductance at every corner, outside CI,
+# recorded in doc/ground_sweep.md
+ground-sweep: venv extracted
+	$(PYTHON) scripts/ground_sweep.py
 
 # model's S21 spread at 12 GHz against 30 transistor samples, outside CI, recorded in doc/model_spread.md
 model-spread: venv extracted
