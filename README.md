@@ -15,7 +15,7 @@ pearl-ladder is a 1 to 12 GHz distributed amplifier on IHP SG13G2, the broadband
 ```
 Cbp is each port block's bottom plate to the substrate, on the line side.
 
-Drain current enters through a 30 nH choke at the reverse end of the drain line, so no DC flows in either termination. The cell current is set by a cascoded replica of one cell at 1/10 width, with its own degeneration, fed with 0.5 mA from the testbench. A clamp on the bias input holds every M1 gate near its normal level while the supply is absent or too low for the replica's cascode, and lets go once vg2 can carry the replica. The core (the four cells, both bias blocks, the clamp, both terminations, both port blocks and the terminated ends' arm capacitors) is drawn by `layout/da_core.py` and extracted, and the lines' inductors stay outside it as models. Its ground is drawn too: a band of Metal1 to TopMetal1 under a stitched TopMetal2 plane, which the benches marked _ground model as an R-L network from the layout's own record (`doc/notes/drawn-ground.md`). vdd has a pin on the gate edge at the cascode bias and another at the clamp. The core joins them on a Metal3 track that runs under the gain cells' local bypasses, because a router reads one vdd pin as one net and may connect only one of its ports (`doc/notes/vdd-join.md`). The eleven vss pins on the plane are left for the level above to join, because the ground figures take them as one node.
+Drain current enters through a 30 nH choke at the reverse end of the drain line, so no DC flows in either termination. The cell current is set by a cascoded replica of one cell at 1/10 width, with its own degeneration, fed with 0.5 mA from the testbench. A clamp on the bias input holds every M1 gate near its normal level while the supply is absent or too low for the replica's cascode, and lets go once vg2 can carry the replica. The core (the four cells, both bias blocks, the clamp, both terminations, both port blocks and the terminated ends' arm capacitors) is drawn by `layout/da_core.py` and extracted, and the lines' inductors stay outside it as models. Its ground is drawn too: a band of Metal1 to TopMetal1 under a stitched TopMetal2 plane, which the benches marked _ground model as an R-L network from the layout's own record (`doc/notes/drawn-ground.md`). vdd has one pin, on the gate edge at the cascode bias. The clamp at the far end takes its supply from that pin through 1.1 kohm of rppd and a Metal3 track under the gain cells' local bypasses, so the track's capacitance to vss does not hang on vdd (`doc/notes/vdd-join.md`). The eleven vss pins on the plane are left for the level above to join. They fall into an input end (cells 1 and 2 and everything left of them) and an output end, and the amplifier stays stable with each end's pins joined to ground through 25 pH apart, with all of them through 100 pH common, and with each port returning to its own end's pins (`doc/notes/ground-integration.md`).
 
 ## Results
 
@@ -122,7 +122,7 @@ Touchstone files are written and read with scikit-rf, and the project checks onl
 
 `make datasheet` writes `doc/datasheet.md` from `doc/datasheet_template.md` and the same run's figures, so run it after `make signoff` too. Edit the template, never the datasheet.
 
-Four longer runs stay outside CI. `make model-spread` runs the yield bench and 30 mismatch samples of the sp bench at slow_hot and records the model's spread of S21 at 12 GHz against the transistors' in `doc/model_spread.md`. `make tables` sweeps the gm/ID and fT tables at every corner and rewrites `doc/gmid_table.md` and `doc/gmid.png`. `make crossings` runs each block's shortest bench at the corner crossings, the cascode-gate wiring at 0.1 and 0.3 nH and a 100 ns supply ramp, and rewrites `doc/crossings.md`. `make gate-resistance` runs the sp bench at slow_hot with the drawn gate resistance in every gain-cell gate.
+Five longer runs stay outside CI. `make model-spread` runs the yield bench and 30 mismatch samples of the sp bench at slow_hot and records the model's spread of S21 at 12 GHz against the transistors' in `doc/model_spread.md`. `make tables` sweeps the gm/ID and fT tables at every corner and rewrites `doc/gmid_table.md` and `doc/gmid.png`. `make crossings` runs each block's shortest bench at the corner crossings, the cascode-gate wiring at 0.1 and 0.3 nH and a 100 ns supply ramp, and rewrites `doc/crossings.md`. `make gate-resistance` runs the sp bench at slow_hot with the drawn gate resistance in every gain-cell gate. `make ground-sweep` runs sp_ends at every corner over 0 to 100 pH apart and 0 to 200 pH common and rewrites `doc/ground_sweep.md`.
 
 ## Blocks
 
@@ -131,11 +131,11 @@ Each block is one SPICE subcircuit in `circuits/`, and the reason for each size 
 | Block | Ports | Contents |
 |---|---|---|
 | da_cell | g d vg2 vss | M1 (80 um) over about 5.5 ohm of rppd with 2.4 pF across it, M2 (160 um), Rgx (rsil, about 56 ohm), 2 pF local bypass, 22 ohm rsil at M2's gate, and a 20 ohm, 0.3 pF snubber from M2's gate to ground |
-| cascode_bias | vdd vg2 vss | rppd pull-up, three-diode clamp, four 1.35 pF bypasses |
+| cascode_bias | vdd vg2 vss | rppd pull-up, three-diode clamp, four 1.35 pF bypasses, each drawn at its cell behind a 30 ohm rsil from the vg2 line |
 | mirror_bias | ibias vg2 gbias vss | cascoded replica at 1/10 width in the cells' unit fingers, with ten times the degeneration, gate bypass, 4.7 kohm rppd feed to the gate line |
-| ibias_clamp | ibias vg2 vdd vss | stacked 20 um nMOS pair from ibias to vss, held on from ibias through 1.1 Mohm of rhigh with 0.34 pF across it, released by a comparator of vg2 against ibias whose reference follower is fed from vdd, and opened again by a switch on vdd when the supply falls |
+| ibias_clamp | ibias vg2 vdd vss | stacked 40 um nMOS pair from ibias to vss, held on from ibias through 1.1 Mohm of rhigh with 0.34 pF across it, released by a comparator of vg2 against ibias whose reference follower is fed from vdd, and opened again by a switch on vdd when the supply falls |
 | termination | t vss | 50 ohm rppd with a 20 pF cap_cmim DC block |
-| da_core | rfin, rfout, gin, dout, g1 to g4, d1 to d4, gend, dend, gend_arm, dend_arm, ibias, vdd, vss | the four cells, both bias blocks, the bias clamp, both terminations, the 10 pF port blocks (bottom plate on the line side) and the terminated ends' arm capacitors; drawn by `layout/da_core.py` |
+| da_core | rfin, rfout, gin, dout, g1 to g4, d1 to d4, gend, dend, gend_arm, dend_arm, ibias, vdd, vss | the four cells, both bias blocks, the bias clamp with its 1.1 kohm supply feed, both terminations, the 10 pF port blocks (bottom plate on the line side) and the terminated ends' arm capacitors; drawn by `layout/da_core.py` |
 | gate_line | in t1 t2 t3 t4 end arm_end | 0.44 nH sections, 0.8-section ends, the m-derived arm's inductor at the terminated end |
 | drain_line | out t1 t2 t3 t4 end arm_end vdd | 0.50 nH sections, 0.8-section ends, the m-derived arm's inductor at the terminated end and the 30 nH choke |
 | inductor_q10 | p n (parameter l) | L with 0.07 ohm/nH of series resistance and a shunt resistor that sets Q to 10 at 10 GHz |
@@ -151,6 +151,8 @@ The benches in `benches/` are plain ngspice decks. Figures that need more than `
 |---|---|
 | sp | S-parameters 0.1 to 40 GHz, worst S21, S11, S12 and S22 over 1 to 12 GHz, S21 at 1, 2, 6 and 12 GHz, VDS - VDSAT of every M1, and K and delta on the worse of the two inductor models (each also on its own) |
 | sp_ground | the sp bench's figures with the extracted core on its drawn ground network (`benches/ground/da_core_ground.sp`) instead of ideal ground, the port blocks' plates through the kit's substrate network |
+| sp_ends | the sp_ground figures with each end's vss pins joined to a common node through lsplit and that node to the bench's ground through lcommon; the rows take 25 pH apart and 100 pH common |
+| sp_own | the sp_ground figures with port 2 returning to the output end's vss pins, and the two ends meeting outside the core only through 1 nH |
 | noise | noise figure from 2 to 10 GHz referred to a 290 K source, and the noise of an rppd termination against an ideal resistor |
 | noise_ground | the noise figure with the drawn ground network |
 | ground | a command (`ladder/ground_bench.py`) on the ground network alone: the inductance and resistance at 10 GHz from each M1 source return to the plane, and from every other return and the port blocks' substrate to its nearest vss pin at either end, and the band and plane alone from each band pin to the next |
@@ -173,7 +175,7 @@ The p1db bench writes the VDS and VDSAT of every M1 and M2 over the window to on
 
 The wiring inductance and the skin-effect inductor stay out of the product's circuits. The benches reach them through copies in `benches/netlists/`, which `make netlists` writes from `circuits/` with `scripts/bench_netlists.py`. Run it after you change a circuit, because a test fails while a copy is stale.
 
-Six faults are planted by signoff in copies of the project, and each must fail its row. In `signoff/pearl_ladder.toml`, `mirror_ratio` leaves the replica at its old width (cell_current), `gate_bypass_side` moves each cell's local bypass to the vg2 side of Rgx (s21_min), `drain_taps_reversed` wires the core's drain taps from the output end (model_s21, which the model cannot follow), and `plane_stitch_missing` leaves the plane unstitched over the last gain cell (ground_source_inductance). In `signoff/da_core.toml`, `gate2_bypass_via` drops a via of the drawn bypass (LVS), and `vdd_join_missing` draws the core without its vdd join, which leaves the clamp's vdd pin on a net of its own (LVS).
+Six faults are planted by signoff in copies of the project, and each must fail its row. In `signoff/pearl_ladder.toml`, `mirror_ratio` leaves the replica at its old width (cell_current), `gate_bypass_side` moves each cell's local bypass to the vg2 side of Rgx (s21_min), `drain_taps_reversed` wires the core's drain taps from the output end (model_s21, which the model cannot follow), and `plane_stitch_missing` leaves the plane unstitched over the last gain cell (ground_source_inductance). In `signoff/da_core.toml`, `gate2_bypass_via` drops a via of the drawn bypass (LVS), and `vdd_join_missing` draws the core without the clamp's supply feed and track, which leaves the clamp with no supply (LVS).
 
 Every bench that biases the whole amplifier starts its operating point with `.nodeset v(ibias)=0.8`, because from 0 V the bias net has no path to ground and Newton throws it to absurd voltages (`doc/notes/operating-point.md`). Give a new bench the same line.
 

@@ -19,9 +19,9 @@ Each 10 pF port block is drawn as MIM pieces under the area limit, their bottom 
 
 The bias input clamp (`ibias_clamp`) is placed right of the mirror, and the mirror's ibias line on Metal3 continues through it. Its stacked pair stands in one column between substrate-tie walls, each device in ten fingers of 4 um, the lower device (XMc2) beside the left wall that takes its source, and the mid node joined on Metal2 in the gap between the two rows. The upper device's drains rise on Metal3 to the ibias line. The pull-up XRup is drawn as the kit's rhigh meander, ten 34 um segments over the pair, with both contacts at its foot just above the ibias line. The clamp gate leaves the pair's gate strap on Metal3 along the bottom of the block, and rises on Metal2 in a channel right of the pair to XRup's other contact. Below the ibias line a via stack on that riser meets a Metal5 tab from the bottom plate of the 15 um MIM (XCup). The release transistor XMrel stands in walls of its own, its gate on top and its drains below on the clamp gate's Metal3, and its gate runs straight up on Metal2 to the vg2 line, which is extended from the mirror. The 6 um long follower XMf is drawn from the kit PCell's shapes beside XMrel's right wall, whose ties hold its body. Its gate is contacted on one poly head under the middle of the channel and rises on Metal3 to the ibias line. XCup lies over the comparator, its top plate stacked down to the ibias line above XMf's gate. The reference meander XRref (four 15 um segments) comes last, with one contact on the band and the other back to XMf's source on Metal2. Rfeed's link to the gate line's end runs on Metal4 under the block, clear of its walls and of the vdd pin.
 
-vdd has a Metal3 pin on the gate edge at the cascode bias and another at the bias clamp, about 780 um to the right, and the core joins the two itself. A router reads one PIN with two PORTs as joined inside the macro and may connect only one of them. With the pins apart, a top level that fed only the cascode bias's pin left the clamp's comparator without a supply. The clamp then stayed on and took 318 of the 500 uA of bias at slow_cold on the schematic, which left every cell at 1.84 mA (`doc/notes/vdd-join.md`).
+vdd has one Metal3 pin, on the gate edge at the cascode bias. The bias clamp, about 780 um to the right, takes its supply from that pin through the 1.1 kohm rppd XRvc and a track along the strip. An earlier core had a second vdd pin at the clamp, and a top level that fed only the cascode bias's pin left the clamp's comparator without a supply. The clamp then stayed on and took 318 of the 500 uA of bias at slow_cold on the schematic, which left every cell at 1.84 mA (`doc/notes/vdd-join.md`).
 
-The join leaves each pin on a 1 um Metal4 riser, which climbs to a 2 um Metal3 track. The track runs along the strip from the cascode bias to the clamp, 52.6 to 54.6 um above the gate edge. Over each gain cell it lies under the bottom plate of the local bypass, which is on vss and shields it from the drain tap, and 1.1 um below the plate's top edge, where the plane is stitched down. Between the cells and over the mirror it lies under the plane. It crosses the Metal2 risers of vg2, passes under the output port block's Metal5 riser to dout and clears the top of XRup's meander by 1.4 um. The cascode bias's riser stands on the middle of its pin. The clamp's riser stands beside the reference meander, about 1 um from XCup's bottom plate, because that plate is the clamp gate, which hangs on 1.1 Mohm and is pulled down through any coupling when the supply falls (`doc/notes/vdd-join.md`). No g or d tap and no line end is crossed, and the join takes no area of the band or the plane, so the ground record is unchanged. In the extraction of the run in Results, vdd has 105 fF to vss, about 99 fF of it from the join, 6.0 fF to vg2, 0.87 fF to dout, 0.37 fF to the clamp gate and 3 aF to each drain tap. The layout script enters the risers, the track and their Via3 arrays in the wire record with the core's own DC current from vdd, which is the most that the join can carry.
+From the pin a 1 um Metal4 riser climbs 12 um and jogs left to XRvc, which stands beside it clear of the pull-up's Metal2 to the vg2 line. A second riser climbs from XRvc's upper contact to a 2 um Metal3 track, and a third comes down from the track to the clamp's follower. The track runs along the strip from the cascode bias to the clamp, 52.6 to 54.6 um above the gate edge. Over each gain cell it lies under the bottom plate of the local bypass, which is on vss and shields it from the drain tap, and 1.1 um below the plate's top edge, where the plane is stitched down. Between the cells and over the mirror it lies under the plane. It crosses the Metal2 risers of vg2, passes under the output port block's Metal5 riser to dout and clears the top of XRup's meander by 1.4 um. The clamp's riser stands beside the reference meander, about 1 um from XCup's bottom plate, because that plate is the clamp gate, which hangs on 1.1 Mohm and is pulled down through any coupling when the supply falls (`doc/notes/vdd-join.md`). No g or d tap and no line end is crossed, and the join takes no area of the band or the plane, so the ground record is unchanged. The track's capacitance to vss, about 0.1 pF, sits behind XRvc and not on vdd, because on vdd it resonated with 100 pH of common ground inductance near 34 GHz (`doc/notes/vdd-join.md`). The layout script enters the risers, the track and their Via3 arrays in the wire record with the core's own DC current from vdd, which is the most that the join can carry.
 
 Each termination's 20 pF block is drawn as three equal MIM devices of the strip's capacitor height, because one MIM device may not exceed 5625 um2 (MIM.g). The total area equals the schematic's, which is what LVS compares.
 
@@ -44,10 +44,10 @@ The vss band is 4 um of Metal1 to TopMetal1 along the gate edge, stitched throug
 | gend, gend_arm | gate edge, right end | Metal3 |
 | dend, dend_arm | drain edge, left end | Metal3 |
 | ibias | gate edge, at the mirror | Metal3 |
-| vdd | gate edge, at the cascode bias and at the bias clamp, joined inside | Metal3 |
+| vdd | gate edge, at the cascode bias | Metal3 |
 | vss | the plane, eleven labelled points over three pieces | TopMetal2 |
 
-The two vdd pins are joined inside the core, so you can connect either one or both. The plane is in three pieces, because the port blocks' straps cut it. Join every vss pin at the level above, with the least inductance you can. The ground record puts each pin at the input or the output end, split between gain cells 2 and 3, and `da_core_grounded_ends` keeps the two ends apart, for a level above whose rfin and rfout pads bring their own grounds. The datasheet gives the ground inductances at which the amplifier stays stable.
+vdd has one pin, which also feeds the clamp inside the core. The plane is in three pieces, because the port blocks' straps cut it. Join every vss pin at the level above, with the least inductance you can. The ground record puts each pin at the input or the output end, split between gain cells 2 and 3, and `da_core_grounded_ends` keeps the two ends apart, for a level above whose rfin and rfout pads bring their own grounds. The datasheet gives the ground inductances at which the amplifier stays stable.
 
 ## Abstract
 
@@ -57,7 +57,7 @@ The two vdd pins are joined inside the core, so you can connect either one or bo
 PYTHONPATH=build/layout/python $PYTHON_EXE layout/lef.py build/layout/da_core.gds build/layout/da_core.lef
 ```
 
-The macro is CLASS BLOCK. Its SIZE and ORIGIN come from the bounding box of every drawn layer, snapped outward to the 0.005 um manufacturing grid. Every label in the top cell becomes a pin, whatever its name. The pin's shape is the whole merged piece of metal under the label, on the label's layer only, and each labelled piece is one PORT. A port that is drawn in several labelled pieces is therefore one PIN with a PORT for each piece. vdd's two PORTs are joined inside through the Metal4 risers and the Metal3 track, which are listed under OBS. vss's pieces are joined by the level above. Every other piece of Metal1 to TopMetal2 is listed under OBS on its own layer. The layer names are those of the kit's technology LEF.
+The macro is CLASS BLOCK. Its SIZE and ORIGIN come from the bounding box of every drawn layer, snapped outward to the 0.005 um manufacturing grid. Every label in the top cell becomes a pin, whatever its name. The pin's shape is the whole merged piece of metal under the label, on the label's layer only, and each labelled piece is one PORT. A port that is drawn in several labelled pieces is therefore one PIN with a PORT for each piece. vdd is one PORT, and the clamp's supply risers and track, which are another net, are listed under OBS. vss's pieces are joined by the level above. Every other piece of Metal1 to TopMetal2 is listed under OBS on its own layer. The layer names are those of the kit's technology LEF.
 
 Cut layers are left out of OBS, as in the kit's own SRAM abstracts. Every cut lies inside metal on both of its layers, which is already covered, and the core's 111 000 cuts would otherwise fill most of the file. Signoff's lef check judges the metals only.
 
@@ -86,7 +86,7 @@ Every figure in the first table comes from `signoff run signoff/da_core.toml` (r
 | Wiring capacitance extracted | 2111 fF, no resistors |
 | Core | 1708.4 x 62.1 um, 106 042 um2, cell pitch 129.71 um |
 | Planted fault (missing via under the local bypass's stack) | caught by LVS |
-| Planted fault (the core drawn without its vdd join) | caught by LVS, the port vdd open between its two labels |
+| Planted fault (the core drawn without the clamp's supply feed and track) | caught by LVS, the feed rppd and the clamp's supply net unmatched |
 
 The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over the coupling capacitors of `build/extracted/da_core.spice` from the same run, is the same in all four cells within 0.2 fF:
 

@@ -25,8 +25,8 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 | rfin | input | blocked by 10 pF | RF input, 50 ohm |
 | rfout | output | blocked by 10 pF | RF output, 50 ohm |
 | ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped to 0.57 to 0.75 V while vdd is absent |
-| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and the clamp's comparator. The core's two vdd pins, at the cascode bias and at the clamp, are joined inside it, so the level above may connect either or both. |
-| vss | ground | 0 V | substrate and every return. The core's eleven vss pins lie on the plane, which the port blocks cut into three pieces that only the band's lower metals join inside the core, so the level above must join every pin with the least inductance it can. |
+| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and, through 1.1 kohm inside the core, the clamp's comparator. The core has one vdd pin, at the cascode bias. |
+| vss | ground | 0 V | substrate and every return. The core's eleven vss pins lie on the plane, which the port blocks cut into three pieces that only the band's lower metals join inside the core. Five pins belong to the input end (left of the middle between cells 2 and 3) and six to the output end. Join them as Integration below allows. |
 
 ## Operating conditions
 
@@ -39,6 +39,25 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 | Supply power at tt | {{power}} |
 
 You must feed ibias from a current source, because the mirror sets the cells' current from it at a ratio of 1 to 10. The bias may arrive before the supply, and up to 1 mA of it is safe: a clamp holds every M1 gate under 1.5 V in any order of supply and bias, and releases once vg2 can carry the replica. No DC flows in either termination, so all the cells' current comes through the drain choke. Join every vss pin of the core to the chip's ground, because each cell's current returns through the pin beside it.
+
+## Integration
+
+Connect vdd at its one pin. The core's vss pins fall into two ends, and each end may be joined to the chip's ground on its own, as where the rfin and rfout pads each bring their own ground.
+
+| End | vss pins | Returns |
+|---|---|---|
+| input | five, left of the middle between cells 2 and 3 | the drain-line arm and termination, the input port block's substrate, the cascode bias, cells 1 and 2 |
+| output | six, from cell 3 to the right edge | cells 3 and 4, the output port block's substrate, the mirror, the clamp, the gate line's arm and termination |
+
+The amplifier holds K above 1 with abs(delta) below 1 from 0.1 to 40 GHz, and the specification's S21 window and S12, at every corner in each of these joins (rows split, common and own below):
+
+| Join | Bench |
+|---|---|
+| each end's pins to ground through 25 pH of their own | `benches/sp_ends.sp`, lsplit 25p, lcommon 0 |
+| all pins to ground through 100 pH common | `benches/sp_ends.sp`, lsplit 0, lcommon 100p |
+| each port returning to its own end's pins, the two ends meeting outside the core through 1 nH | `benches/sp_own.sp` |
+
+`doc/ground_sweep.md` gives K over 0 to 100 pH apart and 0 to 200 pH common at every corner, from `make ground-sweep`. Keep the common inductance below the largest value at which that table shows K holding. The two ends must meet at one ground at DC, because the plane between them is not meant to carry current of the level above. The benches take vdd as bypassed to the same ground as the ports.
 
 ## Results on the extracted core
 
@@ -90,7 +109,7 @@ Each plot is drawn by `make plots` from the sign-off run named in its title.
 
 ## Using the views
 
-**Subcircuits in ngspice.** The amplifier is `pearl_ladder` in `circuits/pearl_ladder.sp`, with ports rfin, rfout, ibias, vdd and vss. Include the kit's corner libraries, `circuits/inductor_q10.sp`, `gate_line.sp`, `drain_line.sp` and `pearl_ladder.sp`, and then either the schematic core (`da_core.sp`, `da_cell.sp`, `cascode_bias.sp`, `mirror_bias.sp`, `termination.sp`) or the extracted core in `build/extracted/da_core_merged.spice`, which `make extracted` writes. The extracted netlist keeps the schematic's names, so a probe such as `@n.xdut.xcore.x1.xm1.nsg13_lv_nmos[vds]` reaches the first cell's M1 in both. Load the kit's OSDI models (`psp103.osdi` and the others under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi`) in your `.spiceinit`, and set `num_threads=1` as `benches/sp.sp` does.
+**Subcircuits in ngspice.** The amplifier is `pearl_ladder` in `circuits/pearl_ladder.sp`, with ports rfin, rfout, ibias, vdd and vss. Include the kit's corner libraries, `circuits/inductor_q10.sp`, `gate_line.sp`, `drain_line.sp` and `pearl_ladder.sp`, and then either the schematic core (`da_core.sp`, `da_cell.sp`, `cascode_bias.sp`, `mirror_bias.sp`, `ibias_clamp.sp`, `termination.sp`) or the extracted core in `build/extracted/da_core_merged.spice`, which `make extracted` writes. The extracted netlist keeps the schematic's names, so a probe such as `@n.xdut.xcore.x1.xm1.nsg13_lv_nmos[vds]` reaches the first cell's M1 in both. Load the kit's OSDI models (`psp103.osdi` and the others under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi`) in your `.spiceinit`, and set `num_threads=1` as `benches/sp.sp` does.
 
 **Touchstone files.** After `make signoff`, each corner's folder holds the transistors' S-parameters from 0.1 to 40 GHz in `build/signoff/pearl_ladder/spec/sp/CORNER/pearl_ladder.s2p`, the same with skin-effect inductors in `pearl_ladder_skin.s2p`, and the model and the transistors from 0.5 to 20 GHz in `spec/model/CORNER/model.s2p` and `transistors.s2p`. Port 1 is rfin and port 2 is rfout, as the comment lines at the top of each file say. Read them with `ladder.touchstone.read_s2p`, which checks the port names, or with scikit-rf.
 

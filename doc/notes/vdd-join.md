@@ -15,15 +15,17 @@ Both rows come from `signoff sim signoff/pearl_ladder.toml power --corner slow_c
 
 ## Fix
 
-The core joins its two vdd pins itself. A 1 um Metal4 riser leaves each pin and meets a 2 um Metal3 track, which runs along the strip 52.6 to 54.6 um above the gate edge, under the gain cells' local bypasses (Drawn core, Floorplan, in `doc/da_core_layout.md`). Neither configuration declares vdd as joined any more, so LVS needs the drawn join, and the LEF's one vdd PIN with two PORTs is true. The planted fault `vdd_join_missing` draws the core without the join, and LVS reports the port vdd open between its two labels.
+The core now has one vdd pin, on the gate edge at the cascode bias. The clamp takes its supply (vddc) from that pin through XRvc, 1.1 kohm of rppd standing beside the pin's riser, and a 2 um Metal3 track that runs along the strip 52.6 to 54.6 um above the gate edge, under the gain cells' local bypasses (Drawn core, Floorplan, in `doc/da_core_layout.md`). The clamp draws about 1 uA, so the feed drops about 1 mV. Neither configuration declares vdd as joined, so LVS needs the drawn feed. The planted fault `vdd_join_missing` draws the core without the feed and the track, and LVS reports the rppd and the clamp's supply net unmatched.
+
+The first join tied two vdd pins, one at each block, straight to the track. The track has about 105 fF to vss, mostly to the local bypasses' bottom plates above it, and on vdd that capacitance sat across any inductance between the core's vss pins and the ground that vdd is bypassed to. With every vss pin joined to ground through 100 pH common (`benches/sp_ends.sp`, lsplit 0, lcommon 100p), K at tt fell from 1.55 to 0.66 near 34 GHz on the skin-effect lines. Behind 100 ohm or more the same capacitance no longer matters (K 1.55 at 100 ohm, 1.55 at 1 kohm, on copies of the tt deck with the track's capacitance moved behind a resistor). Feeding the clamp through a resistor also leaves the core with one vdd pin, which is what a router expects.
 
 ## Placement of the clamp's riser
 
-The first riser stood on the right edge of the clamp's pin, 0.25 um from the right edge of XCup's bottom plate, which is the clamp gate. The extraction gave 0.90 fF from vdd to the clamp gate, and in the startup bench at slow_cold the highest M1 gate with the supply falling over 100 ns and 1 mA held rose from 1.4556 to 1.4585 V. The clamp gate hangs on XRup's 1.1 Mohm, so the falling supply pulls it down through that capacitance and weakens the clamp for a moment. The riser now stands beside the reference meander, about 1 um from the plate, where the extraction gives 0.37 fF and the same figure reads 1.4568 V. Each figure is from `signoff sim signoff/pearl_ladder.toml startup --corner slow_cold` on the extracted core.
+These figures were taken with the first join. The first riser stood on the right edge of the clamp's pin, 0.25 um from the right edge of XCup's bottom plate, which is the clamp gate. The extraction gave 0.90 fF from vdd to the clamp gate, and in the startup bench at slow_cold the highest M1 gate with the supply falling over 100 ns and 1 mA held rose from 1.4556 to 1.4585 V. The clamp gate hangs on XRup's 1.1 Mohm, so the falling supply pulls it down through that capacitance and weakens the clamp for a moment. The riser now stands beside the reference meander, about 1 um from the plate, where the extraction gives 0.37 fF and the same figure reads 1.4568 V. Each figure is from `signoff sim signoff/pearl_ladder.toml startup --corner slow_cold` on the extracted core.
 
 ## Figures
 
-The amplifier's figures before and after the join, each from `signoff sim signoff/pearl_ladder.toml BENCH --corner CORNER` on the extracted core, before on the core without the join and after on the final layout.
+The amplifier's figures before and after the first join, each from `signoff sim signoff/pearl_ladder.toml BENCH --corner CORNER` on the extracted core, before on the core without the join and after on the final layout.
 
 | Figure | Bench, corner | Before | After |
 |---|---|---|---|
