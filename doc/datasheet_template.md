@@ -57,7 +57,7 @@ The amplifier holds K above 1 with abs(delta) below 1 from 0.1 to 40 GHz, and th
 | all pins to ground through 100 pH common | `benches/sp_ends.sp`, lsplit 0, lcommon 100p |
 | each port returning to its own end's pins, the two ends meeting outside the core through 1 nH | `benches/sp_own.sp` |
 
-`doc/ground_sweep.md` gives K over 0 to 100 pH apart and 0 to 200 pH common at every corner, from `make ground-sweep`. Keep the common inductance below the largest value at which that table shows K holding. The two ends must meet at one ground at DC, because the plane between them is not meant to carry current of the level above. The benches take vdd as bypassed to the same ground as the ports.
+`doc/ground_sweep.md` gives K over 0 to 100 pH apart and 0 to 200 pH common at every corner, from `make ground-sweep`. Every row holds at every corner up to 100 pH common with up to 50 pH apart, and K falls below 1 at 150 pH common whatever the split, so keep the common inductance under 100 pH. The two ends must meet at one ground at DC, because the plane between them is not meant to carry current of the level above. The benches take vdd as bypassed to the same ground as the ports.
 
 ## Results on the extracted core
 
