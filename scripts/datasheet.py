@@ -108,6 +108,14 @@ def value(values, row, where):
     return values[(row, where)][0]
 
 
+def corner_value(values, row, corner):
+    """A row's value at a corner, where a row run at set parameters is written 'corner name=value ...'."""
+    found = [key for key in values if key[0] == row and (key[1] == corner or key[1].startswith(corner + " "))]
+    if len(found) != 1:
+        raise DatasheetError(f"values.csv has {len(found)} values of {row} at {corner}, expected 1")
+    return values[found[0]][0]
+
+
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -192,7 +200,7 @@ def own_rows_table(limits, config, corners, values):
     for row in config.get("spec", []):
         if row["name"] not in OWN_ROW_NETLISTS:
             raise DatasheetError(f"row {row['name']} has no netlist named in OWN_ROW_NETLISTS")
-        figures = [number(value(values, row["name"], corner), 3) for corner in corners]
+        figures = [number(corner_value(values, row["name"], corner), 3) for corner in corners]
         rows.append([row["about"], limit_text(row)] + figures + [OWN_ROW_NETLISTS[row["name"]]])
     return table(["Row", "Limit"] + list(corners) + ["Netlist"], rows)
 

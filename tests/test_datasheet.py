@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts/datasheet.py")
 datasheet = importlib.util.module_from_spec(SPEC)
@@ -46,3 +48,14 @@ def test_missing_run_fails(tmp_path):
     print(result.stderr.strip())
     assert result.returncode != 0
     assert "values.csv: no such file" in result.stderr
+
+
+def test_corner_value_reads_rows_run_at_set_parameters():
+    values = {("split_k_min", "fast_cold lcommon=0 lsplit=25p"): (3.1, "", "configured"),
+              ("split_k_min", "fast_cold_rc_high lcommon=0 lsplit=25p"): (2.9, "", "configured"),
+              ("kick", "fast_cold"): (0.005, "", "configured")}
+    assert datasheet.corner_value(values, "split_k_min", "fast_cold") == 3.1
+    assert datasheet.corner_value(values, "split_k_min", "fast_cold_rc_high") == 2.9
+    assert datasheet.corner_value(values, "kick", "fast_cold") == 0.005
+    with pytest.raises(datasheet.DatasheetError, match="0 values of kick at tt"):
+        datasheet.corner_value(values, "kick", "tt")

@@ -24,16 +24,16 @@ The datasheet, `doc/datasheet.md`, gives the ports, the operating conditions, ev
 | Row | Limit | Value | Worst corner | Netlist |
 |---|---|---|---|---|
 | S21 at 6 GHz, typical | 5.5 to 9.5 dB | 8.48 dB | tt | extracted core |
-| Least S21, 1 to 12 GHz | at least 5.5 dB | 5.91 dB | slow_hot | extracted core |
-| Greatest S21, 1 to 12 GHz | at most 9.5 dB | 9.21 dB | fast_cold_rc_high | extracted core |
+| Least S21, 1 to 12 GHz | at least 5.5 dB | 5.90 dB | slow_hot | extracted core |
+| Greatest S21, 1 to 12 GHz | at most 9.5 dB | 9.20 dB | fast_cold_rc_high | extracted core |
 | S11, 1 to 12 GHz | at most -7 dB | -12.1 dB | fast_cold | extracted core |
 | S12, 1 to 12 GHz | at most -20 dB | -27.2 dB | slow_hot | extracted core |
-| Rollett K, 0.1 to 40 GHz, worse inductor model | above 1 | 2.12 | fast_cold_rc_high | extracted core |
+| Rollett K, 0.1 to 40 GHz, worse inductor model | above 1 | 2.13 | fast_cold_rc_high | extracted core |
 | abs(delta), 0.1 to 40 GHz, worse inductor model | below 1 | 0.92 | fast_cold | extracted core |
 | Noise figure, 2 to 10 GHz | at most 7 dB | 5.30 dB | slow_hot | extracted core |
-| S21 at 12 GHz, 30 mismatch samples | at least 5 dB | 5.79 dB | slow_hot | extracted core |
+| S21 at 12 GHz, 30 mismatch samples | at least 5 dB | 5.77 dB | slow_hot | extracted core |
 | Supply power | at most 60 mW | 24.8 mW | tt | extracted core |
-| Output 1 dB compression at 6 GHz (stretch) | at least 0 dBm | 5.40 dBm | tt | extracted core |
+| Output 1 dB compression at 6 GHz (stretch) | at least 0 dBm | 5.41 dBm | tt | extracted core |
 | S22, 1 to 12 GHz (reported) | none | -13.9 dB | fast_cold | extracted core |
 | Core area (reported) | none | 106 042 um2 | | drawn core |
 | Model S21 against transistors at 1, 6 and 12 GHz | within 1 dB | 0.04 dB | slow_cold | model, fitted to the extracted core |
@@ -45,13 +45,13 @@ The project's own rows, from the same run of `signoff/pearl_ladder.toml`:
 
 | Row | Limit | Value | Worst corner | Netlist |
 |---|---|---|---|---|
-| Cascode-gate loop resistance at resonance, 0.3 nH in the vg2 path, 0 to 200 pH at M2's gate | above 0 ohm | 45.7 ohm | fast_cold | schematic, wired cell |
+| Cascode-gate loop resistance at resonance, 0.3 nH in the vg2 path, 0 to 200 pH at M2's gate | above 0 ohm | 52.2 ohm | fast_cold | schematic, wired cell |
 | Least real part of a cell's output admittance, 0.1 to 100 GHz, 0 to 200 pH at M2's gate | above 0 mS | 0.090 mS | fast_cold_rc_high | schematic, wired cell |
-| Rollett K and abs(delta), 0.1 to 40 GHz, 0.3 nH in each vg2 path and 200 pH at each M2's gate | above 1, below 1 | 1.91, 0.92 | fast_cold | extracted core, drawn ground, wired |
+| Rollett K and abs(delta), 0.1 to 40 GHz, 0.3 nH in each vg2 path and 200 pH at each M2's gate | above 1, below 1 | 1.89, 0.92 | fast_cold | extracted core, drawn ground, wired |
 | Kick ring-down, late against early ringing | at most 0.1 | 0.005 | fast_cold | extracted core, drawn ground, wired |
 | Cell current, first and last cell | 4.75 to 5.25 mA | 5.02 to 5.08 mA | slow_cold, fast_cold | extracted core |
-| Highest M1 gate in any start-up or supply-fall sequence, 0.5 or 1 mA of bias | at most 1.5 V | 1.46 V | slow_cold, supply falling over 100 ns with 1 mA held | extracted core |
-| Settled cell current after each start-up sequence, against its target | within 5% | 1.56% | fast_cold | extracted core |
+| Highest M1 gate in any start-up or supply-fall sequence, 0.5 or 1 mA of bias | at most 1.5 V | 1.40 V | slow_cold, supply falling in 1 ns with 1 mA held | extracted core |
+| Settled cell current after each start-up sequence, against its target | within 5% | 1.51% | fast_cold | extracted core |
 | vg2 settled after each start-up sequence | within 5 mV | 0.0003 mV | slow_hot | extracted core |
 | M1 VDS - VDSAT | at least 0.1 V | 0.045 V (unmet) | slow_cold | extracted core |
 | rppd termination noise against an ideal resistor | 0.9 to 1.1 | 1.00 | every corner | schematic termination |
@@ -61,27 +61,37 @@ The same rows on the drawn ground, with the extracted core's vss terminals on th
 
 | Row | Limit | Value | Worst corner | Netlist |
 |---|---|---|---|---|
-| Least S21, 1 to 12 GHz | at least 5.5 dB | 5.78 dB | slow_hot | extracted core, drawn ground |
-| Greatest S21, 1 to 12 GHz | at most 9.5 dB | 9.08 dB | fast_cold_rc_high | extracted core, drawn ground |
+| Least S21, 1 to 12 GHz | at least 5.5 dB | 5.79 dB | slow_hot | extracted core, drawn ground |
+| Greatest S21, 1 to 12 GHz | at most 9.5 dB | 9.07 dB | fast_cold_rc_high | extracted core, drawn ground |
 | S11, 1 to 12 GHz | at most -7 dB | -12.1 dB | fast_cold | extracted core, drawn ground |
-| S12, 1 to 12 GHz | at most -20 dB | -27.6 dB | slow_hot | extracted core, drawn ground |
-| Rollett K and abs(delta), 0.1 to 40 GHz, worse inductor model | above 1, below 1 | 2.38, 0.92 | fast_cold_rc_high, fast_cold | extracted core, drawn ground |
-| Noise figure, 2 to 10 GHz | at most 7 dB | 5.34 dB | slow_hot | extracted core, drawn ground |
+| S12, 1 to 12 GHz | at most -20 dB | -27.4 dB | slow_hot | extracted core, drawn ground |
+| Rollett K and abs(delta), 0.1 to 40 GHz, worse inductor model | above 1, below 1 | 2.33, 0.92 | fast_cold_rc_high, fast_cold | extracted core, drawn ground |
+| Noise figure, 2 to 10 GHz | at most 7 dB | 5.35 dB | slow_hot | extracted core, drawn ground |
 | Current of each of the four cells | 4.75 to 5.25 mA | 5.01 to 5.07 mA | slow_cold, fast_cold | extracted core, drawn ground |
-| Spread of the cells' and replica's source-return potentials | at most 1 mV | 0.35 mV | slow_hot | extracted core, drawn ground |
-| M1 source return to the plane, at 10 GHz, 85 C | at most 5 pH and 0.1 ohm | 2.79 pH, 0.091 ohm | every corner | drawn ground |
-| Any other return to its nearest vss pin, at 10 GHz | at most 20 pH | 14.6 pH | every corner | drawn ground |
-| Port blocks' substrate return to a vss pin (reported) | none | 45.9 pH | every corner | drawn ground |
+| Spread of the cells' and replica's source-return potentials | at most 1 mV | 0.23 mV | slow_hot | extracted core, drawn ground |
+| M1 source return to the plane, at 10 GHz, 85 C | at most 5 pH and 0.1 ohm | 1.22 pH, 0.061 ohm | every corner | drawn ground |
+| Any other return to its nearest vss pin, at 10 GHz | at most 20 pH | 11.0 pH | every corner | drawn ground |
+| Port blocks' substrate return to a vss pin (reported) | none | 27.4 pH | every corner | drawn ground |
+
+The same rows again with the vss pins joined as a top level may join them (`doc/notes/ground-integration.md`), K on the worse inductor model:
+
+| Join | K, least | abs(delta), greatest | S21, 1 to 12 GHz | S12, greatest | Worst corner for K | Netlist |
+|---|---|---|---|---|---|---|
+| each end through 25 pH apart | 2.98 | 0.92 | 5.80 to 9.08 dB | -27.7 dB | fast_cold_rc_high | extracted core, drawn ground |
+| all pins through 100 pH common | 1.45 | 0.92 | 6.00 to 9.04 dB | -25.7 dB | fast_cold_rc_high | extracted core, drawn ground |
+| each port on its own end's pins, the ends joined through 1 nH | 2.74 | 0.92 | 5.80 to 9.08 dB | -30.4 dB | fast_cold_rc_high | extracted core, drawn ground |
+
+The limits are those of the specification's rows, and every figure holds at every corner.
 
 S21 at 1, 6 and 12 GHz from the sp bench of the same run:
 
 | Corner | 1 GHz | 6 GHz | 12 GHz |
 |---|---|---|---|
 | tt | 7.91 dB | 8.48 dB | 7.64 dB |
-| slow_hot | 7.15 dB | 7.05 dB | 5.91 dB |
-| fast_cold | 7.80 dB | 9.06 dB | 8.47 dB |
-| slow_cold | 7.99 dB | 8.02 dB | 7.07 dB |
-| fast_cold_rc_high | 9.10 dB | 9.16 dB | 8.20 dB |
+| slow_hot | 7.15 dB | 7.05 dB | 5.90 dB |
+| fast_cold | 7.80 dB | 9.05 dB | 8.47 dB |
+| slow_cold | 7.99 dB | 8.01 dB | 7.07 dB |
+| fast_cold_rc_high | 9.10 dB | 9.15 dB | 8.19 dB |
 
 ![S-parameters at tt](doc/sparams_tt.png)
 

@@ -80,10 +80,10 @@ Every figure in the first table comes from `signoff run signoff/da_core.toml` (r
 | Check | Result |
 |---|---|
 | DRC, kit deck with its extra rules | no violation |
-| LVS | match, 65 devices and 19 ports, with no port declared as joined |
+| LVS | match, 70 devices and 19 ports, with no port declared as joined |
 | LEF | true of the layout: 1708.42 x 62.07 um, 19 pins on their own nets, no metal outside a PIN or OBS |
-| Supply power at tt, core extracted, lines attached | 24.78 mW, limit 60 mW |
-| Wiring capacitance extracted | 2111 fF, no resistors |
+| Supply power at tt, core extracted, lines attached | 24.77 mW, limit 60 mW |
+| Wiring capacitance extracted | 2125 fF, no resistors |
 | Core | 1708.4 x 62.1 um, 106 042 um2, cell pitch 129.71 um |
 | Planted fault (missing via under the local bypass's stack) | caught by LVS |
 | Planted fault (the core drawn without the clamp's supply feed and track) | caught by LVS, the feed rppd and the clamp's supply net unmatched |

@@ -25,9 +25,9 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 |---|---|---|---|
 | rfin | input | blocked by 10 pF | RF input, 50 ohm |
 | rfout | output | blocked by 10 pF | RF output, 50 ohm |
-| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped near 1 V while vdd is absent |
-| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and the clamp's comparator |
-| vss | ground | 0 V | substrate and every return, through the plane's pins, which the level above joins |
+| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped to 0.57 to 0.75 V while vdd is absent |
+| vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and, through 1.1 kohm inside the core, the clamp's comparator. The core has one vdd pin, at the cascode bias. |
+| vss | ground | 0 V | substrate and every return. The core's eleven vss pins lie on the plane, which the port blocks cut into three pieces that only the band's lower metals join inside the core. Five pins belong to the input end (left of the middle between cells 2 and 3) and six to the output end. Join them as Integration below allows. |
 
 ## Operating conditions
 
@@ -40,6 +40,25 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 | Supply power at tt | 24.8 mW |
 
 You must feed ibias from a current source, because the mirror sets the cells' current from it at a ratio of 1 to 10. The bias may arrive before the supply, and up to 1 mA of it is safe: a clamp holds every M1 gate under 1.5 V in any order of supply and bias, and releases once vg2 can carry the replica. No DC flows in either termination, so all the cells' current comes through the drain choke. Join every vss pin of the core to the chip's ground, because each cell's current returns through the pin beside it.
+
+## Integration
+
+Connect vdd at its one pin. The core's vss pins fall into two ends, and each end may be joined to the chip's ground on its own, as where the rfin and rfout pads each bring their own ground.
+
+| End | vss pins | Returns |
+|---|---|---|
+| input | five, left of the middle between cells 2 and 3 | the drain-line arm and termination, the input port block's substrate, the cascode bias, cells 1 and 2 |
+| output | six, from cell 3 to the right edge | cells 3 and 4, the output port block's substrate, the mirror, the clamp, the gate line's arm and termination |
+
+The amplifier holds K above 1 with abs(delta) below 1 from 0.1 to 40 GHz, and the specification's S21 window and S12, at every corner in each of these joins (rows split, common and own below):
+
+| Join | Bench |
+|---|---|
+| each end's pins to ground through 25 pH of their own | `benches/sp_ends.sp`, lsplit 25p, lcommon 0 |
+| all pins to ground through 100 pH common | `benches/sp_ends.sp`, lsplit 0, lcommon 100p |
+| each port returning to its own end's pins, the two ends meeting outside the core through 1 nH | `benches/sp_own.sp` |
+
+`doc/ground_sweep.md` gives K over 0 to 100 pH apart and 0 to 200 pH common at every corner, from `make ground-sweep`. Every row holds at every corner up to 100 pH common with up to 50 pH apart, and K falls below 1 at 150 pH common whatever the split, so keep the common inductance under 100 pH. The two ends must meet at one ground at DC, because the plane between them is not meant to carry current of the level above. The benches take vdd as bypassed to the same ground as the ports.
 
 ## Results on the extracted core
 
@@ -55,22 +74,22 @@ The core was drawn, checked (zero DRC errors and an LVS match in `signoff run si
 
 | Row | Limit | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high | Netlist |
 |---|---|---|---|---|---|---|---|
-| Least S21 from 1 to 12 GHz | at least 5.5 dB | 7.64 | 5.91 | 7.80 | 7.07 | 8.20 | extracted core |
-| Greatest S21 from 1 to 12 GHz | at most 9.5 dB | 8.50 | 7.20 | 9.20 | 8.08 | 9.21 | extracted core |
-| Greatest S11 from 1 to 12 GHz | at most -7 dB | -13.12 | -13.66 | -12.10 | -13.65 | -13.59 | extracted core |
-| Greatest S12 from 1 to 12 GHz | at most -20 dB | -27.38 | -27.23 | -27.37 | -28.02 | -27.46 | extracted core |
-| Greatest S22 from 1 to 12 GHz, reported | reported | -15.87 | -16.21 | -13.91 | -16.13 | -16.07 | extracted core |
-| Least Rollett K from 0.1 to 40 GHz (must stay above 1) | at least 1 | 2.41 | 2.95 | 2.21 | 2.39 | 2.12 | extracted core |
+| Least S21 from 1 to 12 GHz | at least 5.5 dB | 7.64 | 5.90 | 7.80 | 7.07 | 8.19 | extracted core |
+| Greatest S21 from 1 to 12 GHz | at most 9.5 dB | 8.49 | 7.19 | 9.19 | 8.07 | 9.20 | extracted core |
+| Greatest S11 from 1 to 12 GHz | at most -7 dB | -13.12 | -13.66 | -12.10 | -13.64 | -13.58 | extracted core |
+| Greatest S12 from 1 to 12 GHz | at most -20 dB | -27.40 | -27.23 | -27.40 | -28.03 | -27.47 | extracted core |
+| Greatest S22 from 1 to 12 GHz, reported | reported | -15.82 | -16.15 | -13.88 | -16.06 | -16.00 | extracted core |
+| Least Rollett K from 0.1 to 40 GHz (must stay above 1) | at least 1 | 2.41 | 2.96 | 2.21 | 2.39 | 2.13 | extracted core |
 | Greatest \|delta\| from 0.1 to 40 GHz (must stay below 1) | at most 1 | 0.90 | 0.87 | 0.92 | 0.87 | 0.87 | extracted core |
 | Greatest noise figure from 2 to 10 GHz, from .noise | at most 7 dB | 4.59 | 5.30 | 4.40 | 4.31 | 4.03 | extracted core |
-| Model S21 against transistor S21 at 1, 6 and 12 GHz, largest error | at most 1 dB | 0.02 | 0.04 | 0.02 | 0.04 | 0.04 | model |
+| Model S21 against transistor S21 at 1, 6 and 12 GHz, largest error | at most 1 dB | 0.03 | 0.04 | 0.02 | 0.04 | 0.04 | model |
 
 | Row | Limit | Value | Where | Netlist |
 |---|---|---|---|---|
 | S21 at 6 GHz, typical corner | 5.5 to 9.5 dB | 8.48 dB | tt | extracted core |
-| S21 at 12 GHz, 1.08 V, slow, 85 C, least of 30 mismatch samples | at least 5 dB | 5.79 dB | least of 30 samples (slow_hot sample 23) | extracted core |
-| Supply power from a transient, typical corner | at most 60 mW | 24.78 mW | tt | extracted core |
-| Output 1-dB compression at 6 GHz, from a transient, typical corner (stretch) | at least 0 dBm | 5.40 dBm | tt | extracted core |
+| S21 at 12 GHz, 1.08 V, slow, 85 C, least of 30 mismatch samples | at least 5 dB | 5.77 dB | least of 30 samples (slow_hot sample 23) | extracted core |
+| Supply power from a transient, typical corner | at most 60 mW | 24.77 mW | tt | extracted core |
+| Output 1-dB compression at 6 GHz, from a transient, typical corner (stretch) | at least 0 dBm | 5.41 dBm | tt | extracted core |
 | Model yield of S21 at 12 GHz against 5 dB, 2000 samples at 1.08 V, slow, 85 C (stretch) | at least 99 % | 100.00 % | slow_hot | model |
 | Area of the drawn core, reported | reported | 106042 um2 | the bounding box of da_core | drawn core |
 
@@ -78,59 +97,76 @@ S21 at the three frequencies at which the model is judged, from the sp bench of 
 
 | Corner | 1 GHz, transistors / model | 6 GHz | 12 GHz | Largest error |
 |---|---|---|---|---|
-| tt | 7.91 / 7.94 dB | 8.48 / 8.49 dB | 7.64 / 7.66 dB | 0.023 dB |
-| slow_hot | 7.15 / 7.19 dB | 7.05 / 7.09 dB | 5.91 / 5.93 dB | 0.037 dB |
-| fast_cold | 7.80 / 7.82 dB | 9.06 / 9.07 dB | 8.47 / 8.49 dB | 0.015 dB |
-| slow_cold | 7.99 / 8.03 dB | 8.02 / 8.04 dB | 7.07 / 7.09 dB | 0.041 dB |
-| fast_cold_rc_high | 9.10 / 9.14 dB | 9.16 / 9.16 dB | 8.20 / 8.20 dB | 0.039 dB |
+| tt | 7.91 / 7.93 dB | 8.48 / 8.49 dB | 7.64 / 7.66 dB | 0.025 dB |
+| slow_hot | 7.15 / 7.19 dB | 7.05 / 7.08 dB | 5.90 / 5.93 dB | 0.038 dB |
+| fast_cold | 7.80 / 7.81 dB | 9.05 / 9.06 dB | 8.47 / 8.48 dB | 0.015 dB |
+| slow_cold | 7.99 / 8.03 dB | 8.01 / 8.04 dB | 7.07 / 7.09 dB | 0.045 dB |
+| fast_cold_rc_high | 9.10 / 9.14 dB | 9.15 / 9.16 dB | 8.19 / 8.19 dB | 0.041 dB |
 
 The project's own rows, from the same run, guard the cells' stability with their wiring, the bias, its start-up and the terminations, and repeat the specification's rows on the drawn ground. Magic extracts no inductance, so the drawn ground's resistance and inductance come from `scripts/ground_network.py`, which reads the layout's record of the band, the plane, their cuts and every return, and writes an R-L network with the partial self and mutual inductance of each drawn piece. The rows named "drawn ground" simulate the extracted core with each device's vss terminal on its own return and that network between the returns and the vss pins.
 
 | Row | Limit | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high | Netlist |
 |---|---|---|---|---|---|---|---|
-| Series resistance of the cascode-gate loop at its resonance, 0.3 nH in the vg2 path, 0 to 200 pH at M2's gate | at least 0 ohm | 57.175 | 76.009 | 45.742 | 59.111 | 59.116 | schematic, wired cell |
+| Series resistance of the cascode-gate loop at its resonance, 0.3 nH in the vg2 path, 0 to 200 pH at M2's gate | at least 0 ohm | 65.168 | 86.590 | 52.167 | 67.328 | 67.314 | schematic, wired cell |
 | Least real part of one cell's output admittance from 0.1 to 100 GHz, drain and gate on 25 ohm, 0 to 200 pH at M2's gate | at least 0 mS | 0.111 | 0.159 | 0.095 | 0.136 | 0.090 | schematic, wired cell |
-| Rollett K from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at least 1 | 2.257 | 2.966 | 1.908 | 2.361 | 2.051 | extracted core, drawn ground, wired |
-| abs(delta) from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at most 1 | 0.895 | 0.867 | 0.920 | 0.868 | 0.869 | extracted core, drawn ground, wired |
+| Rollett K from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at least 1 | 2.225 | 2.912 | 1.890 | 2.333 | 2.031 | extracted core, drawn ground, wired |
+| abs(delta) from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at most 1 | 0.895 | 0.868 | 0.920 | 0.868 | 0.869 | extracted core, drawn ground, wired |
 | Ringing 9 to 11 ns against 2 to 4 ns after a 20 ps input pulse, with the gate wiring, worse inductor model | at most 0.1 | 0.004 | 0.003 | 0.005 | 0.003 | 0.003 | extracted core, drawn ground, wired |
-| Current of the first cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.037 | 5.023 | 5.078 | 5.016 | 5.072 | extracted core |
-| Current of the last cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.037 | 5.023 | 5.078 | 5.016 | 5.072 | extracted core |
-| Highest M1 gate, four cells and replica, 0.5 mA applied 100 ns before a 100 ns supply ramp | at most 1.5 V | 0.789 | 0.849 | 0.734 | 0.872 | 0.731 | extracted core |
-| Highest M1 gate, four cells and replica, 0.5 mA applied 100 ns before a 1 us supply ramp | at most 1.5 V | 0.823 | 0.873 | 0.773 | 0.879 | 0.758 | extracted core |
+| Current of the first cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.035 | 5.021 | 5.075 | 5.016 | 5.065 | extracted core |
+| Current of the last cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.035 | 5.021 | 5.075 | 5.016 | 5.065 | extracted core |
+| Highest M1 gate, four cells and replica, 0.5 mA applied 100 ns before a 100 ns supply ramp | at most 1.5 V | 0.789 | 0.849 | 0.726 | 0.872 | 0.731 | extracted core |
+| Highest M1 gate, four cells and replica, 0.5 mA applied 100 ns before a 1 us supply ramp | at most 1.5 V | 0.817 | 0.866 | 0.767 | 0.876 | 0.753 | extracted core |
 | Highest M1 gate, four cells and replica, 0.5 mA applied 200 ns after a 100 ns supply ramp | at most 1.5 V | 0.789 | 0.849 | 0.726 | 0.872 | 0.731 | extracted core |
-| Highest M1 gate, four cells and replica, 1 mA applied 100 ns before a 100 ns supply ramp | at most 1.5 V | 0.962 | 1.082 | 0.882 | 1.084 | 0.889 | extracted core |
-| Highest M1 gate, four cells and replica, 1 mA applied 100 ns before a 1 us supply ramp | at most 1.5 V | 1.005 | 1.090 | 0.951 | 1.084 | 0.920 | extracted core |
-| Highest voltage on any M1 gate, cells and replica, supply falling over 100 ns with 0.5 mA held | at most 1.5 V | 1.171 | 1.246 | 1.079 | 1.295 | 1.071 | extracted core |
-| Highest voltage on any M1 gate, cells and replica, supply falling over 1 us with 0.5 mA held | at most 1.5 V | 1.023 | 1.092 | 0.940 | 1.129 | 0.972 | extracted core |
-| Highest voltage on any M1 gate, cells and replica, supply falling over 100 ns with 1 mA held | at most 1.5 V | 1.337 | 1.440 | 1.236 | 1.456 | 1.225 | extracted core |
-| Highest voltage on any M1 gate, cells and replica, supply falling over 1 us with 1 mA held | at most 1.5 V | 1.148 | 1.238 | 1.069 | 1.229 | 1.081 | extracted core |
-| Highest M1 gate, four cells and replica, 0.5 mA applied, supply swept in DC from 0 V to full | at most 1.5 V | 0.899 | 0.966 | 0.845 | 0.942 | 0.829 | extracted core |
-| Highest M1 gate, four cells and replica, 1 mA applied, supply swept in DC from 0 V to full | at most 1.5 V | 1.094 | 1.186 | 1.031 | 1.133 | 1.004 | extracted core |
-| Worst settled cell current against 5 mA, 0.5 mA applied 100 ns before a 100 ns supply ramp | -5 to 5 % | 0.747 | 0.451 | 1.559 | 0.319 | 1.437 | extracted core |
-| Worst settled cell current against 5 mA, 0.5 mA applied 100 ns before a 1 us supply ramp | -5 to 5 % | 0.748 | 0.456 | 1.559 | 0.323 | 1.441 | extracted core |
-| Worst settled cell current against 5 mA, 0.5 mA applied 200 ns after a 100 ns supply ramp | -5 to 5 % | 0.747 | 0.448 | 1.559 | 0.317 | 1.435 | extracted core |
-| Worst settled cell current against 10 mA, 1 mA applied 100 ns before a 100 ns supply ramp | -5 to 5 % | 0.183 | -0.891 | 0.471 | -0.672 | -0.022 | extracted core |
-| Worst settled cell current against 10 mA, 1 mA applied 100 ns before a 1 us supply ramp | -5 to 5 % | 0.183 | -0.888 | 0.471 | -0.669 | -0.020 | extracted core |
+| Highest M1 gate, four cells and replica, 1 mA applied 100 ns before a 100 ns supply ramp | at most 1.5 V | 0.961 | 1.080 | 0.879 | 1.083 | 0.887 | extracted core |
+| Highest M1 gate, four cells and replica, 1 mA applied 100 ns before a 1 us supply ramp | at most 1.5 V | 0.997 | 1.082 | 0.941 | 1.083 | 0.910 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 100 ns with 0.5 mA held | at most 1.5 V | 1.103 | 1.172 | 1.016 | 1.228 | 1.000 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 1 us with 0.5 mA held | at most 1.5 V | 0.974 | 1.041 | 0.897 | 1.074 | 0.907 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 100 ns with 1 mA held | at most 1.5 V | 1.239 | 1.331 | 1.144 | 1.356 | 1.124 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 1 us with 1 mA held | at most 1.5 V | 1.101 | 1.191 | 1.028 | 1.170 | 1.003 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 10 ns with 1 mA held | at most 1.5 V | 1.263 | 1.366 | 1.161 | 1.392 | 1.133 | extracted core |
+| Highest voltage on any M1 gate, cells and replica, supply falling over 1 ns with 1 mA held | at most 1.5 V | 1.265 | 1.369 | 1.162 | 1.395 | 1.133 | extracted core |
+| Highest M1 gate, four cells and replica, 0.5 mA applied, supply swept in DC from 0 V to full | at most 1.5 V | 0.892 | 0.957 | 0.837 | 0.937 | 0.821 | extracted core |
+| Highest M1 gate, four cells and replica, 1 mA applied, supply swept in DC from 0 V to full | at most 1.5 V | 1.078 | 1.169 | 1.013 | 1.126 | 0.982 | extracted core |
+| Worst settled cell current against 5 mA, 0.5 mA applied 100 ns before a 100 ns supply ramp | -5 to 5 % | 0.709 | 0.408 | 1.509 | 0.312 | 1.292 | extracted core |
+| Worst settled cell current against 5 mA, 0.5 mA applied 100 ns before a 1 us supply ramp | -5 to 5 % | 0.710 | 0.415 | 1.509 | 0.318 | 1.297 | extracted core |
+| Worst settled cell current against 5 mA, 0.5 mA applied 200 ns after a 100 ns supply ramp | -5 to 5 % | 0.709 | 0.406 | 1.509 | 0.310 | 1.289 | extracted core |
+| Worst settled cell current against 10 mA, 1 mA applied 100 ns before a 100 ns supply ramp | -5 to 5 % | -0.065 | -1.306 | 0.210 | -0.843 | -0.965 | extracted core |
+| Worst settled cell current against 10 mA, 1 mA applied 100 ns before a 1 us supply ramp | -5 to 5 % | -0.064 | -1.301 | 0.211 | -0.838 | -0.961 | extracted core |
 | vg2 settled after each start-up sequence against its operating point, worst sequence | -5 to 5 mV | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 | extracted core |
 | VDS - VDSAT of the first cell's M1 at the operating point | at least 0.1 V | 0.206 | 0.054 | 0.357 | 0.045 | 0.351 | extracted core |
 | Noise of an rppd termination against an ideal resistor of its value | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | schematic termination |
-| Least S21 from 1 to 12 GHz, drawn ground | at least 5.5 dB | 7.519 | 5.779 | 7.766 | 6.955 | 8.066 | extracted core, drawn ground |
-| Greatest S21 from 1 to 12 GHz, drawn ground | at most 9.5 dB | 8.321 | 7.125 | 9.057 | 7.966 | 9.080 | extracted core, drawn ground |
-| Greatest S11 from 1 to 12 GHz, drawn ground | at most -7 dB | -13.164 | -13.713 | -12.136 | -13.701 | -13.638 | extracted core, drawn ground |
-| Greatest S12 from 1 to 12 GHz, drawn ground | at most -20 dB | -27.823 | -27.606 | -27.848 | -28.454 | -27.898 | extracted core, drawn ground |
-| Least Rollett K from 0.1 to 40 GHz, drawn ground, worse inductor model | at least 1 | 2.744 | 3.383 | 2.518 | 2.689 | 2.376 | extracted core, drawn ground |
-| Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, worse inductor model | at most 1 | 0.895 | 0.867 | 0.920 | 0.868 | 0.869 | extracted core, drawn ground |
-| Greatest noise figure from 2 to 10 GHz, drawn ground | at most 7 dB | 4.625 | 5.344 | 4.438 | 4.350 | 4.061 | extracted core, drawn ground |
-| Current of cell 1, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.029 | 5.013 | 5.069 | 5.008 | 5.064 | extracted core, drawn ground |
-| Current of cell 2, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.028 | 5.013 | 5.069 | 5.008 | 5.064 | extracted core, drawn ground |
-| Current of cell 3, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.028 | 5.013 | 5.069 | 5.008 | 5.064 | extracted core, drawn ground |
-| Current of cell 4, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.028 | 5.013 | 5.069 | 5.008 | 5.064 | extracted core, drawn ground |
-| Greatest difference of the four cells' and the replica's source-return potentials, drawn ground | at most 1 mV | 0.290 | 0.348 | 0.265 | 0.261 | 0.264 | extracted core, drawn ground |
-| Greatest inductance from an M1 source return to the plane, at 10 GHz, from the drawn geometry | at most 5 pH | 2.792 | 2.792 | 2.792 | 2.792 | 2.792 | drawn ground network |
-| Greatest resistance from an M1 source return to the plane, at 10 GHz, from the drawn geometry | at most 0.1 ohm | 0.091 | 0.091 | 0.091 | 0.091 | 0.091 | drawn ground network |
-| Greatest inductance from any other drawn return to its nearest vss pin, at 10 GHz | at most 20 pH | 14.630 | 14.630 | 14.630 | 14.630 | 14.630 | drawn ground network |
-| Inductance from the port blocks' substrate returns to a vss pin, reported | reported | 45.868 | 45.868 | 45.868 | 45.868 | 45.868 | drawn ground network |
-| Greatest DC current of a drawn wire or cut array against its limit for 11 years at 105 C | at most 1 | 0.786 | 0.783 | 0.792 | 0.783 | 0.791 | drawn wires, extracted core's currents |
+| Least S21 from 1 to 12 GHz, drawn ground | at least 5.5 dB | 7.526 | 5.788 | 7.759 | 6.959 | 8.066 | extracted core, drawn ground |
+| Greatest S21 from 1 to 12 GHz, drawn ground | at most 9.5 dB | 8.329 | 7.115 | 9.061 | 7.959 | 9.071 | extracted core, drawn ground |
+| Greatest S11 from 1 to 12 GHz, drawn ground | at most -7 dB | -13.159 | -13.714 | -12.129 | -13.700 | -13.636 | extracted core, drawn ground |
+| Greatest S12 from 1 to 12 GHz, drawn ground | at most -20 dB | -27.654 | -27.438 | -27.682 | -28.274 | -27.734 | extracted core, drawn ground |
+| Least Rollett K from 0.1 to 40 GHz, drawn ground, worse inductor model | at least 1 | 2.654 | 3.268 | 2.434 | 2.620 | 2.326 | extracted core, drawn ground |
+| Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, worse inductor model | at most 1 | 0.895 | 0.868 | 0.920 | 0.868 | 0.869 | extracted core, drawn ground |
+| Greatest noise figure from 2 to 10 GHz, drawn ground | at most 7 dB | 4.626 | 5.346 | 4.440 | 4.351 | 4.063 | extracted core, drawn ground |
+| Current of cell 1, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.030 | 5.015 | 5.071 | 5.012 | 5.060 | extracted core, drawn ground |
+| Current of cell 2, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.030 | 5.015 | 5.070 | 5.011 | 5.060 | extracted core, drawn ground |
+| Current of cell 3, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.030 | 5.015 | 5.070 | 5.011 | 5.060 | extracted core, drawn ground |
+| Current of cell 4, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.030 | 5.015 | 5.070 | 5.011 | 5.059 | extracted core, drawn ground |
+| Greatest difference of the four cells' and the replica's source-return potentials, drawn ground | at most 1 mV | 0.195 | 0.234 | 0.178 | 0.175 | 0.177 | extracted core, drawn ground |
+| Greatest inductance from an M1 source return to the plane, at 10 GHz, from the drawn geometry | at most 5 pH | 1.216 | 1.216 | 1.216 | 1.216 | 1.216 | drawn ground network |
+| Greatest resistance from an M1 source return to the plane, at 10 GHz, from the drawn geometry | at most 0.1 ohm | 0.061 | 0.061 | 0.061 | 0.061 | 0.061 | drawn ground network |
+| Greatest inductance from any other drawn return to its nearest vss pin, at 10 GHz | at most 20 pH | 10.998 | 10.998 | 10.998 | 10.998 | 10.998 | drawn ground network |
+| Inductance from the port blocks' substrate returns to a vss pin, reported | reported | 27.429 | 27.429 | 27.429 | 27.429 | 27.429 | drawn ground network |
+| Least S21 from 1 to 12 GHz, drawn ground, each end's vss pins through 25 pH apart | at least 5.5 dB | 7.498 | 5.795 | 7.768 | 6.943 | 8.025 | extracted core, drawn ground, ends apart |
+| Greatest S21 from 1 to 12 GHz, drawn ground, each end's vss pins through 25 pH apart | at most 9.5 dB | 8.313 | 7.122 | 9.014 | 7.965 | 9.077 | extracted core, drawn ground, ends apart |
+| Greatest S12 from 1 to 12 GHz, drawn ground, each end's vss pins through 25 pH apart | at most -20 dB | -27.965 | -27.663 | -28.072 | -28.360 | -28.009 | extracted core, drawn ground, ends apart |
+| Least Rollett K from 0.1 to 40 GHz, drawn ground, each end's vss pins through 25 pH apart, worse inductor model | at least 1 | 3.481 | 4.316 | 3.136 | 3.431 | 2.983 | extracted core, drawn ground, ends apart |
+| Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, each end's vss pins through 25 pH apart, worse inductor model | at most 1 | 0.895 | 0.867 | 0.920 | 0.868 | 0.868 | extracted core, drawn ground, ends apart |
+| Least S21 from 1 to 12 GHz, drawn ground, every vss pin through 100 pH common | at least 5.5 dB | 7.531 | 5.996 | 7.760 | 6.974 | 7.968 | extracted core, drawn ground, ends common |
+| Greatest S21 from 1 to 12 GHz, drawn ground, every vss pin through 100 pH common | at most 9.5 dB | 7.884 | 7.100 | 8.643 | 7.936 | 9.039 | extracted core, drawn ground, ends common |
+| Greatest S12 from 1 to 12 GHz, drawn ground, every vss pin through 100 pH common | at most -20 dB | -26.155 | -25.656 | -26.543 | -25.933 | -25.919 | extracted core, drawn ground, ends common |
+| Least Rollett K from 0.1 to 40 GHz, drawn ground, every vss pin through 100 pH common, worse inductor model | at least 1 | 1.552 | 1.761 | 1.482 | 1.542 | 1.448 | extracted core, drawn ground, ends common |
+| Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, every vss pin through 100 pH common, worse inductor model | at most 1 | 0.894 | 0.866 | 0.919 | 0.867 | 0.867 | extracted core, drawn ground, ends common |
+| Least S21 from 1 to 12 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside | at least 5.5 dB | 7.533 | 5.799 | 7.770 | 6.967 | 8.067 | extracted core, drawn ground, ports on their ends |
+| Greatest S21 from 1 to 12 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside | at most 9.5 dB | 8.344 | 7.123 | 9.066 | 7.967 | 9.078 | extracted core, drawn ground, ports on their ends |
+| Greatest S12 from 1 to 12 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside | at most -20 dB | -30.724 | -30.385 | -30.729 | -31.447 | -30.926 | extracted core, drawn ground, ports on their ends |
+| Least Rollett K from 0.1 to 40 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside, worse inductor model | at least 1 | 3.270 | 4.098 | 2.959 | 3.142 | 2.744 | extracted core, drawn ground, ports on their ends |
+| Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside, worse inductor model | at most 1 | 0.895 | 0.867 | 0.919 | 0.867 | 0.868 | extracted core, drawn ground, ports on their ends |
+| Greatest DC current of a drawn wire or cut array against its limit for 11 years at 105 C | at most 1 | 0.786 | 0.784 | 0.792 | 0.783 | 0.791 | drawn wires, extracted core's currents |
 
 ## Model
 
@@ -143,16 +179,16 @@ The fitted parameters at each corner, the mean of the four cells, from `signoff 
 | Parameter | Unit | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high |
 |---|---|---|---|---|---|---|
 | gm of M1 | mS | 29.8 | 25 | 32.3 | 27.9 | 32.2 |
-| ri | ohm | 0.784 | 1.28 | 0.656 | 1.11 | 0.895 |
-| cgs | fF | 76.4 | 81.2 | 75 | 78 | 76.9 |
-| cgd | fF | 45.5 | 41.6 | 47.8 | 46.8 | 46.2 |
-| cx | fF | 54 | 55.5 | 50.9 | 55.8 | 52.3 |
-| gm2 | mS | 50.7 | 45.4 | 55.1 | 55.2 | 53.2 |
-| cgs2 | fF | 115 | 110 | 124 | 120 | 118 |
-| cgd2 | fF | 82.7 | 84.2 | 83.2 | 81.2 | 84.2 |
-| gout | mS | 0.138 | 0.226 | 0.106 | 0.179 | 0.115 |
-| cout | fF | 49.1 | 50.3 | 47.1 | 51.8 | 46.4 |
-| cf | fF | 1.95 | 2.06 | 1.89 | 1.63 | 1.97 |
+| ri | ohm | 0.876 | 1.33 | 0.758 | 1.2 | 0.97 |
+| cgs | fF | 76.8 | 81.3 | 75.3 | 78.3 | 77.2 |
+| cgd | fF | 45.4 | 41.5 | 47.7 | 46.6 | 46.1 |
+| cx | fF | 53.6 | 55.4 | 49.8 | 55.6 | 51.9 |
+| gm2 | mS | 51.2 | 45.7 | 55.7 | 55.8 | 53.6 |
+| cgs2 | fF | 117 | 111 | 127 | 123 | 119 |
+| cgd2 | fF | 82.6 | 84.2 | 82.9 | 81.2 | 84.1 |
+| gout | mS | 0.138 | 0.226 | 0.105 | 0.179 | 0.115 |
+| cout | fF | 49.3 | 50.3 | 47.6 | 51.9 | 46.5 |
+| cf | fF | 1.97 | 2.06 | 1.92 | 1.64 | 1.98 |
 | Rs | ohm | 5.5 | 5.92 | 5.08 | 5.94 | 5.94 |
 | Cs | pF | 2.41 | 2.65 | 2.17 | 2.65 | 2.65 |
 | Rgd | ohm | 21.8 | 28.6 | 17.8 | 22.2 | 22.2 |
@@ -160,7 +196,7 @@ The fitted parameters at each corner, the mean of the four cells, from `signoff 
 | Cl | pF | 1.95 | 2.15 | 1.76 | 2.15 | 2.15 |
 | Rsn | ohm | 20 | 26.2 | 16.3 | 20.3 | 20.3 |
 | Csn | pF | 0.303 | 0.332 | 0.273 | 0.332 | 0.332 |
-| gate termination | ohm | 50 | 54.5 | 45.7 | 54.3 | 54.3 |
+| gate termination | ohm | 50 | 54.4 | 45.7 | 54.3 | 54.3 |
 | drain termination | ohm | 49.9 | 54.3 | 45.6 | 54.1 | 54.1 |
 
 ## Yield
@@ -174,10 +210,10 @@ At slow_hot, from `signoff run signoff/pearl_ladder.toml`:
 | Share of samples with S21 at 12 GHz of at least 5 dB | 100 % |
 | S21 at 12 GHz, nominal cells | 5.93 dB |
 | Mean of the samples | 5.93 dB |
-| Sigma of the samples | 0.0637 dB |
-| Least sample | 5.73 dB |
-| Sigma of gm shared by the four cells | 0.49 % |
-| Sigma of gm of each cell, without its gate length | 0.334 % |
+| Sigma of the samples | 0.0632 dB |
+| Least sample | 5.72 dB |
+| Sigma of gm shared by the four cells | 0.502 % |
+| Sigma of gm of each cell, without its gate length | 0.271 % |
 | Sigma of gm from each cell's gate lengths | 0.474 % |
 
 `make model-spread` compares the model's distribution with the 30 transistor samples of the sp bench. Its last result is in `doc/model_spread.md`.
@@ -198,7 +234,7 @@ Each plot is drawn by `make plots` from the sign-off run named in its title.
 
 ## Using the views
 
-**Subcircuits in ngspice.** The amplifier is `pearl_ladder` in `circuits/pearl_ladder.sp`, with ports rfin, rfout, ibias, vdd and vss. Include the kit's corner libraries, `circuits/inductor_q10.sp`, `gate_line.sp`, `drain_line.sp` and `pearl_ladder.sp`, and then either the schematic core (`da_core.sp`, `da_cell.sp`, `cascode_bias.sp`, `mirror_bias.sp`, `termination.sp`) or the extracted core in `build/extracted/da_core_merged.spice`, which `make extracted` writes. The extracted netlist keeps the schematic's names, so a probe such as `@n.xdut.xcore.x1.xm1.nsg13_lv_nmos[vds]` reaches the first cell's M1 in both. Load the kit's OSDI models (`psp103.osdi` and the others under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi`) in your `.spiceinit`, and set `num_threads=1` as `benches/sp.sp` does.
+**Subcircuits in ngspice.** The amplifier is `pearl_ladder` in `circuits/pearl_ladder.sp`, with ports rfin, rfout, ibias, vdd and vss. Include the kit's corner libraries, `circuits/inductor_q10.sp`, `gate_line.sp`, `drain_line.sp` and `pearl_ladder.sp`, and then either the schematic core (`da_core.sp`, `da_cell.sp`, `cascode_bias.sp`, `mirror_bias.sp`, `ibias_clamp.sp`, `termination.sp`) or the extracted core in `build/extracted/da_core_merged.spice`, which `make extracted` writes. The extracted netlist keeps the schematic's names, so a probe such as `@n.xdut.xcore.x1.xm1.nsg13_lv_nmos[vds]` reaches the first cell's M1 in both. Load the kit's OSDI models (`psp103.osdi` and the others under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi`) in your `.spiceinit`, and set `num_threads=1` as `benches/sp.sp` does.
 
 **Touchstone files.** After `make signoff`, each corner's folder holds the transistors' S-parameters from 0.1 to 40 GHz in `build/signoff/pearl_ladder/spec/sp/CORNER/pearl_ladder.s2p`, the same with skin-effect inductors in `pearl_ladder_skin.s2p`, and the model and the transistors from 0.5 to 20 GHz in `spec/model/CORNER/model.s2p` and `transistors.s2p`. Port 1 is rfin and port 2 is rfout, as the comment lines at the top of each file say. Read them with `ladder.touchstone.read_s2p`, which checks the port names, or with scikit-rf.
 

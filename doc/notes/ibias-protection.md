@@ -1,6 +1,6 @@
 # Bias input clamp
 
-The block `ibias_clamp` (`circuits/ibias_clamp.sp`) keeps the bias input, and with it every M1 gate, near its normal level while the supply is absent or still too low for the replica's cascode to carry the bias current. `da_core` instantiates it as `Xclamp ibias vg2 vdd vss ibias_clamp`. It sits outside `mirror_bias` because the layout script's plan of the mirror takes no device beyond the replica, its bypass and Rfeed, and because its comparator is fed from vdd, which the mirror has no port for.
+The block `ibias_clamp` (`circuits/ibias_clamp.sp`) keeps the bias input, and with it every M1 gate, near its normal level while the supply is absent or still too low for the replica's cascode to carry the bias current. `da_core` instantiates it as `Xclamp ibias vg2 vddc vss ibias_clamp`, its supply vddc fed from vdd through the 1.1 kohm rppd XRvc (`doc/notes/vdd-join.md`). It sits outside `mirror_bias` because the layout script's plan of the mirror takes no device beyond the replica, its bypass and Rfeed, and because its comparator is fed from vdd, which the mirror has no port for.
 
 ## Design
 
@@ -27,29 +27,29 @@ Both rhigh are drawn as the kit's meander, because the strip is only about 62 um
 
 ## Figures
 
-Every figure in this section is from `signoff sim signoff/pearl_ladder.toml startup --corner C` (`benches/startup.sp`, `ladder/post_startup.py`) on the extracted core with the 40 um pair drawn (`build/extracted/da_core_merged.spice`, which `make extracted` builds from the layout), one run at each locked corner, unless the text names another run. In the early sequences the bias current rises in 10 ns at 0 ns and the supply ramps from 100 ns. In the late sequence the supply ramps over 100 ns from 0 ns and 0.5 mA follows at 300 ns. In the fall sequences both came up 1 us before the supply falls. Each transient runs until the gate line has settled for 1.5 us after the last source. The figures are given as the bench prints them.
+Every figure in this section is from the startup bench (`benches/startup.sp`, `ladder/post_startup.py`) of one `signoff run signoff/pearl_ladder.toml` by `.ci/run` on a clean clone, on the extracted core with the 40 um pair and the clamp's supply feed drawn, at each locked corner, unless the text names another run. The no-supply rows are from `signoff sim signoff/pearl_ladder.toml startup --corner C` on the core before the feed was drawn, which carries no current without a supply. In the early sequences the bias current rises in 10 ns at 0 ns and the supply ramps from 100 ns. In the late sequence the supply ramps over 100 ns from 0 ns and 0.5 mA follows at 300 ns. In the fall sequences both came up 1 us before the supply falls. Each transient runs until the gate line has settled for 1.5 us after the last source. The figures are given as the bench prints them.
 
 Highest voltage on any M1 gate (the four cells' and the replica's), in volts. The rows allow 1.5 V, under the NMOS VGS of 1.65 V that the SG13G2 Process Specification allows (section 2.1). The no-supply figures are the first point of each DC sweep.
 
 | Sequence | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high |
 |---|---|---|---|---|---|
 | 0.5 mA, then a 100 ns supply ramp | 0.7889 | 0.8488 | 0.7261 | 0.8721 | 0.7311 |
-| 0.5 mA, then a 1 us supply ramp | 0.8169 | 0.8663 | 0.7669 | 0.8760 | 0.7527 |
+| 0.5 mA, then a 1 us supply ramp | 0.8168 | 0.8662 | 0.7668 | 0.8759 | 0.7527 |
 | supply, then 0.5 mA | 0.7889 | 0.8488 | 0.7261 | 0.8721 | 0.7311 |
 | 1 mA, then a 100 ns supply ramp | 0.9610 | 1.0800 | 0.8792 | 1.0832 | 0.8866 |
-| 1 mA, then a 1 us supply ramp | 0.9974 | 1.0820 | 0.9415 | 1.0832 | 0.9097 |
-| supply falling over 100 ns, 0.5 mA held | 1.1022 | 1.1711 | 1.0144 | 1.2270 | 0.9993 |
-| supply falling over 1 us, 0.5 mA held | 0.9742 | 1.0412 | 0.8977 | 1.0744 | 0.9065 |
-| supply falling over 100 ns, 1 mA held | 1.2374 | 1.3298 | 1.1428 | 1.3545 | 1.1231 |
-| supply falling over 1 us, 1 mA held | 1.1013 | 1.1914 | 1.0292 | 1.1704 | 1.0036 |
-| supply falling over 10 ns, 1 mA held | 1.2619 | 1.3650 | 1.1595 | 1.3911 | 1.1314 |
-| supply falling over 1 ns, 1 mA held | 1.2637 | 1.3681 | 1.1602 | 1.3944 | 1.1317 |
-| 0.5 mA, supply swept in DC | 0.8920 | 0.9576 | 0.8375 | 0.9376 | 0.8212 |
-| 1 mA, supply swept in DC | 1.0787 | 1.1691 | 1.0138 | 1.1259 | 0.9822 |
+| 1 mA, then a 1 us supply ramp | 0.9973 | 1.0819 | 0.9414 | 1.0832 | 0.9097 |
+| supply falling over 100 ns, 0.5 mA held | 1.1034 | 1.1723 | 1.0157 | 1.2282 | 1.0005 |
+| supply falling over 1 us, 0.5 mA held | 0.9740 | 1.0410 | 0.8974 | 1.0744 | 0.9066 |
+| supply falling over 100 ns, 1 mA held | 1.2386 | 1.3308 | 1.1441 | 1.3556 | 1.1243 |
+| supply falling over 1 us, 1 mA held | 1.1007 | 1.1909 | 1.0285 | 1.1700 | 1.0034 |
+| supply falling over 10 ns, 1 mA held | 1.2634 | 1.3663 | 1.1611 | 1.3923 | 1.1328 |
+| supply falling over 1 ns, 1 mA held | 1.2652 | 1.3693 | 1.1620 | 1.3955 | 1.1333 |
+| 0.5 mA, supply swept in DC | 0.8916 | 0.9572 | 0.8371 | 0.9373 | 0.8210 |
+| 1 mA, supply swept in DC | 1.0782 | 1.1686 | 1.0134 | 1.1256 | 0.9819 |
 | 0.5 mA, no supply (DC) | 0.6127 | 0.6405 | 0.5704 | 0.6761 | 0.5704 |
 | 1 mA, no supply (DC) | 0.6879 | 0.7209 | 0.6437 | 0.7490 | 0.6438 |
 
-The highest figure is the supply falling over 1 ns with 1 mA held at slow_cold, 1.394 V, 106 mV under the row. In the sequences where the supply rises, the highest gate is the settled bias level or a shallow rise during the ramp, and none overshoots. The highest gate is always the replica's (ibias), because the cells' gates follow it through Rfeed and the gate line.
+The highest figure is the supply falling over 1 ns with 1 mA held at slow_cold, 1.396 V, 104 mV under the row. In the sequences where the supply rises, the highest gate is the settled bias level or a shallow rise during the ramp, and none overshoots. The highest gate is always the replica's (ibias), because the cells' gates follow it through Rfeed and the gate line.
 
 Settled cell currents in mA, cell 1 after the first sequence of each bias current, and the worst cell of any sequence against its nominal. The four cells and the sequences of one bias current agree within 0.7 uA at 0.5 mA and within 2 uA at 1 mA.
 
@@ -57,9 +57,9 @@ Settled cell currents in mA, cell 1 after the first sequence of each bias curren
 |---|---|---|---|---|
 | tt | 5.0355 | +0.71% | 9.9940 | -0.07% |
 | slow_hot | 5.0204 | +0.42% | 9.8707 | -1.31% |
-| fast_cold | 5.0755 | +1.51% | 10.0210 | +0.21% |
+| fast_cold | 5.0755 | +1.51% | 10.0211 | +0.21% |
 | slow_cold | 5.0156 | +0.32% | 9.9169 | -0.84% |
-| fast_cold_rc_high | 5.0646 | +1.30% | 9.9038 | -0.97% |
+| fast_cold_rc_high | 5.0646 | +1.30% | 9.9038 | -0.96% |
 
 vg2 settles within 0.3 uV of its operating point after every sequence at every corner (1.198, 1.0795, 1.308, 1.080 and 1.306 V). The startup_vg2 row allows 5 mV either way. On the schematic, moving vg2 by 5 mV moves every M1's VDS by 4.4 mV at tt and 4.9 mV at slow_hot, a twentieth of the 0.1 V headroom budget, and the cell current by under 0.01%, while a vg2 left held down or clamped after start-up would sit far outside it.
 
@@ -67,15 +67,15 @@ Bias current that does not reach the replica, in uA, from the settled replica cu
 
 | Corner | 0.5 mA | 1 mA |
 |---|---|---|
-| tt | 0.7794 | 4.4373 |
-| slow_hot | 0.7996 | 7.5324 |
-| fast_cold | 0.9589 | 4.8679 |
-| slow_cold | 0.4286 | 3.1267 |
-| fast_cold_rc_high | 1.4859 | 16.0849 |
+| tt | 0.7793 | 4.4368 |
+| slow_hot | 0.7996 | 7.5346 |
+| fast_cold | 0.9588 | 4.8673 |
+| slow_cold | 0.4286 | 3.1306 |
+| fast_cold_rc_high | 1.4858 | 16.0824 |
 
 At 0.5 mA this is at most 0.30% of the bias, and it lowers every cell by the same share.
 
-The amplifier's rows on the extracted core with the 40 um pair drawn, from `signoff sim signoff/pearl_ladder.toml sp --corner tt,slow_hot` and `signoff sim signoff/pearl_ladder.toml power --corner tt,fast_cold`. Every row is met except M1's headroom at slow_hot, which stands on the pending list for the extracted core.
+The amplifier's rows on the extracted core with the 40 um pair drawn, before the damped vg2 bypasses and the clamp's supply feed, from `signoff sim signoff/pearl_ladder.toml sp --corner tt,slow_hot` and `signoff sim signoff/pearl_ladder.toml power --corner tt,fast_cold`. Every row is met except M1's headroom at slow_hot, which stands on the pending list for the extracted core.
 
 | Row | tt | slow_hot | fast_cold |
 |---|---|---|---|
