@@ -54,8 +54,8 @@ M5_SPACE = 0.6      # Metal5 beside a wide plate, past its wide-metal space
 PLANE_BRIDGE_PITCH = 40.0   # slit along the plane, bridged this often
 PLANE_BRIDGE = 6.0
 SNUBBER_OFFSET = 3.5    # from the middle of M2's gate bus to the snubber rsil's right edge
-VDD_TRACK = 2.0     # width of the vdd join along the strip
-VDD_RISER = 1.0     # width of its risers from the two vdd pins
+VDD_TRACK = 2.0     # width of the clamp's supply track along the strip
+VDD_RISER = 1.0     # width of its risers at the cascode bias and at the clamp
 FEED_RISE = 12.0    # the clamp feed's lower contact above the cascode bias's vdd pad
 
 
@@ -738,7 +738,7 @@ class Strip:
         self.instances = {e.name.lower(): e for e in core}
         self.record = Record()
         self.crossings, self.open_band, self.pins, self.cells = [], [], [], {}
-        self.vdd_pins = []
+        self.supply_ends = []
         self.a1 = snap(BAND + 1.4 + GATE_BUS)
         self.cap_bottom = snap(BAND + 0.21 + 0.6 + 0.2)
         caps = [self.mirror_plan.cap] + self.cascode_plan.bypasses
@@ -1040,8 +1040,8 @@ class Strip:
         bypass_element = self.cascode_plan.bypasses[number - 1]
         bypass = self.cmim(bypass_element, cursor + 0.9)
         mim, plate = bypass.box("MIM", 0), bypass.box("M5", 0)
-        damper = self.resistor(self.cascode_plan.dampers[number - 1])
-        width = self.cascode_plan.dampers[number - 1].um("w")
+        damper_element = self.cascode_plan.dampers[number - 1]
+        damper, width = self.resistor(damper_element), damper_element.um("w")
         # keep the stack under the lower contact clear of the bottom plate's Metal5
         stack_y = snap(plate[3] + M5_SPACE)
         resistor = c.place(damper, snap((mim[0] + mim[2] - width) / 2), stack_y + STACK - 0.05)
@@ -1251,7 +1251,7 @@ class Strip:
         c.rect("M3", centre - 1.0, 0, centre + 1.0, vdd[3])
         self.crossings.append((centre - 1.0, centre + 1.0))
         c.label("vdd", "M3", centre, 0.5)
-        self.vdd_pins.append(("cascode bias", (centre - 1.0, centre + 1.0), centre, vdd[3]))
+        self.supply_ends.append(("cascode bias", (centre - 1.0, centre + 1.0), centre, vdd[3]))
         upper = self.contact_vias(pullup.box("M1", 1))
         c.rect("M2", upper[0], upper[1], upper[2], self.vg2_y)
         self.pin_vss((x0 + right) / 2, BAND / 2)
@@ -1355,7 +1355,6 @@ class Strip:
         its walls beside the follower, the pull-up meander over the pair, the speed-up MIM over the comparator
         and the reference meander last."""
         c, plan, kit = self.c, self.clamp_plan, self.kit
-        vdd = self.instances["xclamp"].nodes[2]
         line_end, line_low, line_high = self.ibias_line
 
         # Place the stacked pair, the lower device beside the wall that takes its source
@@ -1453,12 +1452,8 @@ class Strip:
         c.stack("M3", "M4", vdd_pad[0], hop[1], vdd_pad[2], hop[3])
         c.rect("M3", vdd_pad[0], vdd_pad[1], vdd_pad[2], hop[3])
 
-        # A supply that is a core port gets a pin on the gate edge; a fed one comes only from the join
+        # The supply comes only from the join, so it has no pin on the gate edge
         pin = (vdd_pad[0] + vdd_pad[2]) / 2
-        if vdd in self.core_ports:
-            c.rect("M3", pin - 1.0, 0, pin + 1.0, vdd_pad[3])
-            self.crossings.append((pin - 1.0, pin + 1.0))
-            c.label(vdd, "M3", pin, 0.5)
 
         # Lay the speed-up MIM over the comparator, its top plate down to the ibias line
         line_middle = (line_low + line_high) / 2
@@ -1478,9 +1473,9 @@ class Strip:
         if len(contacts) != 2 or max(box[3] for box in contacts) > 0:
             raise LayoutError(f"{plan.reference.name}: a meander needs an odd b to end both contacts at its foot")
         reference_x = snap(max(vdd_pad[2] + 1.5, plate[2] + 0.5))
-        # Lift vdd to its join beside the reference meander, as far from XCup's plate as the gap allows. The plate
+        # Lift the supply to its track beside the reference meander, as far from XCup's plate as the gap allows. The plate
         # is the clamp gate, which hangs on 1.1 Mohm, so a falling supply pulls it down through any coupling.
-        self.vdd_pins.append(("bias clamp", (pin - 1.0, pin + 1.0), reference_x - 0.3 - VDD_RISER / 2, hop[3]))
+        self.supply_ends.append(("bias clamp", (pin - 1.0, pin + 1.0), reference_x - 0.3 - VDD_RISER / 2, hop[3]))
         reference = c.place(cell, reference_x, BAND + 0.6 + 0.43)
         near = self.contact_vias(reference.moved(contacts[0]))
         far = reference.moved(contacts[1])
@@ -1497,14 +1492,14 @@ class Strip:
         return snap(right + 1.0)
 
     def vdd_join(self):
-        """The clamp's supply: Metal4 risers from the cascode bias's vdd pin and from the clamp to a Metal3 track
-        under the gain cells' local bypasses, fed through the schematic's resistor where it has one."""
+        """The clamp's supply: a Metal4 riser from the cascode bias's vdd pin through the feed resistor, and one from
+        the clamp, to a Metal3 track under the gain cells' local bypasses."""
         c, record = self.c, self.record
-        if len(self.vdd_pins) != 2:
-            raise LayoutError(f"the vdd join expects the cascode bias's and the clamp's pins, found {len(self.vdd_pins)}")
+        if len(self.supply_ends) != 2:
+            raise LayoutError(f"the clamp's supply expects the cascode bias's pin and the clamp, found {len(self.supply_ends)}")
         clamp_vdd = self.instances["xclamp"].nodes[2]
         feeds = [e for e in self.instances.values() if e.model == "rppd" and set(e.nodes[:2]) == {"vdd", clamp_vdd}]
-        if clamp_vdd != "vdd" and len(feeds) != 1:
+        if clamp_vdd == "vdd" or len(feeds) != 1:
             raise LayoutError(f"the clamp's supply {clamp_vdd} has {len(feeds)} feed resistors from vdd, expected 1")
 
         # Keep the track under the bypasses' bottom plates, which shield it from the drain taps, and below
@@ -1515,7 +1510,7 @@ class Strip:
 
         # Check the risers against what is drawn
         ends = []
-        for name, pin, centre, pin_top in self.vdd_pins:
+        for name, pin, centre, pin_top in self.supply_ends:
             x0, x1 = snap(centre - VDD_RISER / 2), snap(centre + VDD_RISER / 2)
             pad = (x0, snap(pin_top + 0.4), x1, snap(pin_top + 2.4))
             self.clear_of("M4", (x0, pad[1], x1, top), f"the vdd riser at the {name}")
@@ -1529,7 +1524,7 @@ class Strip:
             record.wire(f"vdd join, Metal3 up from the {name}'s pin", "M3", column[2] - column[0], load)
             record.wire_cut(f"vdd join, Via3 on the {name}'s pin", "V3", lower, load)
             riser_bottom = pad[1]
-            if number == 0 and clamp_vdd != "vdd":
+            if number == 0:
                 x0, x1, riser_bottom = self.feed_resistor(feeds[0], x0, x1, pad, top)
                 ends[0][2:4] = x0, x1
             self.clear_of("M3", (x0, bottom, x1, top), f"the vdd track's end at the {name}")
@@ -1704,7 +1699,7 @@ class Strip:
 
         # Clamp supply from the cascode bias's vdd pin
         self.vdd_join()
-        progress(f"clamp supply from the {self.vdd_pins[0][0]}'s vdd pin to the {self.vdd_pins[-1][0]} on Metal3 at y = {self.vdd_track[1]:.2f} um")
+        progress(f"clamp supply from the {self.supply_ends[0][0]}'s vdd pin to the {self.supply_ends[-1][0]} on Metal3 at y = {self.vdd_track[1]:.2f} um")
 
         # vss band along the gate edge and the plane over it, which return every cell's current
         closed = self.band(0, right)

@@ -8,12 +8,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ladder.errors import MeasurementError  # noqa: E402
-from ladder.ground import port_name, read_ground  # noqa: E402
+from ladder.ground import GROUNDS, port_name, read_ground  # noqa: E402
 from ladder.plan import read_subcircuit, spice_number  # noqa: E402
 
 SCRIPT = "scripts/split_ground.py"
 GROUND = "vss"
-ENDS = ("vss_in", "vss_out")
+ENDS = tuple(GROUNDS.values())
 
 # Magic names a net with no label after its lower-left corner, in um with _ for the point
 UNNAMED = re.compile(r"net_(\d+)_(\d+)_(\d+)_(\d+)$")
