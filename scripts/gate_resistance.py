@@ -20,21 +20,39 @@ def progress(text):
 
 
 def add_gate_resistors(lines):
-    out = []
-    added = 0
+    """A resistor in front of every gain-cell gate, with the device's restored fringe behind it."""
+    gates = {}
     for line in lines:
         words = line.split()
-        match = re.fullmatch(r"(x[1-4])\.(xm[12])", words[0]) if words else None
-        if match:
-            cell, device = match.groups()
-            inner = f"{cell}.{device}_gate"
-            out.append(f"Rgate_{cell}_{device} {words[2]} {inner} {GATE_OHM[device]}")
-            words[2] = inner
+        if words and re.fullmatch(r"x[1-4]\.xm[12]", words[0]):
+            gates[words[0]] = words[2]
+    if len(gates) != 8:
+        raise SystemExit(f"gate_resistance: found {len(gates)} gain-cell transistors in {MERGED}, expected 8")
+
+    # merge_fingers.py puts the fringe that the merged card loses on the gate net, but on silicon it lies
+    # along each finger, behind the gate resistance
+    out = []
+    moved = {name: 0 for name in gates}
+    for line in lines:
+        words = line.split()
+        fringe = re.fullmatch(r"C(x[1-4]\.xm[12])\.fg[sd]", words[0]) if words else None
+        if words and words[0] in gates:
+            name = words[0]
+            cell, device = name.split(".")
+            out.append(f"Rgate_{cell}_{device} {gates[name]} {name}_gate {GATE_OHM[device]}")
+            words[2] = f"{name}_gate"
             line = " ".join(words)
-            added += 1
+        elif fringe and fringe[1] in gates:
+            name = fringe[1]
+            if words[1] != gates[name]:
+                raise SystemExit(f"gate_resistance: {words[0]} is not on {name}'s gate net {gates[name]}")
+            words[1] = f"{name}_gate"
+            line = " ".join(words)
+            moved[name] += 1
         out.append(line)
-    if added != 8:
-        raise SystemExit(f"gate_resistance: found {added} gain-cell transistors in {MERGED}, expected 8")
+    short = sorted(name for name, count in moved.items() if count != 2)
+    if short:
+        raise SystemExit(f"gate_resistance: {short} do not each have a gate-source and a gate-drain fringe capacitor")
     return out
 
 
@@ -49,7 +67,8 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     netlist = FOLDER / "da_core.spice"
     netlist.write_text("\n".join(add_gate_resistors(MERGED.read_text().splitlines())) + "\n")
-    progress(f"wrote {netlist.relative_to(ROOT)}, {GATE_OHM['xm1']} ohm at each M1 and {GATE_OHM['xm2']} ohm at each M2")
+    progress(f"wrote {netlist.relative_to(ROOT)}, {GATE_OHM['xm1']} ohm at each M1 and {GATE_OHM['xm2']} ohm at each M2,"
+             " each with its device's fringe capacitors behind it")
 
     # configuration that names it as the core's netlist
     text = CONFIG.read_text()

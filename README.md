@@ -95,7 +95,7 @@ S21 at 1, 6 and 12 GHz from the sp bench of the same run:
 
 ![S-parameters at tt](doc/sparams_tt.png)
 
-Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. M1's headroom at the slow corners, under its 0.1 V budget, is open, and so is a check of the ground network's inductance against a field solver, which the kit's tools do not give. The crossings of the locked corners are recorded in `doc/crossings.md` (extracted core), and `make gate-resistance` shows the drawn gate resistance costing 0.04 dB at 12 GHz at slow_hot (`doc/notes/gate-resistance.md`).
+Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. M1's headroom at the slow corners, under its 0.1 V budget, is open, and so is a check of the ground network's inductance against a field solver, which the kit's tools do not give. The crossings of the locked corners are recorded in `doc/crossings.md` (extracted core), and `make gate-resistance` shows the drawn gate resistance costing 0.13 dB at 12 GHz at slow_hot (`doc/notes/gate-resistance.md`).
 
 ## Running it
 

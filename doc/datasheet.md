@@ -258,7 +258,7 @@ print(db(s[:, 1, 0]))
 
 ## Limits of the views
 
-The inductor model has no self-resonance, and its Q falls above 10 GHz. The stability benches therefore also run every inductor with skin-effect loss, and the worse result is judged. The extraction holds capacitance only. The drawn ground's resistance and inductance come from the geometry by `scripts/ground_network.py`, not from an extraction, and the signal wires inside the core carry no inductance in any bench. The gate resistance of the drawn fingers was worked out by hand and costs 0.04 dB at 12 GHz at slow_hot (`make gate-resistance`). The model is fitted from 0.5 to 20 GHz and holds S-parameters only. It has no noise, no compression and no coupling between cells through vg2 or the substrate, and it is not used for K above 20 GHz.
+The inductor model has no self-resonance, and its Q falls above 10 GHz. The stability benches therefore also run every inductor with skin-effect loss, and the worse result is judged. The extraction holds capacitance only. The drawn ground's resistance and inductance come from the geometry by `scripts/ground_network.py`, not from an extraction, and the signal wires inside the core carry no inductance in any bench. The gate resistance of the drawn fingers was worked out by hand and costs 0.13 dB at 12 GHz at slow_hot (`make gate-resistance`). The model is fitted from 0.5 to 20 GHz and holds S-parameters only. It has no noise, no compression and no coupling between cells through vg2 or the substrate, and it is not used for K above 20 GHz.
 
 These items are still open, as `signoff/pending` lists them:
 

@@ -6,7 +6,11 @@ The gate resistance of the drawn devices is worked out from the layout in `doc/d
 
 | Run | S21 1 GHz | S21 6 GHz | S21 12 GHz | K | S11 |
 |---|---|---|---|---|---|
-| extracted core, sign-off netlist (`make signoff`) | 7.15 dB | 7.05 dB | 5.91 dB | 2.95 | -13.7 dB |
-| extracted core with the drawn gate resistance (`make gate-resistance`) | 7.15 dB | 7.04 dB | 5.87 dB | 3.09 | -13.7 dB |
+| extracted core, sign-off netlist (`signoff sim signoff/pearl_ladder.toml sp --corner slow_hot --samples 0`) | 7.15 dB | 7.05 dB | 5.90 dB | 2.96 | -13.7 dB |
+| extracted core with the drawn gate resistance (`make gate-resistance`) | 7.15 dB | 7.02 dB | 5.77 dB | 3.30 | -13.7 dB |
 
-Both rows come from the extracted core that holds the port blocks, the snubber and the drawn ground's metal (the sp bench grounds vss ideally), with the line models attached. The gate resistance costs 0.04 dB at 12 GHz, and every binding row of the sp bench still holds at slow_hot with it. The first core, without the port blocks, read 5.77 and 5.72 dB. The 8 resistors are not in the netlist that CI signs off, because signoff checks that netlist against the schematic.
+Both rows come from the extracted core that holds the port blocks, the snubber and the drawn ground's metal (the sp bench grounds vss ideally), with the line models attached. The gate resistance costs 0.13 dB at 12 GHz (5.905 against 5.770 dB), and every binding row of the sp bench still holds at slow_hot with it. Each resistor drives its device's whole gate capacitance: `scripts/merge_fingers.py` restores the fringe that the merged card loses as gate-source and gate-drain capacitors, and the script moves them onto the device's inner gate node, behind the resistor, since on silicon the fringe lies along each finger. The 8 resistors are not in the netlist that CI signs off, because signoff checks that netlist against the schematic.
+
+## The fringe in front of the resistor
+
+The first version of the run inserted each resistor between the gate net and the merged transistor's gate pin but left the restored fringe capacitors (15.8 fF a side at M1, 31.6 fF a side at M2) on the gate net, so each resistor drove the merged card's gate capacitance but not the 31.6 fF of fringe at each M1 and 63.2 fF at each M2. That run read 5.87 dB at 12 GHz, a loss of 0.04 dB, which understated its cost by about a factor of three. Nothing checked that the resistor carried the whole gate capacitance of its device. `tests/test_gate_resistance.py` now requires every fringe capacitor of each gain-cell transistor on that transistor's inner gate node, and the script fails when a device lacks either of them. Run with the fix, `make gate-resistance` reads 5.770 dB.
