@@ -15,7 +15,7 @@ pearl-ladder is a 1 to 12 GHz distributed amplifier on IHP SG13G2, the broadband
 ```
 Cbp is each port block's bottom plate to the substrate, on the line side.
 
-Drain current enters through a 30 nH choke at the reverse end of the drain line, so no DC flows in either termination. The cell current is set by a cascoded replica of one cell at 1/10 width, with its own degeneration, fed with 0.5 mA from the testbench. A clamp on the bias input holds every M1 gate near its normal level while the supply is absent or too low for the replica's cascode, and lets go once vg2 can carry the replica. The core (the four cells, both bias blocks, the clamp, both terminations, both port blocks and the terminated ends' arm capacitors) is drawn by `layout/da_core.py` and extracted, and the lines' inductors stay outside it as models. Its ground is drawn too: a band of Metal1 to TopMetal1 under a stitched TopMetal2 plane, which the benches marked _ground model as an R-L network from the layout's own record (`doc/notes/drawn-ground.md`). vdd has one pin, on the gate edge at the cascode bias. The clamp at the far end takes its supply from that pin through 1.1 kohm of rppd and a Metal3 track under the gain cells' local bypasses, so the track's capacitance to vss does not hang on vdd (`doc/notes/vdd-join.md`). The eleven vss pins on the plane are left for the level above to join. They fall into an input end (cells 1 and 2 and everything left of them) and an output end, and the amplifier stays stable with each end's pins joined to ground through 25 pH apart, with all of them through 100 pH common, and with each port returning to its own end's pins (`doc/notes/ground-integration.md`).
+Drain current enters through a 30 nH choke at the reverse end of the drain line, so no DC flows in either termination. The cell current is set by a cascoded replica of one cell at 1/10 width, with its own degeneration, fed with 0.5 mA from the testbench. A clamp on the bias input holds every M1 gate near its normal level while the supply is absent or too low for the replica's cascode, and lets go once vg2 can carry the replica. The core (the four cells, both bias blocks, the clamp, both terminations, both port blocks and the terminated ends' arm capacitors) is drawn by `layout/da_core.py` and extracted, and the lines' inductors stay outside it as models. Its ground is drawn too: a band of Metal1 to TopMetal1 under a stitched TopMetal2 plane, which the benches marked _ground model as an R-L network from the layout's own record (`doc/notes/drawn-ground.md`). vdd has one pin, on the gate edge at the cascode bias. The clamp at the far end takes its supply from that pin through 1.1 kohm of rppd and a Metal3 track under the gain cells' local bypasses, so the track's capacitance to vss does not hang on vdd (`doc/notes/vdd-join.md`). The eleven vss pins on the plane are left for the level above to join. They fall into an input end (cells 1 and 2 and everything left of them) and an output end, and the amplifier stays stable with each end's pins joined to ground through 25 pH apart, with all of them through 100 pH common (with an ideal bias current source), and with each port returning to its own end's pins (`doc/notes/ground-integration.md`).
 
 ## Results
 

@@ -24,7 +24,7 @@ The drawn core (`da_core`) holds the four cells, the cascode-gate bias, the curr
 |---|---|---|---|
 | rfin | input | blocked by 10 pF | RF input, 50 ohm |
 | rfout | output | blocked by 10 pF | RF output, 50 ohm |
-| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a source at vdd, sets 5 mA in each cell; clamped to 0.57 to 0.75 V while vdd is absent |
+| ibias | input | about 0.8 V at tt | bias current, 0.5 mA from a current source at vdd (ideal in every bench), sets 5 mA in each cell; clamped to 0.57 to 0.75 V while vdd is absent |
 | vdd | supply | 1.08 to 1.32 V | feeds the cells through the 30 nH choke, the cascode-gate bias and, through 1.1 kohm inside the core, the clamp's comparator. The core has one vdd pin, at the cascode bias. |
 | vss | ground | 0 V | substrate and every return. The core's eleven vss pins lie on the plane, which the port blocks cut into three pieces that only the band's lower metals join inside the core. Five pins belong to the input end (left of the middle between cells 2 and 3) and six to the output end. Join them as Integration below allows. |
 
@@ -57,7 +57,7 @@ The amplifier holds K above 1 with abs(delta) below 1 from 0.1 to 40 GHz, and th
 | all pins to ground through 100 pH common | `benches/sp_ends.sp`, lsplit 0, lcommon 100p |
 | each port returning to its own end's pins, the two ends meeting outside the core through 1 nH | `benches/sp_own.sp` |
 
-`doc/ground_sweep.md` gives K over 0 to 100 pH apart and 0 to 200 pH common at every corner, from `make ground-sweep`. Every row holds at every corner up to 100 pH common with up to 50 pH apart, and K falls below 1 at 150 pH common whatever the split, so keep the common inductance under 100 pH. The two ends must meet at one ground at DC, because the plane between them is not meant to carry current of the level above. The benches take vdd as bypassed to the same ground as the ports.
+`doc/ground_sweep.md` gives K over 0 to 100 pH apart and 0 to 200 pH common at every corner, from `make ground-sweep`. With ibias fed from an ideal current source, as in these benches, every row holds at every corner up to 100 pH common with up to 50 pH apart, and K falls below 1 at 150 pH common whatever the split, so keep the common inductance under 100 pH. The two ends must meet at one ground at DC, because the plane between them is not meant to carry current of the level above. The benches take vdd as bypassed to the same ground as the ports. Capacitance from ibias to vdd or to the chip's ground returns outside the common inductance and can take K below 1 in the common join, so simulate your own bias source in that join.
 
 ## Results on the extracted core
 

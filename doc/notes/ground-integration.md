@@ -50,4 +50,4 @@ The third join came from the review of these changes: when each port returns to 
 
 ## Limits
 
-The vdd source and the bias source sit on the bench's ground, as a supply bypassed to the ports' ground would. The signal wires inside the core and the vdd track carry no inductance, because the extraction holds capacitance only.
+The vdd source and the bias source sit on the bench's ground, as a supply bypassed to the ports' ground would. The bias source is ideal in every bench. A real source's capacitance from ibias to vdd or to the chip's ground returns outside the common inductance, the path that the vdd track's 0.1 pF took above. A review run on copies of `sp_ends` at fast_cold_rc_high with 100 pH common read a least K of 1.26 with 50 fF from ibias to vdd and 0.71 with 0.1 pF; those runs were not repeated here. The datasheet therefore states the common join's figures for an ideal bias source and asks for the user's own source to be simulated in that join. The signal wires inside the core and the vdd track carry no inductance, because the extraction holds capacitance only.
