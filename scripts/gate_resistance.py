@@ -35,14 +35,13 @@ def add_gate_resistors(lines):
     moved = {name: 0 for name in gates}
     for line in lines:
         words = line.split()
-        fringe = re.fullmatch(r"C(x[1-4]\.xm[12])\.fg[sd]", words[0]) if words else None
         if words and words[0] in gates:
             name = words[0]
             cell, device = name.split(".")
             out.append(f"Rgate_{cell}_{device} {gates[name]} {name}_gate {GATE_OHM[device]}")
             words[2] = f"{name}_gate"
             line = " ".join(words)
-        elif fringe and fringe[1] in gates:
+        elif words and (fringe := re.fullmatch(r"C(.+)\.fg[sd]", words[0])) and fringe[1] in gates:
             name = fringe[1]
             if words[1] != gates[name]:
                 raise SystemExit(f"gate_resistance: {words[0]} is not on {name}'s gate net {gates[name]}")
