@@ -96,7 +96,7 @@ venv:
 	  cp requirements.txt $(VENV)/requirements.txt; \
 	fi
 
-test: venv
+test: venv layout
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # gm/ID and fT tables at every corner

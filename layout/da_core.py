@@ -39,6 +39,7 @@ DUMMY_GAP = 0.21
 # Strip floorplan, in um
 BAND = 4.0          # vss band along the gate edge
 WALL = 1.2          # substrate-tie wall beside each device column
+BAND_TIE = 1.0      # substrate tie under the middle of the vss band, along each device column (LU.b)
 GATE_BUS = 1.6      # gate bus depth below or above a row
 LOWER_BUS = 1.0     # M1's gate bus depth away from its tap, less wiring on g
 UPPER_BUS = 0.51    # M2's gate bus depth, just enclosing its contacts
@@ -48,6 +49,8 @@ CROSSING = 2.0      # width of a g tap where it crosses the vss band
 DRAIN_RUN = 2.0     # TopMetal2 from the drain collector to the edge, at its least width
 STACK = 2.2         # side of a via stack from a plate to the wiring
 CAP_GAP = 1.9       # between MIM edges, for the top plates' TopMetal1 space
+ARM_GAP = 1.5       # from an arm capacitor's bottom plate to the next block
+M1_WIDE_SPACE = 0.22    # Metal1 space beside a line wider than 0.3 um on a run over 1.0 um (M1.e)
 TM1_SPACE = 1.64    # TopMetal1 space (TM1.b)
 TM2_WIDE_SPACE = 5.0    # TopMetal2 space beside wide metal on a long run (TM2.bR)
 M5_SPACE = 0.6      # Metal5 beside a wide plate, past its wide-metal space
@@ -551,7 +554,7 @@ def ptap(canvas, kit, x0, y0, x1, y1):
 
 
 class Column:
-    """M1 below M2 with their straps, dummies and substrate-tie walls.
+    """M1 below M2 with their straps, dummies, substrate-tie walls and a substrate tie under the vss band.
 
     The lower row's gate bus faces the gate edge and its sources reach an over-active strap.
     Its drains and the upper row's sources meet on the x bus between the rows. The upper row's
@@ -588,17 +591,19 @@ class Column:
         self.d_centre = snap(x + self.upper.length / 2)
         self.gate2_y = None
         if gate_exit:
-            self.upper.draw_gate_exit(self.wall_right - 0.2)
+            self.upper.draw_gate_exit(self.wall_right - M1_WIDE_SPACE)
             u = self.upper.gate_strap
             self.gate2_y = (u[1], u[3])
         self.top = snap(self.upper.top + GATE_BUS + 0.3)
         self.lower.draw_dummies(x0 + WALL, self.wall_right)
         self.upper.draw_dummies(x0 + WALL, self.wall_right, tie="away")
 
-        # Substrate ties
+        # Substrate ties: a wall each side, and a tie under the vss band along the column, which keeps the
+        # middle of a row longer than 40 um within 20 um of a tie (LU.b)
         tie_bottom = self.lower.gate_m1[1]
         for wall in (x0, self.wall_right):
             ptap(c, kit, wall + 0.1, tie_bottom, wall + WALL - 0.1, self.top - 0.2)
+        ptap(c, kit, x0 + 0.1, BAND / 2 - BAND_TIE / 2, self.right - 0.1, BAND / 2 + BAND_TIE / 2)
 
         # x bus
         c.rect("M2", x, self.lower.out_bus[1], x + longest, self.lower.out_bus[3])
@@ -804,7 +809,7 @@ class Strip:
 
     def stitch_plate(self, placed, side, avoid=()):
         """Bottom plate (Metal5, vss) up to the TopMetal2 plane over its top or bottom edge, clear of avoid;
-    the stitch's box and its cut counts."""
+    the box from the stitch's first TopMetal1 piece to its last, and its cut counts."""
         c = self.c
         m5, mim, plate = placed.box("M5", 0), placed.box("MIM", 0), placed.box("TM1", 0)
         if side == "top":
@@ -813,16 +818,16 @@ class Strip:
         else:
             y0 = snap(min(mim[1] - 0.6, plate[1] - TM1_SPACE) - 0.05 - STACK)
             c.rect("M5", m5[0], y0 - 0.1, m5[2], m5[1] + 0.1)
-        cuts = {"TV1": 0, "TV2": 0}
+        cuts, drawn = {"TV1": 0, "TV2": 0}, []
         for x0, x1 in spans_between(m5[0] + 0.3, m5[2] - 0.3, avoid):
             if x1 - x0 < 2.0:
                 continue
-            c.rect("TM1", x0, y0, x1, y0 + STACK)
+            drawn.append(c.rect("TM1", x0, y0, x1, y0 + STACK))
             for cut in cuts:
                 cuts[cut] += c.vias(cut, x0, y0, x1, y0 + STACK)
         if not all(cuts.values()):
             raise LayoutError(f"no room to stitch the plate at ({m5[0]:.1f}, {y0:.1f}) to the plane")
-        return (m5[0], y0, m5[2], y0 + STACK), cuts
+        return (drawn[0][0], y0, drawn[-1][2], y0 + STACK), cuts
 
     def top_plate_stack(self, placed, x0, y0, low):
         """A via stack from the top plate (TopMetal1) down to metal low, in a box at (x0, y0) beside the plate."""
@@ -1158,7 +1163,8 @@ class Strip:
         return end
 
     def arm_cap(self, x0, end, at_top):
-        """An m-derived arm capacitor; its top plate goes to a Metal3 pin at the line's edge."""
+        """An m-derived arm capacitor; its top plate goes to a Metal3 pin at the line's edge. The next block
+        starts ARM_GAP right of the bottom plate and may draw TopMetal2 from there."""
         c = self.c
         element = self.port_plan.arms[end]
         net = element.nodes[0]
@@ -1171,10 +1177,13 @@ class Strip:
             self.top_plate_stack(cap, x0, stack_y, "M3")
             c.rect("M3", x0, stack_y, x0 + STACK, self.height)
             c.label(net, "M3", x0 + STACK / 2, self.height - 0.5)
-            stitch, _ = self.stitch_plate(cap, "bottom")
+            # The plane keeps TM2_WIDE_SPACE from the next block's TopMetal2, so the stitch ends that far
+            # before the next block, where its TopVia2 still lie inside the plane
             m5 = cap.box("M5", 0)
+            next_block = snap(m5[2] + ARM_GAP)
+            stitch, _ = self.stitch_plate(cap, "bottom", [(next_block - TM2_WIDE_SPACE, next_block)])
             pin = (m5[0] + m5[2]) / 2, self.height - 1.0
-            self.record.ground_return(f"arm.{end}", m5[0], m5[2], [piece(("TM1", "TM2"), (m5[0], stitch[1], m5[2], stitch[3]), "z")], pin=pin)
+            self.record.ground_return(f"arm.{end}", m5[0], m5[2], [piece(("TM1", "TM2"), stitch, "z")], pin=pin)
             self.pin_vss(*pin, on_band=False)
         else:
             cap = self.cmim(element, cap_x)
@@ -1186,7 +1195,7 @@ class Strip:
             m5 = cap.box("M5", 0)
             self.record.ground_return(f"arm.{end}", m5[0], m5[2])
             self.pin_vss((m5[0] + m5[2]) / 2, BAND / 2)
-        return snap(cap.box("M5", 0)[2] + 1.5)
+        return snap(cap.box("M5", 0)[2] + ARM_GAP)
 
     def small_column(self, x0, rows):
         """Walls and substrate ties around one row of devices."""

@@ -39,7 +39,7 @@ The datasheet, `doc/datasheet.md`, gives the ports, the operating conditions, ev
 | Model S21 against transistors at 1, 6 and 12 GHz | within 1 dB | 0.04 dB | slow_cold | model, fitted to the extracted core |
 | Model yield of S21 at 12 GHz, 2000 samples (stretch) | at least 99% | 100% | slow_hot | model, fitted to the extracted core |
 
-`signoff run signoff/da_core.toml` checks the drawn core alone: zero DRC errors, an LVS match, a LEF that is true of the layout and the supply power at typical with the core extracted. Its figures and the core's wiring and gate resistance are in `doc/da_core_layout.md`.
+`signoff run signoff/da_core.toml` checks the drawn core alone: zero DRC errors, an LVS match, a LEF that is true of the layout and the supply power at typical with the core extracted. Its figures and the core's wiring and gate resistance are in `doc/da_core_layout.md`. Three of the kit's layout rules that its DRC does not flag are checked on the drawn core by `make test` (see Known issues).
 
 The project's own rows, from the same run of `signoff/pearl_ladder.toml`:
 
@@ -96,6 +96,18 @@ S21 at 1, 6 and 12 GHz from the sp bench of the same run:
 ![S-parameters at tt](doc/sparams_tt.png)
 
 Everything that is not met or not built yet is listed in `signoff/pending`, which CI prints. M1's headroom at the slow corners, under its 0.1 V budget, is open, and so is a check of the ground network's inductance against a field solver, which the kit's tools do not give. The crossings of the locked corners are recorded in `doc/crossings.md` (extracted core), and `make gate-resistance` shows the drawn gate resistance costing 0.13 dB at 12 GHz at slow_hot (`doc/notes/gate-resistance.md`).
+
+## Known issues
+
+signoff's DRC of da_core runs the kit's KLayout decks, and they report no violation of three of the kit's rules on a core that breaks them. `tests/test_layout_rules.py` checks these three on `build/layout/da_core.gds`, which `make test` draws first:
+
+| Name | Rule | Drawn core |
+|---|---|---|
+| da_core:drc:da_core/M1.e | Metal1 keeps 0.22 um from a line wider than 0.3 um where they run side by side for more than 1.0 um | met, no place closer |
+| da_core:drc:da_core/TV2.d | every TopVia2 lies inside TopMetal2, 0.5 um in from its edge | met by all 1279 TopVia2 |
+| da_core:drc:da_core/LU.b | every part of N+ Activ outside NWell lies within 20 um of a substrate tie | met, no part farther |
+
+A rule among them that the core misses is listed here by its name, with its figure, and is not put in `signoff/pending`. None is missed now.
 
 ## Running it
 

@@ -13,7 +13,7 @@ make layout-png    # doc/da_core_layout.png, in the project's Python
 
 The core is one strip, 1708.4 x 62.1 um. From left to right it holds the drain line's end arm and termination, the input port block, the cascode bias, the four gain cells at a pitch of 129.71 um, the output port block, the current mirror with its ibias bypass and Rfeed, the bias input clamp, and the gate line's end arm and termination. The gate taps of the cells sit along the bottom edge and the drain taps along the top edge, so the lines run along the two long edges. The vss band runs along the gate edge under a TopMetal2 ground plane (see Ground below), and the vg2 line runs on Metal2 along the drain edge.
 
-In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows and substrate-tie walls on both sides. Each finger is contacted on its own poly head, because a poly bus along the row put about 1.5 fF more on each gate. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. The strap's Metal4 stops short of the x bus. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise in via stacks to a Metal5 collector over the row, and the drain tap goes up to TopMetal2 from the middle of that collector, so the drain never crosses a gate bus and has no lower-metal wire outside the row. M2's gate bus is 0.26 um of Metal1 along the row's top edge, and the 22 ohm rsil stands on its middle and feeds it there. The snubber's 4.5 um rsil stands on the same bus to its left, and its 0.3 pF MIM lies just above M2's row over the column's left half. From the 22 ohm rsil's far end the gate2 strap runs right on Metal2 above the cell's walls to Rgx, which runs up to the vg2 line. The 2 pF local bypass spans the column's width above the snubber, its bottom plate on the substrate-tie walls, which are carried up to Metal5, and its top plate stacks straight down onto the gate2 strap at the rsil, so no wire stands between the bypass and M2's gate resistor. M1's source strap adds Metal5 over Metal4 and leaves the column through a gap in its right wall's Metal5. The cell's vg2 bypass from the cascode bias is drawn to the right of Rgx. If a schematic wires the local bypass to the cell's vg2 pin instead, ahead of Rgx, the script draws it in the same place with its top plate stacked up to the vg2 line beside the drain tap, and the gate2 strap ends at Rgx. This keeps such a wiring fault drawable, so that it is simulated on the extracted core instead of stopping the build.
+In each cell M1 lies below M2 in one orientation, with a dummy finger tied to vss at each end of both rows, substrate-tie walls on both sides and a 1 um substrate tie under the middle of the vss band along the column. The walls alone would leave the middle of each 41 um row 22.8 um from the nearer tie, past the 20 um of LU.b. The band's tie is 4.5 um below M1's row. Each finger is contacted on its own poly head, because a poly bus along the row put about 1.5 fF more on each gate. M1's gate bus faces the gate edge. Its sources reach an over-active strap on Metal2 to Metal4 that runs right, over the 60 um degeneration rppd lying along the band, to the source capacitor's stack. The strap's Metal4 stops short of the x bus. M1's drains and M2's sources meet on the x bus between the rows. M2's drains rise in via stacks to a Metal5 collector over the row, and the drain tap goes up to TopMetal2 from the middle of that collector, so the drain never crosses a gate bus and has no lower-metal wire outside the row. M2's gate bus is 0.26 um of Metal1 along the row's top edge, and the 22 ohm rsil stands on its middle and feeds it there. The snubber's 4.5 um rsil stands on the same bus to its left, and its 0.3 pF MIM lies just above M2's row over the column's left half. From the 22 ohm rsil's far end the gate2 strap runs right on Metal2 above the cell's walls to Rgx, which runs up to the vg2 line. The 2 pF local bypass spans the column's width above the snubber, its bottom plate on the substrate-tie walls, which are carried up to Metal5, and its top plate stacks straight down onto the gate2 strap at the rsil, so no wire stands between the bypass and M2's gate resistor. M1's source strap adds Metal5 over Metal4 and leaves the column through a gap in its right wall's Metal5. The cell's vg2 bypass from the cascode bias is drawn to the right of Rgx. If a schematic wires the local bypass to the cell's vg2 pin instead, ahead of Rgx, the script draws it in the same place with its top plate stacked up to the vg2 line beside the drain tap, and the gate2 strap ends at Rgx. This keeps such a wiring fault drawable, so that it is simulated on the extracted core instead of stopping the build.
 
 Each 10 pF port block is drawn as MIM pieces under the area limit, their bottom plates joined on Metal5 and taken to the line's pin (gin at the gate edge, dout at the drain edge), and their top plates joined on TopMetal2 and taken to the port's pin (rfin, rfout). The bottom plate is on the line side, where its capacitance to the substrate takes the place of the line end's m-derived arm (`doc/notes/port-blocks.md`). The band is open above Metal2 under each block. The two arm capacitors of the terminated ends stand at the strip's ends, each with a Metal3 pin for its top plate (gend_arm, dend_arm) and its bottom plate on vss.
 
@@ -27,7 +27,7 @@ Each termination's 20 pF block is drawn as three equal MIM devices of the strip'
 
 ### Ground
 
-The vss band is 4 um of Metal1 to TopMetal1 along the gate edge, stitched through its whole stack. Above Metal2 it is opened at the port blocks and on Metal3 where a gate tap crosses it. A TopMetal2 plane covers the strip over the band's closed spans. It is slit along its length and bridged every 40 um, so that no piece is wider than the slitting rule allows, and it keeps 5 um from every other TopMetal2 shape, such as the drain taps and the port blocks' straps. TopVia1 and TopVia2 stitch it to the band over every block, and over each gain cell it is stitched to the top edge of the local bypass's bottom plate too. Eleven vss pins sit on the plane, at each cell's source return, at each termination and arm, at the bias blocks and at the clamp.
+The vss band is 4 um of Metal1 to TopMetal1 along the gate edge, stitched through its whole stack. Above Metal2 it is opened at the port blocks and on Metal3 where a gate tap crosses it. A TopMetal2 plane covers the strip over the band's closed spans. It is slit along its length and bridged every 40 um, so that no piece is wider than the slitting rule allows, and it keeps 5 um from every other TopMetal2 shape, such as the drain taps and the port blocks' straps. TopVia1 and TopVia2 stitch it to the band over every block, and over each gain cell it is stitched to the top edge of the local bypass's bottom plate too. The drain line's end arm is stitched to it below the capacitor, only over the part that lies 5 um clear of the termination's TopMetal2, so that its one TopVia2 lies inside the plane. Eleven vss pins sit on the plane, at each cell's source return, at each termination and arm, at the bias blocks and at the clamp.
 
 `layout/da_core.py` writes two records beside the GDS. `build/layout/da_core.ground.json` holds the band's metals and cuts, the plane and every return (where each block's vss current enters the band, and through which pieces). `scripts/ground_network.py` turns it into the R-L network that the _ground benches use (`doc/notes/drawn-ground.md`). `build/layout/da_core.wires.json` lists every wire and cut array that carries a cell's or the replica's DC current, with its width or cut count and its share of that current, for the wire_current row.
 
@@ -87,6 +87,8 @@ Every figure in the first table comes from `signoff run signoff/da_core.toml` (r
 | Core | 1708.4 x 62.1 um, 106 042 um2, cell pitch 129.71 um |
 | Planted fault (missing via under the local bypass's stack) | caught by LVS |
 | Planted fault (the core drawn without the clamp's supply feed and track) | caught by LVS, the feed rppd and the clamp's supply net unmatched |
+
+The kit's decks in that DRC do not flag three of its rules on a core that breaks them, so `tests/test_layout_rules.py` checks them on the same GDS in `make test` (README, Known issues): no Metal1 closer than 0.22 um to a line wider than 0.3 um over a run of more than 1.0 um (M1.e), all 1279 TopVia2 inside TopMetal2 by 0.5 um (TV2.d), and no part of N+ Activ farther than 20 um from a substrate tie (LU.b).
 
 The extraction is capacitance only. The wiring capacitance of each cell's nodes, summed over the coupling capacitors of `build/extracted/da_core.spice` from the same run, is the same in all four cells within 0.2 fF:
 
