@@ -1,7 +1,7 @@
 """Three of the kit's layout rules, checked on the drawn core by the project itself
 
-signoff's DRC of da_core, which runs the kit's KLayout deck, passed a core that broke each of these rules
-here, so these checks stand in for it on build/layout/da_core.gds, which `make test` draws first:
+signoff's DRC of da_core runs the kit's KLayout decks, which report no violation of these rules on a core
+that breaks them, so these checks stand in for it on build/layout/da_core.gds, which `make test` draws first:
 
 - M1.e: Metal1 keeps 0.22 um from a line wider than 0.3 um where they run side by side for more than 1.0 um
 - TV2.d: every TopVia2 lies inside TopMetal2, 0.5 um in from its edge
