@@ -24,7 +24,7 @@ The datasheet, `doc/datasheet.md`, gives the ports, the operating conditions, ev
 | Row | Limit | Value | Worst corner | Netlist |
 |---|---|---|---|---|
 | S21 at 6 GHz, typical | 5.5 to 9.5 dB | 8.48 dB | tt | extracted core |
-| Least S21, 1 to 12 GHz | at least 5.5 dB | 5.90 dB | slow_hot | extracted core |
+| Least S21, 1 to 12 GHz | at least 5.5 dB | 5.91 dB | slow_hot | extracted core |
 | Greatest S21, 1 to 12 GHz | at most 9.5 dB | 9.20 dB | fast_cold_rc_high | extracted core |
 | S11, 1 to 12 GHz | at most -7 dB | -12.1 dB | fast_cold | extracted core |
 | S12, 1 to 12 GHz | at most -20 dB | -27.2 dB | slow_hot | extracted core |
@@ -79,7 +79,7 @@ The same rows again with the vss pins joined as a top level may join them (`doc/
 |---|---|---|---|---|---|---|
 | each end through 25 pH apart | 2.98 | 0.92 | 5.80 to 9.08 dB | -27.7 dB | fast_cold_rc_high | extracted core, drawn ground |
 | all pins through 100 pH common | 1.45 | 0.92 | 6.00 to 9.04 dB | -25.7 dB | fast_cold_rc_high | extracted core, drawn ground |
-| each port on its own end's pins, the ends joined through 1 nH | 2.74 | 0.92 | 5.80 to 9.08 dB | -30.4 dB | fast_cold_rc_high | extracted core, drawn ground |
+| each port on its own end's pins, the ends joined through 1 nH | 2.75 | 0.92 | 5.80 to 9.08 dB | -30.4 dB | fast_cold_rc_high | extracted core, drawn ground |
 
 The limits are those of the specification's rows, and every figure holds at every corner.
 
@@ -88,9 +88,9 @@ S21 at 1, 6 and 12 GHz from the sp bench of the same run:
 | Corner | 1 GHz | 6 GHz | 12 GHz |
 |---|---|---|---|
 | tt | 7.91 dB | 8.48 dB | 7.64 dB |
-| slow_hot | 7.15 dB | 7.05 dB | 5.90 dB |
+| slow_hot | 7.15 dB | 7.05 dB | 5.91 dB |
 | fast_cold | 7.80 dB | 9.05 dB | 8.47 dB |
-| slow_cold | 7.99 dB | 8.01 dB | 7.07 dB |
+| slow_cold | 7.99 dB | 8.02 dB | 7.07 dB |
 | fast_cold_rc_high | 9.10 dB | 9.15 dB | 8.19 dB |
 
 ![S-parameters at tt](doc/sparams_tt.png)

@@ -74,12 +74,12 @@ The core was drawn, checked (zero DRC errors and an LVS match in `signoff run si
 
 | Row | Limit | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high | Netlist |
 |---|---|---|---|---|---|---|---|
-| Least S21 from 1 to 12 GHz | at least 5.5 dB | 7.64 | 5.90 | 7.80 | 7.07 | 8.19 | extracted core |
+| Least S21 from 1 to 12 GHz | at least 5.5 dB | 7.64 | 5.91 | 7.80 | 7.07 | 8.19 | extracted core |
 | Greatest S21 from 1 to 12 GHz | at most 9.5 dB | 8.49 | 7.19 | 9.19 | 8.07 | 9.20 | extracted core |
 | Greatest S11 from 1 to 12 GHz | at most -7 dB | -13.12 | -13.66 | -12.10 | -13.64 | -13.58 | extracted core |
 | Greatest S12 from 1 to 12 GHz | at most -20 dB | -27.40 | -27.23 | -27.40 | -28.03 | -27.47 | extracted core |
-| Greatest S22 from 1 to 12 GHz, reported | reported | -15.82 | -16.15 | -13.88 | -16.06 | -16.00 | extracted core |
-| Least Rollett K from 0.1 to 40 GHz (must stay above 1) | at least 1 | 2.41 | 2.96 | 2.21 | 2.39 | 2.13 | extracted core |
+| Greatest S22 from 1 to 12 GHz, reported | reported | -15.82 | -16.16 | -13.88 | -16.07 | -16.01 | extracted core |
+| Least Rollett K from 0.1 to 40 GHz (must stay above 1) | at least 1 | 2.42 | 2.96 | 2.21 | 2.39 | 2.13 | extracted core |
 | Greatest \|delta\| from 0.1 to 40 GHz (must stay below 1) | at most 1 | 0.90 | 0.87 | 0.92 | 0.87 | 0.87 | extracted core |
 | Greatest noise figure from 2 to 10 GHz, from .noise | at most 7 dB | 4.59 | 5.30 | 4.40 | 4.31 | 4.03 | extracted core |
 | Model S21 against transistor S21 at 1, 6 and 12 GHz, largest error | at most 1 dB | 0.03 | 0.04 | 0.02 | 0.04 | 0.04 | model |
@@ -98,9 +98,9 @@ S21 at the three frequencies at which the model is judged, from the sp bench of 
 | Corner | 1 GHz, transistors / model | 6 GHz | 12 GHz | Largest error |
 |---|---|---|---|---|
 | tt | 7.91 / 7.93 dB | 8.48 / 8.49 dB | 7.64 / 7.66 dB | 0.025 dB |
-| slow_hot | 7.15 / 7.19 dB | 7.05 / 7.08 dB | 5.90 / 5.93 dB | 0.038 dB |
+| slow_hot | 7.15 / 7.19 dB | 7.05 / 7.08 dB | 5.91 / 5.93 dB | 0.038 dB |
 | fast_cold | 7.80 / 7.81 dB | 9.05 / 9.06 dB | 8.47 / 8.48 dB | 0.015 dB |
-| slow_cold | 7.99 / 8.03 dB | 8.01 / 8.04 dB | 7.07 / 7.09 dB | 0.045 dB |
+| slow_cold | 7.99 / 8.03 dB | 8.02 / 8.04 dB | 7.07 / 7.09 dB | 0.045 dB |
 | fast_cold_rc_high | 9.10 / 9.14 dB | 9.15 / 9.16 dB | 8.19 / 8.19 dB | 0.041 dB |
 
 The project's own rows, from the same run, guard the cells' stability with their wiring, the bias, its start-up and the terminations, and repeat the specification's rows on the drawn ground. Magic extracts no inductance, so the drawn ground's resistance and inductance come from `scripts/ground_network.py`, which reads the layout's record of the band, the plane, their cuts and every return, and writes an R-L network with the partial self and mutual inductance of each drawn piece. The rows named "drawn ground" simulate the extracted core with each device's vss terminal on its own return and that network between the returns and the vss pins.
@@ -109,7 +109,7 @@ The project's own rows, from the same run, guard the cells' stability with their
 |---|---|---|---|---|---|---|---|
 | Series resistance of the cascode-gate loop at its resonance, 0.3 nH in the vg2 path, 0 to 200 pH at M2's gate | at least 0 ohm | 65.168 | 86.590 | 52.167 | 67.328 | 67.314 | schematic, wired cell |
 | Least real part of one cell's output admittance from 0.1 to 100 GHz, drain and gate on 25 ohm, 0 to 200 pH at M2's gate | at least 0 mS | 0.111 | 0.159 | 0.095 | 0.136 | 0.090 | schematic, wired cell |
-| Rollett K from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at least 1 | 2.225 | 2.912 | 1.890 | 2.333 | 2.031 | extracted core, drawn ground, wired |
+| Rollett K from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at least 1 | 2.224 | 2.910 | 1.889 | 2.332 | 2.030 | extracted core, drawn ground, wired |
 | abs(delta) from 0.1 to 40 GHz with 0.3 nH in each vg2 path and 200 pH at each M2's gate, worse inductor model | at most 1 | 0.895 | 0.868 | 0.920 | 0.868 | 0.869 | extracted core, drawn ground, wired |
 | Ringing 9 to 11 ns against 2 to 4 ns after a 20 ps input pulse, with the gate wiring, worse inductor model | at most 0.1 | 0.004 | 0.003 | 0.005 | 0.003 | 0.003 | extracted core, drawn ground, wired |
 | Current of the first cell, within 5% of 5 mA | 4.75 to 5.25 mA | 5.035 | 5.021 | 5.075 | 5.016 | 5.065 | extracted core |
@@ -135,11 +135,11 @@ The project's own rows, from the same run, guard the cells' stability with their
 | vg2 settled after each start-up sequence against its operating point, worst sequence | -5 to 5 mV | -0.000 | -0.000 | -0.000 | -0.000 | -0.000 | extracted core |
 | VDS - VDSAT of the first cell's M1 at the operating point | at least 0.1 V | 0.206 | 0.054 | 0.357 | 0.045 | 0.351 | extracted core |
 | Noise of an rppd termination against an ideal resistor of its value | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | schematic termination |
-| Least S21 from 1 to 12 GHz, drawn ground | at least 5.5 dB | 7.526 | 5.788 | 7.759 | 6.959 | 8.066 | extracted core, drawn ground |
-| Greatest S21 from 1 to 12 GHz, drawn ground | at most 9.5 dB | 8.329 | 7.115 | 9.061 | 7.959 | 9.071 | extracted core, drawn ground |
+| Least S21 from 1 to 12 GHz, drawn ground | at least 5.5 dB | 7.527 | 5.789 | 7.759 | 6.960 | 8.067 | extracted core, drawn ground |
+| Greatest S21 from 1 to 12 GHz, drawn ground | at most 9.5 dB | 8.329 | 7.115 | 9.062 | 7.959 | 9.071 | extracted core, drawn ground |
 | Greatest S11 from 1 to 12 GHz, drawn ground | at most -7 dB | -13.159 | -13.714 | -12.129 | -13.700 | -13.636 | extracted core, drawn ground |
-| Greatest S12 from 1 to 12 GHz, drawn ground | at most -20 dB | -27.654 | -27.438 | -27.682 | -28.274 | -27.734 | extracted core, drawn ground |
-| Least Rollett K from 0.1 to 40 GHz, drawn ground, worse inductor model | at least 1 | 2.654 | 3.268 | 2.434 | 2.620 | 2.326 | extracted core, drawn ground |
+| Greatest S12 from 1 to 12 GHz, drawn ground | at most -20 dB | -27.653 | -27.437 | -27.681 | -28.273 | -27.733 | extracted core, drawn ground |
+| Least Rollett K from 0.1 to 40 GHz, drawn ground, worse inductor model | at least 1 | 2.653 | 3.266 | 2.433 | 2.620 | 2.326 | extracted core, drawn ground |
 | Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, worse inductor model | at most 1 | 0.895 | 0.868 | 0.920 | 0.868 | 0.869 | extracted core, drawn ground |
 | Greatest noise figure from 2 to 10 GHz, drawn ground | at most 7 dB | 4.626 | 5.346 | 4.440 | 4.351 | 4.063 | extracted core, drawn ground |
 | Current of cell 1, within 5% of 5 mA, drawn ground | 4.75 to 5.25 mA | 5.030 | 5.015 | 5.071 | 5.012 | 5.060 | extracted core, drawn ground |
@@ -151,20 +151,20 @@ The project's own rows, from the same run, guard the cells' stability with their
 | Greatest resistance from an M1 source return to the plane, at 10 GHz, from the drawn geometry | at most 0.1 ohm | 0.061 | 0.061 | 0.061 | 0.061 | 0.061 | drawn ground network |
 | Greatest inductance from any other drawn return to its nearest vss pin, at 10 GHz | at most 20 pH | 10.998 | 10.998 | 10.998 | 10.998 | 10.998 | drawn ground network |
 | Inductance from the port blocks' substrate returns to a vss pin, reported | reported | 27.429 | 27.429 | 27.429 | 27.429 | 27.429 | drawn ground network |
-| Least S21 from 1 to 12 GHz, drawn ground, each end's vss pins through 25 pH apart | at least 5.5 dB | 7.498 | 5.795 | 7.768 | 6.943 | 8.025 | extracted core, drawn ground, ends apart |
-| Greatest S21 from 1 to 12 GHz, drawn ground, each end's vss pins through 25 pH apart | at most 9.5 dB | 8.313 | 7.122 | 9.014 | 7.965 | 9.077 | extracted core, drawn ground, ends apart |
+| Least S21 from 1 to 12 GHz, drawn ground, each end's vss pins through 25 pH apart | at least 5.5 dB | 7.499 | 5.797 | 7.768 | 6.944 | 8.026 | extracted core, drawn ground, ends apart |
+| Greatest S21 from 1 to 12 GHz, drawn ground, each end's vss pins through 25 pH apart | at most 9.5 dB | 8.314 | 7.122 | 9.014 | 7.965 | 9.077 | extracted core, drawn ground, ends apart |
 | Greatest S12 from 1 to 12 GHz, drawn ground, each end's vss pins through 25 pH apart | at most -20 dB | -27.965 | -27.663 | -28.072 | -28.360 | -28.009 | extracted core, drawn ground, ends apart |
-| Least Rollett K from 0.1 to 40 GHz, drawn ground, each end's vss pins through 25 pH apart, worse inductor model | at least 1 | 3.481 | 4.316 | 3.136 | 3.431 | 2.983 | extracted core, drawn ground, ends apart |
+| Least Rollett K from 0.1 to 40 GHz, drawn ground, each end's vss pins through 25 pH apart, worse inductor model | at least 1 | 3.478 | 4.311 | 3.134 | 3.431 | 2.983 | extracted core, drawn ground, ends apart |
 | Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, each end's vss pins through 25 pH apart, worse inductor model | at most 1 | 0.895 | 0.867 | 0.920 | 0.868 | 0.868 | extracted core, drawn ground, ends apart |
-| Least S21 from 1 to 12 GHz, drawn ground, every vss pin through 100 pH common | at least 5.5 dB | 7.531 | 5.996 | 7.760 | 6.974 | 7.968 | extracted core, drawn ground, ends common |
+| Least S21 from 1 to 12 GHz, drawn ground, every vss pin through 100 pH common | at least 5.5 dB | 7.532 | 5.997 | 7.760 | 6.975 | 7.969 | extracted core, drawn ground, ends common |
 | Greatest S21 from 1 to 12 GHz, drawn ground, every vss pin through 100 pH common | at most 9.5 dB | 7.884 | 7.100 | 8.643 | 7.936 | 9.039 | extracted core, drawn ground, ends common |
-| Greatest S12 from 1 to 12 GHz, drawn ground, every vss pin through 100 pH common | at most -20 dB | -26.155 | -25.656 | -26.543 | -25.933 | -25.919 | extracted core, drawn ground, ends common |
+| Greatest S12 from 1 to 12 GHz, drawn ground, every vss pin through 100 pH common | at most -20 dB | -26.154 | -25.655 | -26.543 | -25.933 | -25.919 | extracted core, drawn ground, ends common |
 | Least Rollett K from 0.1 to 40 GHz, drawn ground, every vss pin through 100 pH common, worse inductor model | at least 1 | 1.552 | 1.761 | 1.482 | 1.542 | 1.448 | extracted core, drawn ground, ends common |
 | Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, every vss pin through 100 pH common, worse inductor model | at most 1 | 0.894 | 0.866 | 0.919 | 0.867 | 0.867 | extracted core, drawn ground, ends common |
-| Least S21 from 1 to 12 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside | at least 5.5 dB | 7.533 | 5.799 | 7.770 | 6.967 | 8.067 | extracted core, drawn ground, ports on their ends |
+| Least S21 from 1 to 12 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside | at least 5.5 dB | 7.534 | 5.800 | 7.770 | 6.967 | 8.068 | extracted core, drawn ground, ports on their ends |
 | Greatest S21 from 1 to 12 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside | at most 9.5 dB | 8.344 | 7.123 | 9.066 | 7.967 | 9.078 | extracted core, drawn ground, ports on their ends |
-| Greatest S12 from 1 to 12 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside | at most -20 dB | -30.724 | -30.385 | -30.729 | -31.447 | -30.926 | extracted core, drawn ground, ports on their ends |
-| Least Rollett K from 0.1 to 40 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside, worse inductor model | at least 1 | 3.270 | 4.098 | 2.959 | 3.142 | 2.744 | extracted core, drawn ground, ports on their ends |
+| Greatest S12 from 1 to 12 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside | at most -20 dB | -30.724 | -30.384 | -30.729 | -31.447 | -30.925 | extracted core, drawn ground, ports on their ends |
+| Least Rollett K from 0.1 to 40 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside, worse inductor model | at least 1 | 3.269 | 4.097 | 2.958 | 3.145 | 2.746 | extracted core, drawn ground, ports on their ends |
 | Greatest abs(delta) from 0.1 to 40 GHz, drawn ground, each port on its own end's pins, the ends joined through 1 nH outside, worse inductor model | at most 1 | 0.895 | 0.867 | 0.919 | 0.867 | 0.868 | extracted core, drawn ground, ports on their ends |
 | Greatest DC current of a drawn wire or cut array against its limit for 11 years at 105 C | at most 1 | 0.786 | 0.784 | 0.792 | 0.783 | 0.791 | drawn wires, extracted core's currents |
 
@@ -179,7 +179,7 @@ The fitted parameters at each corner, the mean of the four cells, from `signoff 
 | Parameter | Unit | tt | slow_hot | fast_cold | slow_cold | fast_cold_rc_high |
 |---|---|---|---|---|---|---|
 | gm of M1 | mS | 29.8 | 25 | 32.3 | 27.9 | 32.2 |
-| ri | ohm | 0.876 | 1.33 | 0.758 | 1.2 | 0.97 |
+| ri | ohm | 0.876 | 1.33 | 0.758 | 1.2 | 0.969 |
 | cgs | fF | 76.8 | 81.3 | 75.3 | 78.3 | 77.2 |
 | cgd | fF | 45.4 | 41.5 | 47.7 | 46.6 | 46.1 |
 | cx | fF | 53.6 | 55.4 | 49.8 | 55.6 | 51.9 |
