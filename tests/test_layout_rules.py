@@ -74,8 +74,8 @@ def m1_wide_space(cell):
                     start = max(min(a[along], b[along]), min(c[along], d[along]))
                     end = min(max(a[along], b[along]), max(c[along], d[along]))
                     if EPS < space < M1_SPACE - EPS and end - start > M1_RUN + EPS:
-                        gap = [(min(a[axis], c[axis]), max(a[axis], c[axis])), (start, end)][::1 if axis == 0 else -1]
-                        box = (gap[0][0], gap[1][0], gap[0][1], gap[1][1])
+                        low, high = sorted((a[axis], c[axis]))
+                        box = (low, start, high, end) if axis == 0 else (start, low, end, high)
                         found.add((round(float(space), 3), round(float(end - start), 3), tuple(round(float(v), 3) for v in box)))
     return sorted(found)
 
